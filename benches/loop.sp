@@ -1,0 +1,50 @@
+rudiv loop: regulator loop gain by a probe between FB and FBIN
+* Light load is code 8 with IN = 0, heavy load code 63 with IN = 63 uA.
+.param code = 8
+.param acvdd = 0
+.param in = {code > 32 ? code*1e-6 : 0}
+.include benches/supply_dc.inc
+.include benches/photodiode.inc
+
+* blocks wired as rudiv, with the probe in the feedback line
+xbias vdd 0 vreg ib iref rudiv_bias
+xldo vdd 0 vref ib fb fbin vreg mid rudiv_ldo
+xdac vdd 0 d0 d1 d2 d3 d4 d5 iref x out rudiv_dac
+xpair vreg 0 x rudiv_ivpair
+xcore vreg 0 mid x out rudiv_core
+Cwire_iref iref 0 40f
+Cwire_x x 0 40f
+Cwire_mid mid 0 30f
+Cwire_out out 0 40f
+iin vreg out dc {in}
+
+* loop probe: series voltage and shunt current injection at FBIN
+vprobe fb fbin dc 0 ac 0
+iprobe 0 fbin dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let vreg_v = v(vreg)
+let idd_ua = -1e6*i(vvdd)
+echo "vreg_v = $&vreg_v"
+echo "idd_ua = $&idd_ua"
+
+* Middlebrook's double injection: voltage ratio Tv from the first run,
+* current ratio Ti = -i2/(i2 + 1) from the second, combined as
+* T = (Tv Ti - 1)/(Tv + Ti + 2), written without dividing by i2 + 1
+alter vprobe ac = 1
+ac dec 20 10 1g
+let tv = -v(fb)/v(fbin)
+alter vprobe ac = 0
+alter iprobe ac = 1
+ac dec 20 10 1g
+let i2 = i(vprobe)
+let gain = (-ac1.tv*i2 - i2 - 1)/(ac1.tv*(i2 + 1) + i2 + 2)
+let gain_real = real(gain)
+let gain_imag = imag(gain)
+wrdata loop.txt gain_real gain_imag
+.endc
+.end

@@ -1,0 +1,36 @@
+rudiv thd: 1 uA tone at 100 kHz on 10 uA, code 32
+.param code = 32
+.include cells/rudiv.spice
+.include benches/supply_ramp.inc
+.include benches/code_ramp.inc
+.include benches/photodiode.inc
+
+xdut vdd 0 vref d0 d1 d2 d3 d4 d5 out vreg rudiv
+iin vreg out pwl(0 0 {tramp} 0 {tramp+1u} 10u)
+itone vreg out sin(0 1u 100k 60u)
+
+.control
+set num_threads=1
+save v(out) v(vreg)
+* four whole periods after 70 us, read as a DFT on the tone's harmonics
+tran 20n 110u 70u 20n
+linearize v(out)
+let samples = length(time) - 1
+let t = time[0,samples-1]
+let y = v(out)[0,samples-1]
+let omega = 2*pi*100e3
+let a1 = mean(y*cos(omega*t))
+let b1 = mean(y*sin(omega*t))
+let fundamental = sqrt(a1^2 + b1^2)
+let harmonics = 0
+let order = 2
+while order <= 5
+  let harmonics = harmonics + mean(y*cos(order*omega*t))^2 + mean(y*sin(order*omega*t))^2
+  let order = order + 1
+end
+let thd_pct = 100*sqrt(harmonics)/fundamental
+let tone_mv = 2e3*fundamental
+echo "thd_pct = $&thd_pct"
+echo "tone_mv = $&tone_mv"
+.endc
+.end

@@ -1,0 +1,198 @@
+* rudiv_dac: six-bit cascoded PMOS current DAC with a 1 uA LSB and a keep-alive copy at ID/4
+
+* unit source and cascode
+.subckt rudiv_dac_unit VDD GATE CASC OUT
+XMS src GATE VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 12.5 um2 for 1.2 % current sigma
+XMC OUT CASC src VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide lvt, Vdsat near 0.1 V
+.ends rudiv_dac_unit
+
+* half cell
+* Two unit sources in series give half the current. The model's stack runs 4 % low
+* at every corner, so we widen both devices to bring the ratio back.
+.subckt rudiv_dac_half VDD GATE CASC OUT
+XMS1 mid GATE VDD VDD sky130_fd_pr__pfet_01v8 w=2.63 l=5 ad=0.763 as=0.763 pd=5.84 ps=5.84 $ W trimmed for the 2-stack
+XMS2 src GATE mid VDD sky130_fd_pr__pfet_01v8 w=2.63 l=5 ad=0.763 as=0.763 pd=5.84 ps=5.84 $ W trimmed for the 2-stack
+XMC OUT CASC src VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the unit cascode
+.ends rudiv_dac_half
+
+* quarter cell, four in series, trimmed as the half cell (the 4-stack runs 6 % low)
+.subckt rudiv_dac_quarter VDD GATE CASC OUT
+XMS1 mid1 GATE VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=5 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ W trimmed for the 4-stack
+XMS2 mid2 GATE mid1 VDD sky130_fd_pr__pfet_01v8 w=2.7 l=5 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ W trimmed for the 4-stack
+XMS3 mid3 GATE mid2 VDD sky130_fd_pr__pfet_01v8 w=2.7 l=5 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ W trimmed for the 4-stack
+XMS4 src GATE mid3 VDD sky130_fd_pr__pfet_01v8 w=2.7 l=5 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ W trimmed for the 4-stack
+XMC OUT CASC src VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the unit cascode
+.ends rudiv_dac_quarter
+
+* bit inverter
+.subckt rudiv_dac_inv VDD VSS A Y
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum logic
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum logic
+.ends rudiv_dac_inv
+
+.subckt rudiv_dac VDD VSS D0 D1 D2 D3 D4 D5 IREF X IKA
+
+* reference diodes, 1 uA each
+XMD0 IREF IREF VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ copy of the unit source
+XMD1 IREF IREF VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ copy of the unit source
+XMD2 IREF IREF VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ copy of the unit source
+XMD3 IREF IREF VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ copy of the unit source
+XMD4 IREF IREF VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ copy of the unit source
+XMD5 IREF IREF VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ copy of the unit source
+XMD6 IREF IREF VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ copy of the unit source
+XMD7 IREF IREF VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ copy of the unit source
+
+* gate line filter
+* The capacitor goes to VDD, so the gate follows supply ripple and ID does not.
+* The resistor body is tied to VDD for the same reason.
+XRF IREF GATE VDD sky130_fd_pr__res_high_po_0p35 l=180 $ 200 kohm, low noise above the pole
+XMCF VDD GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 m=40 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 30 pF, pole near 23 kHz, lvt stays inverted at ss_cold
+Cwiregate GATE VDD 50f $ estimated wire load
+
+* cascode bias
+XMBP nbias GATE VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ unit copy, 1 uA
+XMBN1 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for a matched 1 uA sink
+XMBN2 CASC nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for a matched 1 uA sink
+XMBC CASC CASC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=8 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ sets source Vds to 0.33 to 0.43 V at 1.7 V
+Cwirecasc CASC VDD 30f $ estimated wire load
+
+* bit complements
+XIA0 VDD VSS D0 Dn0 rudiv_dac_inv
+XIB0 VDD VSS Dn0 Dp0 rudiv_dac_inv
+XIA1 VDD VSS D1 Dn1 rudiv_dac_inv
+XIB1 VDD VSS Dn1 Dp1 rudiv_dac_inv
+XIA2 VDD VSS D2 Dn2 rudiv_dac_inv
+XIB2 VDD VSS Dn2 Dp2 rudiv_dac_inv
+XIA3 VDD VSS D3 Dn3 rudiv_dac_inv
+XIB3 VDD VSS Dn3 Dp3 rudiv_dac_inv
+XIA4 VDD VSS D4 Dn4 rudiv_dac_inv
+XIB4 VDD VSS Dn4 Dp4 rudiv_dac_inv
+XIA5 VDD VSS D5 Dn5 rudiv_dac_inv
+XIB5 VDD VSS Dn5 Dp5 rudiv_dac_inv
+
+* X units, bit 5
+XU5_0 VDD GATE CASC x5 rudiv_dac_unit
+XU5_1 VDD GATE CASC x5 rudiv_dac_unit
+XU5_2 VDD GATE CASC x5 rudiv_dac_unit
+XU5_3 VDD GATE CASC x5 rudiv_dac_unit
+XU5_4 VDD GATE CASC x5 rudiv_dac_unit
+XU5_5 VDD GATE CASC x5 rudiv_dac_unit
+XU5_6 VDD GATE CASC x5 rudiv_dac_unit
+XU5_7 VDD GATE CASC x5 rudiv_dac_unit
+XU5_8 VDD GATE CASC x5 rudiv_dac_unit
+XU5_9 VDD GATE CASC x5 rudiv_dac_unit
+XU5_10 VDD GATE CASC x5 rudiv_dac_unit
+XU5_11 VDD GATE CASC x5 rudiv_dac_unit
+XU5_12 VDD GATE CASC x5 rudiv_dac_unit
+XU5_13 VDD GATE CASC x5 rudiv_dac_unit
+XU5_14 VDD GATE CASC x5 rudiv_dac_unit
+XU5_15 VDD GATE CASC x5 rudiv_dac_unit
+XU5_16 VDD GATE CASC x5 rudiv_dac_unit
+XU5_17 VDD GATE CASC x5 rudiv_dac_unit
+XU5_18 VDD GATE CASC x5 rudiv_dac_unit
+XU5_19 VDD GATE CASC x5 rudiv_dac_unit
+XU5_20 VDD GATE CASC x5 rudiv_dac_unit
+XU5_21 VDD GATE CASC x5 rudiv_dac_unit
+XU5_22 VDD GATE CASC x5 rudiv_dac_unit
+XU5_23 VDD GATE CASC x5 rudiv_dac_unit
+XU5_24 VDD GATE CASC x5 rudiv_dac_unit
+XU5_25 VDD GATE CASC x5 rudiv_dac_unit
+XU5_26 VDD GATE CASC x5 rudiv_dac_unit
+XU5_27 VDD GATE CASC x5 rudiv_dac_unit
+XU5_28 VDD GATE CASC x5 rudiv_dac_unit
+XU5_29 VDD GATE CASC x5 rudiv_dac_unit
+XU5_30 VDD GATE CASC x5 rudiv_dac_unit
+XU5_31 VDD GATE CASC x5 rudiv_dac_unit
+
+* X units, bit 4
+XU4_0 VDD GATE CASC x4 rudiv_dac_unit
+XU4_1 VDD GATE CASC x4 rudiv_dac_unit
+XU4_2 VDD GATE CASC x4 rudiv_dac_unit
+XU4_3 VDD GATE CASC x4 rudiv_dac_unit
+XU4_4 VDD GATE CASC x4 rudiv_dac_unit
+XU4_5 VDD GATE CASC x4 rudiv_dac_unit
+XU4_6 VDD GATE CASC x4 rudiv_dac_unit
+XU4_7 VDD GATE CASC x4 rudiv_dac_unit
+XU4_8 VDD GATE CASC x4 rudiv_dac_unit
+XU4_9 VDD GATE CASC x4 rudiv_dac_unit
+XU4_10 VDD GATE CASC x4 rudiv_dac_unit
+XU4_11 VDD GATE CASC x4 rudiv_dac_unit
+XU4_12 VDD GATE CASC x4 rudiv_dac_unit
+XU4_13 VDD GATE CASC x4 rudiv_dac_unit
+XU4_14 VDD GATE CASC x4 rudiv_dac_unit
+XU4_15 VDD GATE CASC x4 rudiv_dac_unit
+
+* X units, bit 3
+XU3_0 VDD GATE CASC x3 rudiv_dac_unit
+XU3_1 VDD GATE CASC x3 rudiv_dac_unit
+XU3_2 VDD GATE CASC x3 rudiv_dac_unit
+XU3_3 VDD GATE CASC x3 rudiv_dac_unit
+XU3_4 VDD GATE CASC x3 rudiv_dac_unit
+XU3_5 VDD GATE CASC x3 rudiv_dac_unit
+XU3_6 VDD GATE CASC x3 rudiv_dac_unit
+XU3_7 VDD GATE CASC x3 rudiv_dac_unit
+
+* X units, bit 2
+XU2_0 VDD GATE CASC x2 rudiv_dac_unit
+XU2_1 VDD GATE CASC x2 rudiv_dac_unit
+XU2_2 VDD GATE CASC x2 rudiv_dac_unit
+XU2_3 VDD GATE CASC x2 rudiv_dac_unit
+
+* X units, bit 1
+XU1_0 VDD GATE CASC x1 rudiv_dac_unit
+XU1_1 VDD GATE CASC x1 rudiv_dac_unit
+
+* X units, bit 0
+XU0_0 VDD GATE CASC x0 rudiv_dac_unit
+
+* keep-alive units
+XK5_0 VDD GATE CASC k5 rudiv_dac_unit
+XK5_1 VDD GATE CASC k5 rudiv_dac_unit
+XK5_2 VDD GATE CASC k5 rudiv_dac_unit
+XK5_3 VDD GATE CASC k5 rudiv_dac_unit
+XK5_4 VDD GATE CASC k5 rudiv_dac_unit
+XK5_5 VDD GATE CASC k5 rudiv_dac_unit
+XK5_6 VDD GATE CASC k5 rudiv_dac_unit
+XK5_7 VDD GATE CASC k5 rudiv_dac_unit
+XK4_0 VDD GATE CASC k4 rudiv_dac_unit
+XK4_1 VDD GATE CASC k4 rudiv_dac_unit
+XK4_2 VDD GATE CASC k4 rudiv_dac_unit
+XK4_3 VDD GATE CASC k4 rudiv_dac_unit
+XK3_0 VDD GATE CASC k3 rudiv_dac_unit
+XK3_1 VDD GATE CASC k3 rudiv_dac_unit
+XK2_0 VDD GATE CASC k2 rudiv_dac_unit
+XK1 VDD GATE CASC k1 rudiv_dac_half
+XK0 VDD GATE CASC k0 rudiv_dac_quarter
+
+* steering to X, off side to VSS
+XMSX5 X Dn5 x5 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.9 as=2.9 pd=21.4 ps=21.4 $ about 20 mV at the bit current
+XMDX5 VSS Dp5 x5 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.9 as=2.9 pd=21.4 ps=21.4 $ matches its X switch
+XMSX4 X Dn4 x4 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9 $ about 20 mV at the bit current
+XMDX4 VSS Dp4 x4 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9 $ matches its X switch
+XMSX3 X Dn3 x3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 20 mV at the bit current
+XMDX3 VSS Dp3 x3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches its X switch
+XMSX2 X Dn2 x2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 20 mV at the bit current
+XMDX2 VSS Dp2 x2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches its X switch
+XMSX1 X Dn1 x1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small bit current
+XMDX1 VSS Dp1 x1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches its X switch
+XMSX0 X Dn0 x0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small bit current
+XMDX0 VSS Dp0 x0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches its X switch
+
+* steering to IKA, off side to VSS
+XMSK5 IKA Dn5 k5 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ OUT leaves ample headroom
+XMDK5 VSS Dp5 k5 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches its IKA switch
+XMSK4 IKA Dn4 k4 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OUT leaves ample headroom
+XMDK4 VSS Dp4 k4 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches its IKA switch
+XMSK3 IKA Dn3 k3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ OUT leaves ample headroom
+XMDK3 VSS Dp3 k3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches its IKA switch
+XMSK2 IKA Dn2 k2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ OUT leaves ample headroom
+XMDK2 VSS Dp2 k2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches its IKA switch
+XMSK1 IKA Dn1 k1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ OUT leaves ample headroom
+XMDK1 VSS Dp1 k1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches its IKA switch
+XMSK0 IKA Dn0 k0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ OUT leaves ample headroom
+XMDK0 VSS Dp0 k0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches its IKA switch
+
+Cwirex X VSS 50f $ estimated wire load
+Cwireika IKA VSS 30f $ estimated wire load
+
+.ends rudiv_dac

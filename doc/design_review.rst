@@ -1,0 +1,158 @@
+Design review of the rudiv plan
+===============================
+
+The plan was read by reviewers who had no part in it and got only the
+requirements and the plan. Each finding below is a case worked through the
+plan by hand, with the kit's threshold voltages taken from operating points
+of single devices. The fix is in the cells and benches, and the last column
+names the row or run that now shows it. Rows are named as in
+``signoff/rudiv.toml`` and the locked limits it includes.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A PMOS square-law pair on the 1.5 V rail has V - \|VTp\| = 0.10 V at
+       ss and -20 C (pfet_01v8_lvt \|VTp\| = 0.65 V). M7 turns off from
+       code 16 there and from code 50 at tt, and OUT at IN = ID/2 spreads by
+       36 to 60 % over the codes.
+     - serious
+     - The square-law pair is nfet_01v8_lvt, with M7 in its own p-well in a
+       deep n-well and its body on X. V - VT stays between 0.23 and 0.36 V
+       over the corners, and v is 0.20 V at code 63.
+     - ``division`` at every corner, from the ``channel`` bench
+   * - R2
+     - Full scale moved with V - \|VTp\| (0.4 to 0.5 V at ff and 85 C)
+       while an nfet_01v8_lvt triode pair has only 0.36 V of overdrive, so
+       M1 saturated at the end of the code-8 sweep. At tt the margin was
+       1.18 and Vdseff bent the transfer by 3.4 % of full scale.
+     - serious
+     - M1's saturation voltage must be at least 1.4 times the largest OUT
+       of the sweep at every corner. The triode pair is the native
+       nfet_05v0_nvt with L of 4 um, which gives 0.61 to 0.78 V of
+       overdrive.
+     - ``transfer_error`` at every corner
+   * - R3
+     - With the equaliser offset negative at IN = 0, the followers carry no
+       current and OUT sits on M2 alone until IN exceeds g1 times the
+       offset. At code 8 this costs 2.6 % of full scale per mV.
+     - serious
+     - A keep-alive current into OUT keeps the followers conducting. It is
+       now ID/4 from DAC cells (see S2), 2 uA at code 8.
+     - ``transfer_error_mismatch``
+   * - R4
+     - The follower and mirror drains sat at different voltages, so the
+       equaliser offset and the mirror ratio moved with IN (16 to 29 mV of
+       offset and up to 1.6 % of full scale of bow at code 8).
+     - moderate
+     - Both follower drains are held at matched voltages by cascodes (see
+       S1).
+     - ``transfer_error`` at code 8
+   * - R5
+     - The bandwidth budget ignored the core's inner loop. OUT's
+       conductance is g2 - g1 H(s), so every inner pole adds g1/(2 pi p) to
+       the 3.2 pF on OUT, which gave 1.2 to 1.7 MHz.
+     - serious
+     - Inner poles are placed above 40 MHz at ff and 85 C, and the mirror
+       runs at a moderate overdrive so that it matches in less area.
+     - ``bandwidth`` at every corner
+   * - R6
+     - DAC reference noise is copied into every active unit. With the gate
+       line pole near 300 kHz it gave 5.6 to 8 pA/rtHz at the input at
+       code 32, against a budget of 2.
+     - moderate
+     - An 8 uA reference into 8 unit diodes, and a gate line low-pass at
+       30 kHz or below with its capacitor to VDD.
+     - ``noise``, with ``noise_stretch`` printed
+   * - R7
+     - An ideal photocurrent source with 2 pF charges OUT towards the 11.9 V
+       breakdown of M2 and M4 before VREG is up, and the same in overrange.
+     - moderate
+     - The benches use the kit's pd2nw junction, 2 pF at 1.2 V reverse,
+       with the photocurrent across it, so OUT clamps near VREG + 0.6 V.
+       The power-up benches start the photocurrent at the end of the supply
+       ramp, because ngspice stalls with it flowing during the ramp, so a
+       photocurrent present at power-up is not simulated yet.
+     - ``channel``, ``power`` and ``startup`` benches from power-up
+   * - R8
+     - A sweep to the DAC's actual ID overdrives the core by 1.25 times with
+       a 0.8 uA LSB and skips the top of the range with 1.2 uA.
+     - moderate
+     - ID in every bench is the nominal code times 1 uA, and the LSB spread
+       of +-20 % is counted in the saturation rule of R2.
+     - ``transfer`` and ``channel`` benches
+   * - R9
+     - A transient walk through 64 codes for each of 90 DAC samples takes
+       about 180 CPU minutes, far beyond the CI budget.
+     - moderate
+     - DNL and INL come from one operating point per code, by ``alter``,
+       in one run per sample.
+     - ``dac_dnl`` and ``dac_inl``, with the CI time printed by
+       ``.ci/run``
+   * - R10
+     - An LSB taken from the constant-gm current moves by -30 to +50 % over
+       the corners, which overdrives the triode pair or the DAC's
+       compliance.
+     - serious
+     - The DAC reference is VREG across a res_high_po resistor into an NMOS
+       diode, within +-20 %.
+     - ``dac_dnl`` (its ``lsb_ua`` figure), ``transfer_error`` at ss_cold
+       and ff_hot
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At code 8, IN = ID and ss_cold, a PMOS diode M5 with 0.5 V of
+       overdrive puts M3's drain at 0.35 V while its source follows OUT to
+       0.3 V, so M3 leaves saturation. At tt the follower drain voltages
+       still differ by +0.15 to -0.44 V over the sweep.
+     - serious
+     - An NMOS level shifter from M3's drain to the mirror gate was tried
+       and dropped, because it put the mirror cascode in triode and added a
+       pole that needed 15 pF to be stable. The core now holds both follower
+       drains together with native self-cascodes on the common gate, and the
+       mirror is a cascoded diode at 0.2 V of overdrive. At ss_cold the
+       tightest device (M3C) keeps 17 mV above its saturation voltage at
+       full scale. At ff_hot the mirror stack has no room at low current
+       and the code-8 transfer error is 7 to 8 % of full scale, which stays
+       open.
+     - ``transfer_error`` at ss_cold and ff_hot, code 8
+   * - S2
+     - A fixed 2 uA keep-alive adds 0.25 V x 2 uA/ID to OUT, so OUT at
+       IN = ID/2 is 188, 156, 141 and 133 mV at codes 8, 16, 32 and 63, a
+       spread of 35 % against the 10 % of the division row.
+     - serious
+     - The keep-alive is ID/4 from DAC cells steered by the same bits, so
+       its offset is the same at every code. The gain is re-centred so that
+       OUT at IN = ID, offset included, is 0.25 V (k = 0.2 V).
+     - ``division`` and ``fullscale``
+   * - S3
+     - A mirror error e adds e x I1 to IN, so at code 8 the output
+       conductance becomes Kn v - e g1. A 1 % error moves the code-8
+       transresistance by about 30 % and the code-63 one by 3 %, which no
+       row saw, because the mismatch transfer row leaves the gain free and
+       the division row has no mismatch.
+     - serious
+     - A row of our own, ``division_mismatch``, runs the division spread
+       over 20 fixed-seed samples at the typical corner with the same 10 %
+       limit.
+     - ``division_mismatch``

@@ -1,0 +1,261 @@
+# Measurements behind the rudiv bench figures
+
+package require Tcl 8.6
+package provide rudiv::measure 1.0
+
+namespace eval ::measure {
+    namespace export readTable column lineFit transferError dacLinearity \
+        settleTime phaseMargin spreadPct
+}
+
+# Table written by ngspice's wrdata with wr_vecnames and wr_singlescale set.
+# Returns a dict from column name to a list of numbers.
+proc ::measure::readTable {path} {
+    if {![file readable $path]} {
+        error "no data file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string trim $line] ne ""} {
+            lappend lines [string trim $line]
+        }
+    }
+    if {[llength $lines] < 2} {
+        error "$path holds no data rows"
+    }
+
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    foreach name $names {
+        if {[string is double -strict $name]} {
+            error "$path has no header line"
+        }
+        dict set table $name {}
+    }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            error "$path line $row has [llength $fields] fields, expected [llength $names]"
+        }
+        foreach name $names field $fields {
+            if {![string is double -strict $field] || [string match -nocase *nan* $field]} {
+                error "$path line $row: '$field' is not a number"
+            }
+            dict lappend table $name [expr {double($field)}]
+        }
+    }
+    return $table
+}
+
+proc ::measure::column {table name} {
+    if {![dict exists $table $name]} {
+        error "no column '$name' (have [dict keys $table])"
+    }
+    return [dict get $table $name]
+}
+
+# Least-squares line, gain and offset free
+proc ::measure::lineFit {xs ys} {
+    set count [llength $xs]
+    if {$count != [llength $ys]} {
+        error "line fit: [llength $xs] x values against [llength $ys] y values"
+    }
+    if {$count < 3} {
+        error "line fit needs at least 3 points, got $count"
+    }
+    set sumX 0.0
+    set sumY 0.0
+    foreach x $xs y $ys {
+        set sumX [expr {$sumX + $x}]
+        set sumY [expr {$sumY + $y}]
+    }
+    set meanX [expr {$sumX / $count}]
+    set meanY [expr {$sumY / $count}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $meanX) ** 2}]
+        set sxy [expr {$sxy + ($x - $meanX) * ($y - $meanY)}]
+    }
+    if {$sxx == 0.0} {
+        error "line fit: every x value is the same"
+    }
+    set gain [expr {$sxy / $sxx}]
+    return [list $gain [expr {$meanY - $gain * $meanX}]]
+}
+
+# Worst distance from the best-fit line, in % of the fitted full scale
+# (the fitted line's rise over the swept range), and the fitted offset.
+proc ::measure::transferError {xs ys} {
+    lassign [lineFit $xs $ys] gain offset
+    set low [tcl::mathfunc::min {*}$xs]
+    set high [tcl::mathfunc::max {*}$xs]
+    set fullScale [expr {abs($gain * ($high - $low))}]
+    if {$fullScale == 0.0} {
+        error "transfer: the output does not move over the sweep"
+    }
+    set worst 0.0
+    foreach x $xs y $ys {
+        set worst [expr {max($worst, abs($y - ($gain * $x + $offset)))}]
+    }
+    return [dict create error_pct [expr {100.0 * $worst / $fullScale}] \
+        offset $offset gain $gain fullscale $fullScale]
+}
+
+# DNL and INL against the endpoint line, currents listed by code from 0
+proc ::measure::dacLinearity {currents} {
+    set count [llength $currents]
+    if {$count < 3} {
+        error "DAC linearity needs at least 3 codes, got $count"
+    }
+    set first [lindex $currents 0]
+    set lsb [expr {([lindex $currents end] - $first) / ($count - 1)}]
+    if {$lsb <= 0.0} {
+        error "DAC output does not rise with the code (LSB $lsb)"
+    }
+    set dnl 0.0
+    set inl 0.0
+    set dnlCode 0
+    set inlCode 0
+    for {set code 1} {$code < $count} {incr code} {
+        set step [expr {([lindex $currents $code] - [lindex $currents $code-1]) / $lsb - 1.0}]
+        set error [expr {([lindex $currents $code] - $first) / $lsb - $code}]
+        if {abs($step) > $dnl} {
+            set dnl [expr {abs($step)}]
+            set dnlCode $code
+        }
+        if {abs($error) > $inl} {
+            set inl [expr {abs($error)}]
+            set inlCode $code
+        }
+    }
+    return [dict create dnl_lsb $dnl inl_lsb $inl lsb $lsb \
+        dnl_code $dnlCode inl_code $inlCode]
+}
+
+# Time from start until the value stays within tolerance (a fraction) of
+# its final value, to the first sample back in the band, the mean of the last tenth of the record. A value whose
+# final level is below floor never started, and one still moving over the
+# last tenth never settled. Both report the whole window after start, which
+# is a lower bound of the true settling time.
+proc ::measure::settleTime {times values start tolerance floor} {
+    set count [llength $times]
+    if {$count != [llength $values]} {
+        error "settling: [llength $times] times against [llength $values] values"
+    }
+    if {$count < 10} {
+        error "settling needs at least 10 samples, got $count"
+    }
+    set end [lindex $times end]
+    if {$start < [lindex $times 0] || $start >= $end} {
+        error "settling: start $start lies outside the record"
+    }
+    set tailStart [expr {$end - 0.1 * ($end - $start)}]
+    set tail {}
+    foreach time $times value $values {
+        if {$time >= $tailStart} {
+            lappend tail $value
+        }
+    }
+    set final [expr {[tcl::mathop::+ {*}$tail] / double([llength $tail])}]
+    set band [expr {$tolerance * abs($final)}]
+    set window [expr {$end - $start}]
+    set result [dict create final $final window $window settled 0 settle $window]
+    if {abs($final) < $floor} {
+        return $result
+    }
+    foreach value $tail {
+        if {abs($value - $final) > $band} {
+            return $result
+        }
+    }
+
+    # first sample back in the band for good
+    set settledAt $start
+    for {set index 0} {$index < $count - 1} {incr index} {
+        if {[lindex $times $index] >= $start
+                && abs([lindex $values $index] - $final) > $band} {
+            set settledAt [lindex $times $index+1]
+        }
+    }
+    dict set result settled 1
+    dict set result settle [expr {$settledAt - $start}]
+    return $result
+}
+
+# Phase margin of a loop gain given as real and imaginary parts over a
+# rising frequency list. The loop gain must be positive at low frequency.
+proc ::measure::phaseMargin {freqs reals imags} {
+    set count [llength $freqs]
+    if {$count != [llength $reals] || $count != [llength $imags]} {
+        error "phase margin: frequency, real and imaginary lists differ in length"
+    }
+    if {$count < 2} {
+        error "phase margin needs at least 2 frequencies"
+    }
+    set pi [expr {acos(-1.0)}]
+    set phases {}
+    set mags {}
+    set previous 0.0
+    set offset 0.0
+    foreach re $reals im $imags {
+        set mag [expr {hypot($re, $im)}]
+        if {$mag == 0.0} {
+            error "phase margin: loop gain is zero"
+        }
+        set phase [expr {atan2($im, $re) * 180.0 / $pi + $offset}]
+        if {[llength $phases] > 0} {
+            while {$phase - $previous > 180.0} {
+                set phase [expr {$phase - 360.0}]
+                set offset [expr {$offset - 360.0}]
+            }
+            while {$phase - $previous < -180.0} {
+                set phase [expr {$phase + 360.0}]
+                set offset [expr {$offset + 360.0}]
+            }
+        }
+        lappend mags $mag
+        lappend phases $phase
+        set previous $phase
+    }
+    if {abs([lindex $phases 0]) > 90.0} {
+        error "phase margin: loop gain is not positive at low frequency\
+            (phase [format %.1f [lindex $phases 0]] deg), so its sign is wrong"
+    }
+    if {[lindex $mags 0] <= 1.0} {
+        error "phase margin: loop gain is below 1 at the lowest frequency"
+    }
+    for {set index 1} {$index < $count} {incr index} {
+        set magHigh [lindex $mags $index-1]
+        set magLow [lindex $mags $index]
+        if {$magHigh >= 1.0 && $magLow < 1.0} {
+            set fraction [expr {log($magHigh) / (log($magHigh) - log($magLow))}]
+            set fLow [lindex $freqs $index-1]
+            set fHigh [lindex $freqs $index]
+            set crossing [expr {exp(log($fLow) + $fraction * (log($fHigh) - log($fLow)))}]
+            set phase [expr {[lindex $phases $index-1] + $fraction \
+                * ([lindex $phases $index] - [lindex $phases $index-1])}]
+            return [dict create phase_margin [expr {180.0 + $phase}] unity_hz $crossing]
+        }
+    }
+    error "phase margin: loop gain never falls through 1"
+}
+
+# Spread (max - min) / mean in %
+proc ::measure::spreadPct {values} {
+    if {[llength $values] < 2} {
+        error "spread needs at least 2 values"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    if {$mean <= 0.0} {
+        error "spread: mean $mean is not positive"
+    }
+    set low [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
+    return [expr {100.0 * ($high - $low) / $mean}]
+}

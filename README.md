@@ -1,0 +1,132 @@
+# rudiv
+
+rudiv is the photocurrent-to-voltage channel of an ambient-light and
+proximity sensor in SKY130. It divides the photodiode current IN by a
+denominator current ID from a 6-bit current DAC with a 1 uA LSB, so the DAC
+code sets the transresistance from code 8 to code 63 and the range moves
+smoothly with the code, with no switched resistor in the signal path.
+
+    OUT = k (IN + ID/4) / ID,    k = 2 K7 (V - VT7) / Kn = 0.2 V
+
+The divider is the triode-pair voltage-controlled resistor of the CMOS
+current-mode divider (W. Liu, S.-I. Liu and S.-K. Wei, "CMOS Current-Mode
+Divider and Its Applications", IEEE Transactions on Circuits and Systems II,
+section II). A matched native triode pair has its drain-source voltages held
+equal by a follower pair, so the Vds-squared terms cancel in the difference
+current, which carries IN. A square-law NMOS pair turns ID into the gate
+difference v of the triode pair. The keep-alive current ID/4 keeps the
+followers conducting at IN = 0, and because it scales with ID its offset is
+the same at every code. OUT at IN = ID is 0.25 V at every code.
+
+## Block diagram
+
+```
+ VDD ──┬──────────────┬──────────────────────────┐
+       │              │                          │
+  rudiv_bias ──IB──> rudiv_ldo ──VREG 1.5 V──┬───┼──────────────┐
+   │    beta          │  MID = VREG/2        │   │              │
+   │    multiplier    │                      │   │         photodiode
+   │               VREF 1.2 V           rudiv_ivpair        (IN)
+   IREF 8 uA                                 │ X            │
+   │                                         │              │
+  rudiv_dac ──ID = code x 1 uA──> X ──> rudiv_core <── MID  │
+   D0..D5    └─IKA = ID/4 ─────────────────> OUT <──────────┘
+```
+
+| Cell | Ports | Function |
+|---|---|---|
+| `rudiv_bias` | VDD VSS VREG IB IREF | beta-multiplier bias with start-up; IREF sinks 8 uA made from VREG across res_high_po |
+| `rudiv_ldo` | VDD VSS VREF IB FB FBIN VREG MID | two-stage Miller regulator, VREG = VREF / 0.8, MID = VREG / 2 |
+| `rudiv_dac` | VDD VSS D0..D5 IREF X IKA | cascoded PMOS current-steering DAC, ID into X and ID/4 into OUT |
+| `rudiv_ivpair` | VREG VSS X | square-law pair M7/M8, v = X - VREG/2 = ID / (2 K7 (V - VT7)) |
+| `rudiv_core` | VREG VSS MID X OUT | triode pair M1/M2, follower pair and mirror |
+| `rudiv` | VDD VSS VREF D0..D5 OUT VREG | top level, wiring only |
+
+## Results
+
+Every figure below comes from one run, `signoff run signoff/rudiv.toml` on
+commit e6bc34e (2026-12-23), at the corners tt, ss_cold and ff_hot and over
+the fixed-seed mismatch samples that the rows name. Every block was
+simulated from its SPICE schematic, with junction areas and estimated wire
+loads, and nothing was extracted from a layout. The Worst column is the
+worst corner or sample. The verdict of that run was SIGNOFF OPEN: the rows
+that miss are listed in `signoff/pending` with their reasons, and the model
+row has no model yet. A start-up time of 0 means that the bias current was
+within 5 % of its final value before the supply ramp ended.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| transfer error from the best-fit line, IN swept 0 to ID, gain and offset free, before trim | at most 1.5 | 4.6112 | %FS | ff_hot code=8 | 0.079703 | 4.6112 | missed on the schematic |
+| transfer error as above, over the fixed-seed mismatch run | at most 1.5 | 9.2501 | %FS | ff_hot code=8 sample 6 | 0.061736 | 9.2501 | missed on the schematic |
+| untrimmed output offset at IN = 0, reported and not bound | no limit | 55.056 | mV | tt code=8 | 40.294 | 112.02 | measured on the schematic (stretch) |
+| DAC differential nonlinearity over the fixed-seed mismatch run | at most 0.5 | 0.23969 | LSB | ss_cold sample 2 | 0.029343 | 0.23969 | met on the schematic |
+| DAC integral nonlinearity over the fixed-seed mismatch run | at most 1 | 0.14792 | LSB | ss_cold sample 2 | 0.02977 | 0.14792 | met on the schematic |
+| input-referred current noise at 100 kHz, ID = 32 uA, IN = 10 uA, DAC included, by .noise | at most 10 | 14.434 | pA/rtHz | ss_cold | 13.608 | 14.434 | missed on the schematic |
+| input-referred current noise at 100 kHz, stretch | at most 5 | 14.434 | pA/rtHz | ss_cold | 13.608 | 14.434 | missed on the schematic (stretch) |
+| -3 dB bandwidth from IN to OUT, ID = 32 uA, IN = 10 uA | at least 2 | 2.2491 | MHz | ff_hot | 2.2491 | 2.4219 | met on the schematic |
+| supply ripple rejection from VDD to OUT at 100 kHz, ID = 32 uA, IN = 10 uA | at least 34 | 45.241 | dB | ss_cold | 45.241 | 48.999 | met on the schematic |
+| power from VDD at code 63 and IN = 63 uA | at most 2.2 | 1.3003 | mW | tt | 1.3003 | 1.3003 | met on the schematic |
+| THD at 100 kHz, 1 uA tone on 10 uA, ID = 32 uA, stretch | at most 0.25 | 0.1608 | % | tt | 0.1608 | 0.1608 | met on the schematic (stretch) |
+| OUT at code 32 and IN = ID, whole channel from power-up | at least 0.225, at most 0.275 | 0.25225 | V | tt | 0.25225 | 0.25225 | met on the schematic |
+| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, whole channel from power-up | at most 10 | 22.533 | % | ff_hot | 0.63517 | 22.533 | missed on the schematic |
+| phase margin of the regulator loop, light and heavy load | at least 45 | 78.11 | deg | ff_hot code=8 | 78.11 | 98.46 | met on the schematic |
+| time from the end of the supply ramp until the bias current is within 5% of its final value | at most 50 | 0 | us | tt | 0 | 0 | met on the schematic |
+| Verilog-A model against the transistors on the transfer sweep, codes 8 and 63 | at most 2 |  | %FS |  |  |  | not measured |
+| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, over the fixed-seed mismatch run | at most 10 | 54.459 | % | tt sample 14 | 2.0937 | 54.459 | missed on the schematic |
+
+## Benches
+
+Each bench is a plain ngspice deck in `benches/` and holds the whole channel.
+The photodiode is the kit's pd2nw junction, 2 pF at 1.2 V reverse, with the
+photocurrent across it and 1 pF of load on OUT. VREF is driven through
+10 kohm and each code pin through 1 kohm. ID always means the nominal code
+times 1 uA. Benches that start from an operating point also print VREG and
+the supply current (`vreg_v`, `idd_ua`), so a bias stuck at zero shows.
+
+| Bench | What it does | Figures |
+|---|---|---|
+| transfer | DC sweep of IN from 0 to ID in 64 steps at codes 8 and 63 | `error_pct`, `offset_mv` |
+| dac | one operating point per code, 0 to 63, by `alter` | `dnl_lsb`, `inl_lsb`, `lsb_ua`, `ika_ratio` |
+| noise | .noise at code 32, IN = 10 uA, referred to the photocurrent | `in_pa` |
+| ac | .ac from the photocurrent to OUT at the same point | `bw_mhz`, `peaking_db` |
+| psrr | .ac from VDD to OUT at 100 kHz | `psrr_db` |
+| power | power-up transient at code 63, IN = 63 uA | `power_mw` |
+| thd | 1 uA at 100 kHz on 10 uA at code 32, four periods read as a DFT | `thd_pct` |
+| channel | power-up, then codes 8, 16, 32 and 63 at IN = ID/2 and code 32 at IN = ID | `fullscale_v`, `division_pct` |
+| loop | regulator loop gain by double injection between FB and FBIN, codes 8 and 63 | `phase_margin_deg` |
+| startup | VDD and VREF ramped from 0 in 10 us, ammeter on the bias current | `settle_us` |
+
+The planted fault `tests/faults/open_startup.patch` leaves the bias
+start-up device's drain open, and the startup row must then fail at every
+corner (it reports the whole 90 us window).
+
+## Use
+
+Two commands do everything on a fresh machine:
+
+    make        # simulates the channel at the typical corner and prints its figures
+    make test   # what CI runs
+
+`make test` runs the Tcl measurement tests (`tests/all.tcl`, ending in a line
+`tcl: N passed, N failed`), then `signoff run signoff/rudiv.toml` whole, and
+prints `signoff/pending`. `.ci/run` installs what it needs and runs
+`make test`.
+
+The project needs these tools, which come with the machine: ngspice,
+tclsh with tcltest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the
+sign-off command (`signoff help`). signoff runs every bench at the typical,
+slow-cold and fast-hot corners, with fixed-seed mismatch where matching
+matters, and holds each figure to the specification. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failing item stands in `signoff/pending`, with its reason.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `cells/` | one SPICE subcircuit a block, and the top level |
+| `benches/` | ngspice decks, one a bench, and the stimulus they share |
+| `tcl/` | measurements (`measure.tcl`) and the bench posts (`post.tcl`) |
+| `tests/` | tcltest cases, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `signoff/` | the locked limits, the configuration and the pending list |
+| `doc/` | the review table (`design_review.rst`) and design notes (`notes/`) |
