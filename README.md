@@ -45,7 +45,7 @@ the same at every code. OUT at IN = ID is 0.25 V at every code.
 ## Results
 
 Every figure below comes from one run, `signoff run signoff/rudiv.toml` on
-commit e6bc34e (2026-12-23), at the corners tt, ss_cold and ff_hot and over
+commit d783e40 (2026-12-23), at the corners tt, ss_cold and ff_hot and over
 the fixed-seed mismatch samples that the rows name. Every block was
 simulated from its SPICE schematic, with junction areas and estimated wire
 loads, and nothing was extracted from a layout. The Worst column is the
