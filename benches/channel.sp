@@ -5,8 +5,9 @@ rudiv channel: division from power-up over codes 8, 16, 32 and 63
 .include cells/rudiv.spice
 .include benches/supply_ramp.inc
 .include benches/photodiode.inc
+.include benches/trim_pins.inc
 
-xdut vdd 0 vref d0 d1 d2 d3 d4 d5 out vreg rudiv
+xdut vdd 0 vref d0 d1 d2 d3 d4 d5 t0 t1 t2 t3 t4 t5 out vreg rudiv
 
 * segment edges
 .param t1 = 60u

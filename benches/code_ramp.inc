@@ -14,3 +14,4 @@ rd2 d2_source d2 1k
 rd3 d3_source d3 1k
 rd4 d4_source d4 1k
 rd5 d5_source d5 1k
+.include benches/trim_pins.inc

@@ -5,23 +5,18 @@ rudiv dac: current by code, one operating point per code
 .include benches/supply_dc.inc
 .include benches/photodiode.inc
 
-* blocks wired as rudiv, with ammeters on the two DAC outputs
-xbias vdd 0 vreg ib iref rudiv_bias
-xldo vdd 0 vref ib fb fb vreg mid rudiv_ldo
-xdac vdd 0 d0 d1 d2 d3 d4 d5 iref x_dac out_dac rudiv_dac
-vix x_dac x 0
-vika out_dac out 0
-xpair vreg 0 x rudiv_ivpair
-xcore vreg 0 mid x out rudiv_core
-Cwire_iref iref 0 40f
-Cwire_x x 0 40f
-Cwire_mid mid 0 30f
-Cwire_out out 0 40f
+* ammeters on the three DAC outputs
+.include cells/rudiv.spice
+xdut vdd 0 vref d0 d1 d2 d3 d4 d5 t0 t1 t2 t3 t4 t5 out vreg
++ ib ib fb fb xp_dac xp xn_dac xn ika_dac rudiv_probed
+vix xp_dac xp 0
+vixn xn xn_dac 0
+vika ika_dac out 0
 iin vreg out dc 0
 
 .control
 set num_threads=1
-echo "code ix ika" > dac.txt
+echo "code ix ixn ika" > dac.txt
 let code = 0
 while code < 64
   let b0 = code - 2*floor(code/2)
@@ -45,8 +40,9 @@ while code < 64
   alter vd5 dc = $&v5
   op
   let ix = i(vix)
+  let ixn = i(vixn)
   let ika = i(vika)
-  echo "$&code $&ix $&ika" >> dac.txt
+  echo "$&code $&ix $&ixn $&ika" >> dac.txt
   if code = 32
     let vreg_v = v(vreg)
     let idd_ua = -1e6*i(vvdd)

@@ -6,16 +6,9 @@ rudiv loop: regulator loop gain by a probe between FB and FBIN
 .include benches/supply_dc.inc
 .include benches/photodiode.inc
 
-* blocks wired as rudiv, with the probe in the feedback line
-xbias vdd 0 vreg ib iref rudiv_bias
-xldo vdd 0 vref ib fb fbin vreg mid rudiv_ldo
-xdac vdd 0 d0 d1 d2 d3 d4 d5 iref x out rudiv_dac
-xpair vreg 0 x rudiv_ivpair
-xcore vreg 0 mid x out rudiv_core
-Cwire_iref iref 0 40f
-Cwire_x x 0 40f
-Cwire_mid mid 0 30f
-Cwire_out out 0 40f
+.include cells/rudiv.spice
+xdut vdd 0 vref d0 d1 d2 d3 d4 d5 t0 t1 t2 t3 t4 t5 out vreg
++ ib ib fb fbin xp xp xn xn out rudiv_probed
 iin vreg out dc {in}
 
 * loop probe: series voltage and shunt current injection at FBIN

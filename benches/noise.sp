@@ -5,7 +5,7 @@ rudiv noise: input-referred current noise at 100 kHz
 .include benches/supply_dc.inc
 .include benches/photodiode.inc
 
-xdut vdd 0 vref d0 d1 d2 d3 d4 d5 out vreg rudiv
+xdut vdd 0 vref d0 d1 d2 d3 d4 d5 t0 t1 t2 t3 t4 t5 out vreg rudiv
 iin vreg out dc 10u ac 1
 
 .control

@@ -6,7 +6,7 @@ rudiv power: supply power from power-up at code 63, IN = 63 uA
 .include benches/code_ramp.inc
 .include benches/photodiode.inc
 
-xdut vdd 0 vref d0 d1 d2 d3 d4 d5 out vreg rudiv
+xdut vdd 0 vref d0 d1 d2 d3 d4 d5 t0 t1 t2 t3 t4 t5 out vreg rudiv
 iin vreg out pwl(0 0 {tramp} 0 {tramp+1u} 63u)
 
 .control

@@ -4,17 +4,11 @@ rudiv startup: bias current after the supply ramp
 .include benches/code_ramp.inc
 .include benches/photodiode.inc
 
-* blocks wired as rudiv, with an ammeter in the bias line
-xbias vdd 0 vreg ib iref rudiv_bias
-vib ib ib_ldo 0
-xldo vdd 0 vref ib_ldo fb fb vreg mid rudiv_ldo
-xdac vdd 0 d0 d1 d2 d3 d4 d5 iref x out rudiv_dac
-xpair vreg 0 x rudiv_ivpair
-xcore vreg 0 mid x out rudiv_core
-Cwire_iref iref 0 40f
-Cwire_x x 0 40f
-Cwire_mid mid 0 30f
-Cwire_out out 0 40f
+* ammeter in the bias line
+.include cells/rudiv.spice
+xdut vdd 0 vref d0 d1 d2 d3 d4 d5 t0 t1 t2 t3 t4 t5 out vreg
++ ib_bias ib_ldo fb fb xp xp xn xn out rudiv_probed
+vib ib_bias ib_ldo 0
 iin vreg out pwl(0 0 {tramp} 0 {tramp+1u} 16u)
 
 .control

@@ -5,7 +5,7 @@ rudiv thd: 1 uA tone at 100 kHz on 10 uA, code 32
 .include benches/code_ramp.inc
 .include benches/photodiode.inc
 
-xdut vdd 0 vref d0 d1 d2 d3 d4 d5 out vreg rudiv
+xdut vdd 0 vref d0 d1 d2 d3 d4 d5 t0 t1 t2 t3 t4 t5 out vreg rudiv
 iin vreg out pwl(0 0 {tramp} 0 {tramp+1u} 10u)
 itone vreg out sin(0 1u 100k 60u)
 

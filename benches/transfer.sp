@@ -7,7 +7,7 @@ rudiv transfer: IN swept from 0 to ID
 .include benches/supply_dc.inc
 .include benches/photodiode.inc
 
-xdut vdd 0 vref d0 d1 d2 d3 d4 d5 out vreg rudiv
+xdut vdd 0 vref d0 d1 d2 d3 d4 d5 t0 t1 t2 t3 t4 t5 out vreg rudiv
 iin vreg out dc 0
 
 .control

@@ -1,15 +1,25 @@
 * rudiv channel, top level
-.subckt rudiv VDD VSS VREF D0 D1 D2 D3 D4 D5 OUT VREG
-xbias VDD VSS VREG ib iref rudiv_bias
-xldo VDD VSS VREF ib fb fb VREG mid rudiv_ldo
-xdac VDD VSS D0 D1 D2 D3 D4 D5 iref x OUT rudiv_dac
-xpair VREG VSS x rudiv_ivpair
-xcore VREG VSS mid x OUT rudiv_core
+
+* the blocks, with the nets that benches probe brought out in pairs
+.subckt rudiv_probed VDD VSS VREF D0 D1 D2 D3 D4 D5 T0 T1 T2 T3 T4 T5 OUT VREG
++ IB_BIAS IB_LDO FB FBIN XP_DAC XP XN_DAC XN IKA_DAC
+xbias VDD VSS VREG IB_BIAS iref rudiv_bias
+xldo VDD VSS VREF IB_LDO FB FBIN VREG mid rudiv_ldo
+xdac VDD VSS D0 D1 D2 D3 D4 D5 T0 T1 T2 T3 T4 T5 iref XP_DAC XN_DAC IKA_DAC rudiv_dac
+xpairp VREG VSS XP rudiv_ivpair
+xpairn VREG VSS XN rudiv_ivpair
+xcore VREG VSS mid XP XN OUT rudiv_core
 
 * estimated wire loads between blocks
-Cwire_ib ib VSS 20f
+Cwire_ib IB_BIAS VSS 20f
 Cwire_iref iref VSS 40f
-Cwire_x x VSS 40f
+Cwire_xp XP VSS 40f
+Cwire_xn XN VSS 40f
 Cwire_mid mid VSS 30f
 Cwire_out OUT VSS 40f
+.ends rudiv_probed
+
+.subckt rudiv VDD VSS VREF D0 D1 D2 D3 D4 D5 T0 T1 T2 T3 T4 T5 OUT VREG
+xwired VDD VSS VREF D0 D1 D2 D3 D4 D5 T0 T1 T2 T3 T4 T5 OUT VREG
++ ib ib fb fb xp xp xn xn OUT rudiv_probed
 .ends rudiv

@@ -1,12 +1,12 @@
 * rudiv divider core, OUT = Vds2 = (IN + IKA) / (Kn v)
 
-.subckt rudiv_core VREG VSS MID X OUT
+.subckt rudiv_core VREG VSS MID XP XN OUT
 
 * triode pair
 * native for Vov1 0.6 to 0.8 V, W for Kn = 1.56 mA/V^2 (full scale 0.25 V at tt)
-XM1 D1 MID VSS VSS sky130_fd_pr__nfet_05v0_nvt w=55 l=4 ad=16 as=16 pd=110.6 ps=110.6
+XM1 D1 XN VSS VSS sky130_fd_pr__nfet_05v0_nvt w=27.5 l=4 ad=8 as=8 pd=56 ps=56
 * matched to M1
-XM2 OUT X VSS VSS sky130_fd_pr__nfet_05v0_nvt w=55 l=4 ad=16 as=16 pd=110.6 ps=110.6
+XM2 OUT XP VSS VSS sky130_fd_pr__nfet_05v0_nvt w=27.5 l=4 ad=8 as=8 pd=56 ps=56
 
 * followers
 * Vov 0.14 V at 230 uA to save headroom on G, L=2 for follower offset

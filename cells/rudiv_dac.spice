@@ -30,7 +30,7 @@ XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 
 XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum logic
 .ends rudiv_dac_inv
 
-.subckt rudiv_dac VDD VSS D0 D1 D2 D3 D4 D5 IREF X IKA
+.subckt rudiv_dac VDD VSS D0 D1 D2 D3 D4 D5 T0 T1 T2 T3 T4 T5 IREF XP XN IKA
 
 * reference diodes, 1 uA each
 XMD0 IREF IREF VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ copy of the unit source
@@ -69,6 +69,20 @@ XIA4 VDD VSS D4 Dn4 rudiv_dac_inv
 XIB4 VDD VSS Dn4 Dp4 rudiv_dac_inv
 XIA5 VDD VSS D5 Dn5 rudiv_dac_inv
 XIB5 VDD VSS Dn5 Dp5 rudiv_dac_inv
+
+* trim bit complements
+XIAT0 VDD VSS T0 Tn0 rudiv_dac_inv
+XIBT0 VDD VSS Tn0 Tp0 rudiv_dac_inv
+XIAT1 VDD VSS T1 Tn1 rudiv_dac_inv
+XIBT1 VDD VSS Tn1 Tp1 rudiv_dac_inv
+XIAT2 VDD VSS T2 Tn2 rudiv_dac_inv
+XIBT2 VDD VSS Tn2 Tp2 rudiv_dac_inv
+XIAT3 VDD VSS T3 Tn3 rudiv_dac_inv
+XIBT3 VDD VSS Tn3 Tp3 rudiv_dac_inv
+XIAT4 VDD VSS T4 Tn4 rudiv_dac_inv
+XIBT4 VDD VSS Tn4 Tp4 rudiv_dac_inv
+XIAT5 VDD VSS T5 Tn5 rudiv_dac_inv
+XIBT5 VDD VSS Tn5 Tp5 rudiv_dac_inv
 
 * X units, bit 5
 XU5_0 VDD GATE CASC x5 rudiv_dac_unit
@@ -145,6 +159,71 @@ XU1_1 VDD GATE CASC x1 rudiv_dac_unit
 * X units, bit 0
 XU0_0 VDD GATE CASC x0 rudiv_dac_unit
 
+* copy units, bit by bit as the X units
+XC5_0 VDD GATE CASC c5 rudiv_dac_unit
+XC5_1 VDD GATE CASC c5 rudiv_dac_unit
+XC5_2 VDD GATE CASC c5 rudiv_dac_unit
+XC5_3 VDD GATE CASC c5 rudiv_dac_unit
+XC5_4 VDD GATE CASC c5 rudiv_dac_unit
+XC5_5 VDD GATE CASC c5 rudiv_dac_unit
+XC5_6 VDD GATE CASC c5 rudiv_dac_unit
+XC5_7 VDD GATE CASC c5 rudiv_dac_unit
+XC5_8 VDD GATE CASC c5 rudiv_dac_unit
+XC5_9 VDD GATE CASC c5 rudiv_dac_unit
+XC5_10 VDD GATE CASC c5 rudiv_dac_unit
+XC5_11 VDD GATE CASC c5 rudiv_dac_unit
+XC5_12 VDD GATE CASC c5 rudiv_dac_unit
+XC5_13 VDD GATE CASC c5 rudiv_dac_unit
+XC5_14 VDD GATE CASC c5 rudiv_dac_unit
+XC5_15 VDD GATE CASC c5 rudiv_dac_unit
+XC5_16 VDD GATE CASC c5 rudiv_dac_unit
+XC5_17 VDD GATE CASC c5 rudiv_dac_unit
+XC5_18 VDD GATE CASC c5 rudiv_dac_unit
+XC5_19 VDD GATE CASC c5 rudiv_dac_unit
+XC5_20 VDD GATE CASC c5 rudiv_dac_unit
+XC5_21 VDD GATE CASC c5 rudiv_dac_unit
+XC5_22 VDD GATE CASC c5 rudiv_dac_unit
+XC5_23 VDD GATE CASC c5 rudiv_dac_unit
+XC5_24 VDD GATE CASC c5 rudiv_dac_unit
+XC5_25 VDD GATE CASC c5 rudiv_dac_unit
+XC5_26 VDD GATE CASC c5 rudiv_dac_unit
+XC5_27 VDD GATE CASC c5 rudiv_dac_unit
+XC5_28 VDD GATE CASC c5 rudiv_dac_unit
+XC5_29 VDD GATE CASC c5 rudiv_dac_unit
+XC5_30 VDD GATE CASC c5 rudiv_dac_unit
+XC5_31 VDD GATE CASC c5 rudiv_dac_unit
+XC4_0 VDD GATE CASC c4 rudiv_dac_unit
+XC4_1 VDD GATE CASC c4 rudiv_dac_unit
+XC4_2 VDD GATE CASC c4 rudiv_dac_unit
+XC4_3 VDD GATE CASC c4 rudiv_dac_unit
+XC4_4 VDD GATE CASC c4 rudiv_dac_unit
+XC4_5 VDD GATE CASC c4 rudiv_dac_unit
+XC4_6 VDD GATE CASC c4 rudiv_dac_unit
+XC4_7 VDD GATE CASC c4 rudiv_dac_unit
+XC4_8 VDD GATE CASC c4 rudiv_dac_unit
+XC4_9 VDD GATE CASC c4 rudiv_dac_unit
+XC4_10 VDD GATE CASC c4 rudiv_dac_unit
+XC4_11 VDD GATE CASC c4 rudiv_dac_unit
+XC4_12 VDD GATE CASC c4 rudiv_dac_unit
+XC4_13 VDD GATE CASC c4 rudiv_dac_unit
+XC4_14 VDD GATE CASC c4 rudiv_dac_unit
+XC4_15 VDD GATE CASC c4 rudiv_dac_unit
+XC3_0 VDD GATE CASC c3 rudiv_dac_unit
+XC3_1 VDD GATE CASC c3 rudiv_dac_unit
+XC3_2 VDD GATE CASC c3 rudiv_dac_unit
+XC3_3 VDD GATE CASC c3 rudiv_dac_unit
+XC3_4 VDD GATE CASC c3 rudiv_dac_unit
+XC3_5 VDD GATE CASC c3 rudiv_dac_unit
+XC3_6 VDD GATE CASC c3 rudiv_dac_unit
+XC3_7 VDD GATE CASC c3 rudiv_dac_unit
+XC2_0 VDD GATE CASC c2 rudiv_dac_unit
+XC2_1 VDD GATE CASC c2 rudiv_dac_unit
+XC2_2 VDD GATE CASC c2 rudiv_dac_unit
+XC2_3 VDD GATE CASC c2 rudiv_dac_unit
+XC1_0 VDD GATE CASC c1 rudiv_dac_unit
+XC1_1 VDD GATE CASC c1 rudiv_dac_unit
+XC0_0 VDD GATE CASC c0 rudiv_dac_unit
+
 * keep-alive units
 XK5_0 VDD GATE CASC k5 rudiv_dac_unit
 XK5_1 VDD GATE CASC k5 rudiv_dac_unit
@@ -165,18 +244,71 @@ XK1 VDD GATE CASC k1 rudiv_dac_half
 XK0 VDD GATE CASC k0 rudiv_dac_quarter
 
 * steering to X, off side to VSS
-XMSX5 X Dn5 x5 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.9 as=2.9 pd=21.4 ps=21.4 $ about 20 mV at the bit current
+XMSX5 XP Dn5 x5 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.9 as=2.9 pd=21.4 ps=21.4 $ about 20 mV at the bit current
 XMDX5 VSS Dp5 x5 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.9 as=2.9 pd=21.4 ps=21.4 $ matches its X switch
-XMSX4 X Dn4 x4 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9 $ about 20 mV at the bit current
+XMSX4 XP Dn4 x4 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9 $ about 20 mV at the bit current
 XMDX4 VSS Dp4 x4 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9 $ matches its X switch
-XMSX3 X Dn3 x3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 20 mV at the bit current
+XMSX3 XP Dn3 x3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 20 mV at the bit current
 XMDX3 VSS Dp3 x3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches its X switch
-XMSX2 X Dn2 x2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 20 mV at the bit current
+XMSX2 XP Dn2 x2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 20 mV at the bit current
 XMDX2 VSS Dp2 x2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches its X switch
-XMSX1 X Dn1 x1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small bit current
+XMSX1 XP Dn1 x1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small bit current
 XMDX1 VSS Dp1 x1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches its X switch
-XMSX0 X Dn0 x0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small bit current
+XMSX0 XP Dn0 x0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small bit current
 XMDX0 VSS Dp0 x0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches its X switch
+
+* steering to the copy mirror, off side to VSS
+XMSC5 NC Dn5 c5 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.9 as=2.9 pd=21.4 ps=21.4 $ as its X switch
+XMDC5 VSS Dp5 c5 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.9 as=2.9 pd=21.4 ps=21.4 $ matches its copy switch
+XMSC4 NC Dn4 c4 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9 $ as its X switch
+XMDC4 VSS Dp4 c4 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9 $ matches its copy switch
+XMSC3 NC Dn3 c3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as its X switch
+XMDC3 VSS Dp3 c3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches its copy switch
+XMSC2 NC Dn2 c2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as its X switch
+XMDC2 VSS Dp2 c2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches its copy switch
+XMSC1 NC Dn1 c1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as its X switch
+XMDC1 VSS Dp1 c1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches its copy switch
+XMSC0 NC Dn0 c0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as its X switch
+XMDC0 VSS Dp0 c0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches its copy switch
+
+* copy mirror, ID drawn out of XN
+* Self-biased cascodes: the input current through XRC lifts the cascode gates
+* above the mirror gate, so both bottom devices sit at the same Vds at every
+* code and the ratio does not move with the code.
+XRC NC NG VSS sky130_fd_pr__res_high_po_0p35 l=3 $ about 3 kohm, 0.19 V at 63 uA
+XMNC1 NG NC NB1 VSS sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ low Vov for XN compliance
+XMNB1 NB1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.9 as=13.9 pd=96.58 ps=96.58 $ Vov 0.2 V at 63 uA, long for flicker
+XMNC2 XN NC NB2 VSS sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matched to XMNC1
+XMNB2 NB2 NG VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.9 as=13.9 pd=96.58 ps=96.58 $ matched to XMNB1
+Cwirenc NC VSS 30f $ estimated wire load
+
+* trim sources, LSB/4 steps
+XT0 VDD GATE CASC t0 rudiv_dac_quarter
+XT1 VDD GATE CASC t1 rudiv_dac_half
+XT2_0 VDD GATE CASC t2 rudiv_dac_unit
+XT3_0 VDD GATE CASC t3 rudiv_dac_unit
+XT3_1 VDD GATE CASC t3 rudiv_dac_unit
+XT4_0 VDD GATE CASC t4 rudiv_dac_unit
+XT4_1 VDD GATE CASC t4 rudiv_dac_unit
+XT4_2 VDD GATE CASC t4 rudiv_dac_unit
+XT4_3 VDD GATE CASC t4 rudiv_dac_unit
+
+* trim magnitude into TR, off side to VSS
+XMST0 TR Tn0 t0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDT0 VSS Tp0 t0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMST1 TR Tn1 t1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDT1 VSS Tp1 t1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMST2 TR Tn2 t2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDT2 VSS Tp2 t2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMST3 TR Tn3 t3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDT3 VSS Tp3 t3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMST4 TR Tn4 t4 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDT4 VSS Tp4 t4 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* trim sign, T5 low into XP, high into XN
+XMTP XP Tp5 TR VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTN XN Tn5 TR VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cwiretr TR VSS 20f $ estimated wire load
 
 * steering to IKA, off side to VSS
 XMSK5 IKA Dn5 k5 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ OUT leaves ample headroom
@@ -192,7 +324,8 @@ XMDK1 VSS Dp1 k1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2
 XMSK0 IKA Dn0 k0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ OUT leaves ample headroom
 XMDK0 VSS Dp0 k0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches its IKA switch
 
-Cwirex X VSS 50f $ estimated wire load
+Cwirexp XP VSS 50f $ estimated wire load
+Cwirexn XN VSS 50f $ estimated wire load
 Cwireika IKA VSS 30f $ estimated wire load
 
 .ends rudiv_dac
