@@ -156,3 +156,82 @@ Second review
        over 20 fixed-seed samples at the typical corner with the same 10 %
        limit.
      - ``division_mismatch``
+
+Revision 2
+----------
+
+Revision 2 drives both gates of the triode pair from two square-law pairs
+and adds an offset trim to the DAC. It was read by a reviewer who had no
+part in it, by hand calculation from the kit's model files, and tried once
+on the first cut's devices at the typical corner. V1 to V3 come from the
+reading and V4 to V6 from the trial.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - OUT follows the DAC gate line, filtered at 30 kHz or below, which
+       starts from zero gate drive at the end of the supply ramp. With IREF
+       final only 18 to 22 us after the ramp starts, OUT is within 1 % only
+       44 to 55 us after the ramp starts. The XN copy and the trim add gate
+       capacitance to the same line.
+     - serious
+     - The startup bench prints ``out_settle_us``, the time from the end of
+       the ramp until OUT is within 1 % of its final value, and a row of
+       our own holds it at 50 us at every corner.
+     - ``out_settle``
+   * - V2
+     - At ss with res and cap low the LSB is 13 % high, and v at code 63
+       reaches 0.243 V against V - VT7 = 0.232 V, so the law bends by about
+       0.2 %. A full positive trim adds about 8.8 uA and takes XP to
+       1.02 to 1.04 V, beyond the DAC's 1.0 V compliance budget, while XN
+       falls to 0.495 V.
+     - moderate
+     - DAC compliance is budgeted to 1.06 V on XP at VDD = 1.7 V with the
+       trim at full scale, and to 0.47 V on the XN copy. The dac and
+       transfer benches run at code 63 with the trim at +31 at that
+       crossing.
+     - crossings record (``doc/crossings.md``)
+   * - V3
+     - The inner pole of the equaliser loop moves down at the lower loop
+       current, which leaves about 13 % of bandwidth margin at ss, 1.7 V,
+       85 C, where the output resistance is largest. The first cut already
+       read 1.97 MHz there.
+     - moderate
+     - The loop devices keep their current density, and the ac bench is
+       run at that crossing.
+     - ``bandwidth`` at every corner; crossings record
+   * - V4
+     - With the mirror kept at its W/L at half the current, its ratio sigma
+       rose from 0.85 to 1.09 % and the untrimmed division over 20 samples
+       fell only from 54 to 31 %.
+     - serious
+     - The core mirror is resized for a ratio sigma of at most 0.5 %, and
+       the offset trim is searched for each sample by the trim bench. The
+       untrimmed row stays as it is.
+     - ``division_mismatch`` (untrimmed) and ``trim_division``
+   * - V5
+     - The diode-side mirror cascode M5C sat 93 to 157 mV in triode at
+       ff_hot, because its gate was a fixed native shift below PG that does
+       not track \|VTp\|. Division there was still 18 %.
+     - serious
+     - The mirror cascode gates come from a replica that tracks \|VTp\|,
+       and every core device keeps 50 mV of saturation margin from IN = 0
+       to ID at codes 8 and 63 at every corner.
+     - ``division`` and ``transfer_error`` at ff_hot; margin table in
+       ``doc/notes/core-margins.md``
+   * - V6
+     - The XN copy mirror of the trial added 2.3 pA/rtHz and a code-dependent
+       error of a few percent (division 2.4 % at tt).
+     - moderate
+     - The XN copy is a cascoded mirror at lower gm and longer L, with the
+       same ratio at every code. The dac bench judges the copy's DNL and INL
+       beside ID's and prints its ratio spread over the codes.
+     - ``noise``; ``division`` at tt; ``dac_dnl`` and ``dac_inl`` on the
+       copy

@@ -13,34 +13,60 @@ current-mode divider (W. Liu, S.-I. Liu and S.-K. Wei, "CMOS Current-Mode
 Divider and Its Applications", IEEE Transactions on Circuits and Systems II,
 section II). A matched native triode pair has its drain-source voltages held
 equal by a follower pair, so the Vds-squared terms cancel in the difference
-current, which carries IN. A square-law NMOS pair turns ID into the gate
-difference v of the triode pair. The keep-alive current ID/4 keeps the
-followers conducting at IN = 0, and because it scales with ID its offset is
-the same at every code. OUT at IN = ID is 0.25 V at every code.
+current, which carries IN. Two identical square-law NMOS pairs turn ID into
+the gate difference of the triode pair: ID flows into the node XP of the
+first pair and a matched copy of ID is drawn out of the node XN of the
+second, so XP = VREG/2 + v and XN = VREG/2 - v. M2's gate sits on XP and
+M1's on XN, so the gate difference is 2v and M1's overdrive falls as the
+code rises, which keeps the current that the core carries per unit of
+signal low. The keep-alive current ID/4 keeps the followers conducting at
+IN = 0, and because it scales with ID its offset is the same at every code.
+OUT at IN = ID is 0.25 V at every code.
+
+The remaining error of the gate difference (mirror ratio, threshold
+offsets of the pairs) is one offset on 2v, equal at every code. A 6-bit
+offset trim removes it: T5 picks XP (low) or XN (high), and T0 to T4 add
+a current of 0.25 uA per step into that node, so one step moves the gate
+difference by about 0.8 mV and the range is about +-25 mV. The trim is set
+once at test, at the typical corner.
 
 ## Block diagram
 
 ```
- VDD ──┬──────────────┬──────────────────────────┐
-       │              │                          │
-  rudiv_bias ──IB──> rudiv_ldo ──VREG 1.5 V──┬───┼──────────────┐
-   │    beta          │  MID = VREG/2        │   │              │
-   │    multiplier    │                      │   │         photodiode
-   │               VREF 1.2 V           rudiv_ivpair        (IN)
-   IREF 8 uA                                 │ X            │
-   │                                         │              │
-  rudiv_dac ──ID = code x 1 uA──> X ──> rudiv_core <── MID  │
-   D0..D5    └─IKA = ID/4 ─────────────────> OUT <──────────┘
+ VDD ──┬───────────────┬──────────────────────────────────┐
+       │               │                                  │
+  rudiv_bias ──IB──> rudiv_ldo ──VREG 1.5 V──┬────────┬───┼──────────┐
+   │    beta           │  MID = VREG/2       │        │   │          │
+   │    multiplier  VREF 1.2 V         rudiv_ivpair rudiv_ivpair  photodiode
+   IREF 8 uA                                 │ XP     │ XN          (IN)
+   │                                         │        │             │
+  rudiv_dac ──ID──────────────────────────> XP        │             │
+   D0..D5  ──copy of ID drawn out of──────────────── XN             │
+   T0..T5  ──trim into XP or XN                                     │
+           └─IKA = ID/4 ─────────────> rudiv_core (M1 on XN, M2 on XP)
+                                              OUT <─────────────────┘
 ```
 
 | Cell | Ports | Function |
 |---|---|---|
 | `rudiv_bias` | VDD VSS VREG IB IREF | beta-multiplier bias with start-up; IREF sinks 8 uA made from VREG across res_high_po |
 | `rudiv_ldo` | VDD VSS VREF IB FB FBIN VREG MID | two-stage Miller regulator, VREG = VREF / 0.8, MID = VREG / 2 |
-| `rudiv_dac` | VDD VSS D0..D5 IREF X IKA | cascoded PMOS current-steering DAC, ID into X and ID/4 into OUT |
-| `rudiv_ivpair` | VREG VSS X | square-law pair M7/M8, v = X - VREG/2 = ID / (2 K7 (V - VT7)) |
-| `rudiv_core` | VREG VSS MID X OUT | triode pair M1/M2, follower pair and mirror |
-| `rudiv` | VDD VSS VREF D0..D5 OUT VREG | top level, wiring only |
+| `rudiv_dac` | VDD VSS D0..D5 T0..T5 IREF XP XN IKA | cascoded PMOS current-steering DAC: ID into XP, a copy of ID out of XN, ID/4 into OUT, the offset trim |
+| `rudiv_ivpair` | VREG VSS X | square-law pair, v = X - VREG/2 = ID / (2 K7 (V - VT7)); used twice, on XP and on XN |
+| `rudiv_core` | VREG VSS MID XP XN OUT | triode pair M1/M2, follower pair, cascoded mirror with its replica bias, start-up |
+| `rudiv` | VDD VSS VREF D0..D5 T0..T5 OUT VREG | top level, wiring only (`rudiv_probed` holds the wiring with the nets that benches probe brought out) |
+
+### Pins of the top level
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.7 to 1.9 V |
+| VREF | input | 1.2 V reference for the regulator |
+| D0..D5 | input | code of ID, 1 uA an LSB, guaranteed from 8 to 63 |
+| T0..T4 | input | trim magnitude, 0.25 uA a step |
+| T5 | input | trim sign: low into XP (raises the gate difference), high into XN |
+| OUT | output | photodiode anode, OUT = k (IN + ID/4) / ID |
+| VREG | output | 1.5 V rail, photodiode cathode |
 
 ## Results
 
