@@ -5,7 +5,7 @@ package provide rudiv::measure 1.0
 
 namespace eval ::measure {
     namespace export readTable column lineFit transferError dacLinearity \
-        settleTime phaseMargin spreadPct
+        settleTime phaseMargin spreadPct simulatorErrors printedValues trimSearch
 }
 
 # Table written by ngspice's wrdata with wr_vecnames and wr_singlescale set.
@@ -258,4 +258,108 @@ proc ::measure::spreadPct {values} {
     set low [tcl::mathfunc::min {*}$values]
     set high [tcl::mathfunc::max {*}$values]
     return [expr {100.0 * ($high - $low) / $mean}]
+}
+
+# Lines that make a simulator log worthless
+proc ::measure::simulatorErrors {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error\M|fatal\M)|simulation\(s\) aborted|timestep too small|no such vector|is not available|no such command|undefined parameter|unable to open} $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    return $found
+}
+
+# Numbers that ngspice printed as "name = number", in the order asked for.
+# A name printed twice keeps its last value.
+proc ::measure::printedValues {text names} {
+    set errors [simulatorErrors $text]
+    if {[llength $errors] > 0} {
+        error "simulator: [lindex $errors 0]"
+    }
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([^\s=]+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict set found [string tolower $name] $value
+        }
+    }
+    set values {}
+    foreach name $names {
+        set key [string tolower $name]
+        if {![dict exists $found $key]} {
+            error "the simulator printed no value of $name"
+        }
+        set value [dict get $found $key]
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                || [string match -nocase *inf* $value]} {
+            error "$name = '$value' is not a number"
+        }
+        lappend values [expr {double($value)}]
+    }
+    return $values
+}
+
+# One error of the trim search, each code simulated once
+proc ::measure::trimError {evaluate seenName code} {
+    upvar 1 $seenName seen
+    if {![dict exists $seen $code]} {
+        set value [{*}$evaluate $code]
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                || [string match -nocase *inf* $value]} {
+            error "trim search: the error at code $code is '$value', not a number"
+        }
+        dict set seen $code [expr {double($value)}]
+    }
+    return [dict get $seen $code]
+}
+
+# Successive approximation of a signed trim code, sign first, then the
+# magnitude from its top bit. evaluate is a command prefix that takes a code
+# and returns an error that moves monotonically with it; the code whose
+# error is nearest zero is returned. When the error has the same sign at both
+# ends of the range, the search reports crossed 0 and the better end.
+proc ::measure::trimSearch {evaluate {range 31}} {
+    set bits {}
+    for {set bit 1} {$bit <= $range} {set bit [expr {2 * $bit}]} {
+        set bits [linsert $bits 0 $bit]
+    }
+    if {$range < 1 || [tcl::mathop::+ {*}$bits] != $range} {
+        error "trim search: range $range is not a whole number of bits"
+    }
+    set seen {}
+
+    # ends of the range
+    set low [trimError $evaluate seen -$range]
+    set high [trimError $evaluate seen $range]
+    if {($low > 0.0 && $high > 0.0) || ($low < 0.0 && $high < 0.0)} {
+        set code [expr {abs($low) <= abs($high) ? -$range : $range}]
+        return [dict create code $code residual [dict get $seen $code] crossed 0 \
+            evaluations [dict size $seen]]
+    }
+    set rising [expr {$high >= $low ? 1.0 : -1.0}]
+
+    # sign: the crossing lies on the side where the error changes sign
+    set below [expr {$rising * [trimError $evaluate seen 0] <= 0.0}]
+    set direction [expr {$below ? 1 : -1}]
+
+    # magnitude, keeping each bit that leaves the error on the side of code 0
+    set magnitude 0
+    foreach bit $bits {
+        set trial [expr {$direction * ($magnitude + $bit)}]
+        if {($rising * [trimError $evaluate seen $trial] <= 0.0) == $below} {
+            incr magnitude $bit
+        }
+    }
+
+    # the last code before the crossing or the first past it
+    set code [expr {$direction * $magnitude}]
+    if {$magnitude < $range} {
+        set next [expr {$direction * ($magnitude + 1)}]
+        if {abs([trimError $evaluate seen $next]) < abs([dict get $seen $code])} {
+            set code $next
+        }
+    }
+    return [dict create code $code residual [dict get $seen $code] crossed 1 \
+        evaluations [dict size $seen]]
 }

@@ -269,3 +269,107 @@ test readTable-empty {an empty file fails} -body {
 test column-missing {an absent column fails} -body {
     measure::column [measure::readTable [file join $caseDir transfer_good.txt]] current
 } -returnCodes error -match glob -result {no column 'current'*}
+
+# trim search: the error is a line through a chosen zero, so the code found
+# is the nearest whole code, on either side of zero and for either slope
+
+proc trimLine {slope zero code} {
+    expr {$slope * ($code - $zero)}
+}
+
+proc trimCounted {slope zero code} {
+    incr ::trimCalls
+    trimLine $slope $zero $code
+}
+
+test trimSearch-positive {a zero at +7.3 on a falling error gives +7} -body {
+    set result [measure::trimSearch [list trimLine -2e-3 7.3]]
+    list [dict get $result code] [dict get $result crossed] \
+        [near [dict get $result residual] 0.6e-3 1e-12]
+} -result {7 1 1}
+
+test trimSearch-negative {a zero at -12.6 on a falling error gives -13} -body {
+    set result [measure::trimSearch [list trimLine -2e-3 -12.6]]
+    list [dict get $result code] [near [dict get $result residual] 0.8e-3 1e-12]
+} -result {-13 1}
+
+test trimSearch-rising {a rising error is searched the same way} -body {
+    list [dict get [measure::trimSearch [list trimLine 1e-3 7.6]] code] \
+        [dict get [measure::trimSearch [list trimLine 1e-3 -12.4]] code] \
+        [dict get [measure::trimSearch [list trimLine 1e-3 0.2]] code] \
+        [dict get [measure::trimSearch [list trimLine 1e-3 -0.2]] code]
+} -result {8 -12 0 0}
+
+test trimSearch-ends {zeros near both ends of the range} -body {
+    list [dict get [measure::trimSearch [list trimLine -1e-3 30.8]] code] \
+        [dict get [measure::trimSearch [list trimLine -1e-3 -30.8]] code] \
+        [dict get [measure::trimSearch [list trimLine -1e-3 31]] code]
+} -result {31 -31 31}
+
+test trimSearch-every {every code from -31 to +31 is found} -body {
+    set wrong {}
+    for {set zero -31} {$zero <= 31} {incr zero} {
+        set found [dict get [measure::trimSearch [list trimLine -1e-3 [expr {$zero + 0.1}]]] code]
+        if {$found != $zero} {
+            lappend wrong "$zero:$found"
+        }
+    }
+    set wrong
+} -result {}
+
+test trimSearch-cost {at most nine simulations} -body {
+    set ::trimCalls 0
+    set result [measure::trimSearch [list trimCounted -1e-3 -21.3]]
+    list [dict get $result code] [expr {$::trimCalls <= 9}] \
+        [expr {[dict get $result evaluations] == $::trimCalls}]
+} -result {-21 1 1}
+
+test trimSearch-never {an error that never crosses zero stops at the nearer end} -body {
+    set rising [measure::trimSearch [list trimLine 1e-3 -50]]
+    set falling [measure::trimSearch [list trimLine -1e-3 50]]
+    list [dict get $rising code] [dict get $rising crossed] \
+        [dict get $falling code] [dict get $falling crossed]
+} -result {-31 0 31 0}
+
+test trimSearch-garbled {an error that is not a number fails} -body {
+    measure::trimSearch [list apply {{code} {return 1.2.3}}]
+} -returnCodes error -match glob -result {*'1.2.3', not a number*}
+
+test trimSearch-nan {an error of nan fails} -body {
+    measure::trimSearch [list apply {{code} {return nan}}]
+} -returnCodes error -match glob -result {*not a number*}
+
+# printed values
+
+set printedGood {ngspice 4 -> print v(out) i(vvdd)
+v(out) = 1.5225755225e-01
+i(vvdd) = -4.639556682e-04
+@@done}
+
+test printedValues-good {values come back in the order asked} -body {
+    measure::printedValues $printedGood {i(vvdd) v(out)}
+} -result {-0.0004639556682 0.15225755225}
+
+test printedValues-missing {a value that was not printed fails} -body {
+    measure::printedValues $printedGood {v(out) v(vreg)}
+} -returnCodes error -match glob -result {*no value of v(vreg)*}
+
+test printedValues-garbled {a garbled number fails} -body {
+    measure::printedValues "v(out) = 1.52257e-0x\n" {v(out)}
+} -returnCodes error -match glob -result {*is not a number*}
+
+test printedValues-nan {a nan fails} -body {
+    measure::printedValues "v(out) = nan\n" {v(out)}
+} -returnCodes error -match glob -result {*is not a number*}
+
+test printedValues-error {a simulator error fails even beside a value} -body {
+    measure::printedValues "Error: no convergence in op\nv(out) = 1.5e-01\n" {v(out)}
+} -returnCodes error -match glob -result {simulator: Error: no convergence*}
+
+test printedValues-stale {a vector that the op did not make fails} -body {
+    measure::printedValues "Warning from checkvalid: vector out is not available or has zero length.\n" {v(out)}
+} -returnCodes error -match glob -result {simulator:*not available*}
+
+test printedValues-empty {no output at all fails} -body {
+    measure::printedValues "" {v(out)}
+} -returnCodes error -match glob -result {*no value of v(out)*}
