@@ -1,4 +1,9 @@
 rudiv thd: 1 uA tone at 100 kHz on 10 uA, code 32
+* We read four whole periods from 160 to 200 us, after the DAC gate line and
+* MID have settled from power-up, because their drift leaks into every
+* harmonic. Read from 70 us, OUT still drifted by up to 140 uV a period at tt
+* and the figure came out 0.118 % against 0.047 % settled. From 160 us the
+* drift is under 0.15 uV a period at tt, ss_cold and ff_hot.
 .param code = 32
 .include cells/rudiv.spice
 .include benches/supply_ramp.inc
@@ -12,8 +17,8 @@ itone vreg out sin(0 1u 100k 60u)
 .control
 set num_threads=1
 save v(out) v(vreg)
-* four whole periods after 70 us, read as a DFT on the tone's harmonics
-tran 20n 110u 70u 20n
+* four whole periods, read as a DFT on the tone's harmonics
+tran 20n 200u 160u 20n
 linearize v(out)
 let samples = length(time) - 1
 let t = time[0,samples-1]

@@ -55,7 +55,7 @@ proc ::trim::send {commands} {
     set text {}
     while {1} {
         if {[gets $pipe line] < 0} {
-            error "ngspice ended before answering '[lindex $commands end]'"
+            error "ngspice ended early: [lindex [split [string trim $text] \n] end]"
         }
         puts $log $line
         if {[string trim $line] eq "@@trim-done"} {
@@ -111,7 +111,10 @@ proc ::trim::main {} {
     cd $folder
     set pipe [open |[list ngspice -p $deck 2>@1] r+]
     fconfigure $pipe -buffering line
-    send {}
+    set errors [measure::simulatorErrors [send {}]]
+    if {[llength $errors] > 0} {
+        error "ngspice could not load the deck: [lindex $errors 0]"
+    }
 
     set search [measure::trimSearch ::trim::codeError]
     set trim [dict get $search code]
