@@ -11,6 +11,13 @@ BENCH_PATTERN := $(subst $(eval) ,|,$(strip $(BENCHES)))
 # a run that printed its figures, as signoff sim lists them
 FIGURES := [a-z_][a-z0-9_]*=[^,]*(, [a-z_][a-z0-9_]*=[^,]*)*( and [0-9]+ more)?
 
+# each block's shortest bench: bias, regulator, DAC, square-law pairs and
+# core, whole channel
+CROSSINGS := crossings/rudiv.toml
+BLOCK_BENCHES := startup loop dac transfer channel
+CROSSING_RUNS := ss_1v7_85 ff_1v9_m20 ff_1v7_85 tt_rc_high tt_rc_low \
+	ss_cold_rc_low ff_hot_rc_high ss_cold_rc_low_trim
+
 .PHONY: all sim test tcl-test signoff pending crossings clean
 
 all: sim
@@ -37,6 +44,30 @@ sim:
 	if [ $$status -eq 1 ]; then \
 		echo "make sim: every simulation ran; the rows marked missed are open"; \
 	fi
+
+# Temperature and supply crossings come from the CI corners by --at, and the
+# res and cap swaps from the corners of crossings/rudiv.toml. Every run is
+# made and recorded even when an earlier one fails.
+crossings:
+	@rm -rf build/crossings; mkdir -p build/crossings
+	@crossing() { \
+		name=$$1; shift; \
+		echo "== $$name: signoff sim $(CROSSINGS) $$* --samples 0"; \
+		signoff sim $(CROSSINGS) "$$@" --samples 0 -j $(JOBS) | tee build/crossings/$$name.log; \
+		echo "exit $${PIPESTATUS[0]}" >> build/crossings/$$name.log; \
+	}; \
+	crossing ss_1v7_85 $(BLOCK_BENCHES) ac --corner ss_cold --at temp=85; \
+	crossing ff_1v9_m20 $(BLOCK_BENCHES) --corner ff_hot --at temp=-20; \
+	crossing ff_1v7_85 $(BLOCK_BENCHES) --corner ff_hot --at vdd=1.7; \
+	crossing tt_rc_high $(BLOCK_BENCHES) --corner tt_rc_high; \
+	crossing tt_rc_low $(BLOCK_BENCHES) --corner tt_rc_low; \
+	crossing ss_cold_rc_low $(BLOCK_BENCHES) --corner ss_cold_rc_low; \
+	crossing ff_hot_rc_high $(BLOCK_BENCHES) --corner ff_hot_rc_high; \
+	crossing ss_cold_rc_low_trim dac transfer --corner ss_cold_rc_low --at code=63 --at trim=31; \
+	tclsh crossings/record.tcl build/crossings $(CROSSING_RUNS) > build/crossings/record.md; \
+	status=$$?; \
+	echo "make crossings: record in build/crossings/record.md"; \
+	exit $$status
 
 test: tcl-test signoff pending
 
