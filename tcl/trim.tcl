@@ -18,7 +18,7 @@ proc ::trim::setting {name} {
     return $::env($name)
 }
 
-# the bench deck with the header and cells ahead of it, includes made whole
+# the bench deck behind the header and cells, with absolute includes
 proc ::trim::writeDeck {folder} {
     variable root
     set channel [open [file join $root benches trim.sp] r]
