@@ -4,7 +4,7 @@ The trim bench finds each sample's offset trim as the test program will, by oper
 
 One ngspice runs in pipe mode for each sample and the code, trim and IN sources are changed by `alter`, so the netlist is read once and the sample's mismatch stays as drawn. The vectors of each operating point are destroyed before the next one, so a failed point can never return the previous point's values. A sample takes about 13 s of CPU time.
 
-When the difference has the same sign at both ends, the search stops at the nearer end and prints `trim_crossed = 0`. `residual_mv` is the difference left at the code found. It should stay within about half a step, which is 0.8 mV at tt.
+When the difference has the same sign at both ends, the search stops at the nearer end and prints `trim_crossed = 0`. `residual_mv` is the difference left at the code found. One step moves it by about 2 mV at tt, so it should stay within about 1 mV.
 
 | Figure | Meaning |
 |---|---|
