@@ -1,17 +1,73 @@
 # rudiv: simulate, test and sign off
 
+SHELL := /bin/bash
 CONFIG := signoff/rudiv.toml
-TT_BENCHES := channel transfer ac noise psrr power
+JOBS ?= 2
 
-.PHONY: all sim test tcl-test signoff pending clean
+# every [[bench]] of the configuration, in its order
+BENCHES := $(shell awk '/^\[\[/ {bench = ($$0 == "[[bench]]")} bench && $$1 == "name" {gsub(/"/, "", $$3); print $$3}' $(CONFIG))
+BENCH_PATTERN := $(subst $(eval) ,|,$(strip $(BENCHES)))
+
+# a run that printed its figures, as signoff sim lists them
+FIGURES := [a-z_][a-z0-9_]*=[^,]*(, [a-z_][a-z0-9_]*=[^,]*)*( and [0-9]+ more)?
+
+# each block's shortest bench: bias, regulator, DAC, square-law pairs and
+# core, whole channel
+CROSSINGS := crossings/rudiv.toml
+BLOCK_BENCHES := startup loop dac transfer channel
+CROSSING_RUNS := ss_1v7_85 ff_1v9_m20 ff_1v7_85 tt_rc_high tt_rc_low \
+	ss_cold_rc_low ff_hot_rc_high ss_cold_rc_low_trim
+
+.PHONY: all sim test tcl-test signoff pending crossings clean
 
 all: sim
 
-# the channel's figures at the typical corner, no mismatch
+# Every bench at the typical corner, no mismatch. signoff sim exits 1 both
+# for a missed row and for a failed run, so the log is read to tell them
+# apart: a run that failed has no figure list, and its rows are not measured.
 sim:
-	@for bench in $(TT_BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
-	done
+	@mkdir -p build
+	@status=0; \
+	set -o pipefail; \
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) | tee build/sim.log || status=$$?; \
+	if [ $$status -gt 1 ]; then \
+		echo "make sim: signoff sim stopped with exit code $$status"; exit 1; \
+	fi; \
+	failed=$$(grep -E '^($(BENCH_PATTERN)) tt[^:]*: ' build/sim.log | grep -vE ': $(FIGURES)$$'; \
+		grep -E '^row [^,]+, not measured' build/sim.log); \
+	for bench in $(BENCHES); do \
+		grep -qE "^$$bench tt[^:]*: " build/sim.log || failed="$$failed"$$'\n'"$$bench printed nothing"; \
+	done; \
+	if [ -n "$$failed" ]; then \
+		echo "make sim: a simulation failed:"; echo "$$failed" | sed '/^$$/d'; exit 1; \
+	fi; \
+	if [ $$status -eq 1 ]; then \
+		echo "make sim: every simulation ran; the rows marked missed are open"; \
+	fi
+
+# Temperature and supply crossings come from the CI corners by --at, and the
+# res and cap swaps from the corners of crossings/rudiv.toml. Every run is
+# made and recorded even when an earlier one fails.
+crossings:
+	@rm -rf build/crossings; mkdir -p build/crossings
+	@crossing() { \
+		name=$$1; shift; \
+		echo "== $$name: signoff sim $(CROSSINGS) $$* --samples 0"; \
+		signoff sim $(CROSSINGS) "$$@" --samples 0 -j $(JOBS) | tee build/crossings/$$name.log; \
+		echo "exit $${PIPESTATUS[0]}" >> build/crossings/$$name.log; \
+	}; \
+	crossing ss_1v7_85 $(BLOCK_BENCHES) ac --corner ss_cold --at temp=85; \
+	crossing ff_1v9_m20 $(BLOCK_BENCHES) --corner ff_hot --at temp=-20; \
+	crossing ff_1v7_85 $(BLOCK_BENCHES) --corner ff_hot --at vdd=1.7; \
+	crossing tt_rc_high $(BLOCK_BENCHES) --corner tt_rc_high; \
+	crossing tt_rc_low $(BLOCK_BENCHES) --corner tt_rc_low; \
+	crossing ss_cold_rc_low $(BLOCK_BENCHES) --corner ss_cold_rc_low; \
+	crossing ff_hot_rc_high $(BLOCK_BENCHES) --corner ff_hot_rc_high; \
+	crossing ss_cold_rc_low_trim dac transfer --corner ss_cold_rc_low --at code=63 --at trim=31; \
+	tclsh crossings/record.tcl build/crossings $(CROSSING_RUNS) > build/crossings/record.md; \
+	status=$$?; \
+	echo "make crossings: record in build/crossings/record.md"; \
+	exit $$status
 
 test: tcl-test signoff pending
 
