@@ -26,9 +26,10 @@ XM4C G G F4 VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1.5 ad=29 as=29 pd=200.58 ps
 XM5 P5 PG VREG VREG sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58
 * matched to M5
 XM6 P6 PG VREG VREG sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58
-* wide for low Vdsat, the stack needs both devices saturated on Vsg5 alone at ff_hot
-XM5C PG VBP P5 VREG sky130_fd_pr__pfet_01v8_lvt w=400 l=1 ad=116 as=116 pd=800.58 ps=800.58
-XM6C G VBP P6 VREG sky130_fd_pr__pfet_01v8_lvt w=400 l=1 ad=116 as=116 pd=800.58 ps=800.58
+* wide for low Vdsat, since the stack has only Vsg5 at ff_hot
+* L=1.25 for gain against the PG to G difference, which sets the systematic ratio error
+XM5C PG VBP P5 VREG sky130_fd_pr__pfet_01v8_lvt w=500 l=1.25 ad=145 as=145 pd=1000.58 ps=1000.58
+XM6C G VBP P6 VREG sky130_fd_pr__pfet_01v8_lvt w=500 l=1.25 ad=145 as=145 pd=1000.58 ps=1000.58
 
 * cascode gate bias
 * A tenth of the mirror current is turned by M12/M13 into a replica of the
@@ -39,7 +40,7 @@ XM11 NCOPY PG VREG VREG sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40
 XM12 NCOPY NCOPY VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM13 VBP NCOPY VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to M12
 XM14 RTOP VBP VREG VREG sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM15 VBP VBP RTOP VREG sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ M5C at a tenth
+XM15 VBP VBP RTOP VREG sky130_fd_pr__pfet_01v8_lvt w=50 l=1.25 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ M5C at a tenth
 
 * start-up
 * The loop also rests with no current, G near VSS and OUT carried by M2 alone.
