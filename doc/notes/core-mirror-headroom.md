@@ -1,24 +1,26 @@
 # Mirror headroom in the divider core
 
-The PMOS mirror M5/M6 is a cascoded diode: M5C's drain is the mirror gate PG, and the cascode gate VBP sits one native Vgs (M10) below PG. The follower drains are held together by native self-cascodes (M3C, M4C) whose common gate is G, so M4C costs no headroom.
+The PMOS mirror M5/M6 is a cascoded diode: M5C's drain is the mirror gate PG, so PG sits one Vsg5 below VREG and the stack M5 plus M5C has to fit into Vsg5 alone. The follower drains are held together by native self-cascodes (M3C, M4C) whose common gate is G, so M4C costs no headroom. The cascode gate VBP comes from a replica branch. M11 copies a tenth of the mirror current, M12/M13 turn it round, and it flows through M15 (M5C at a tenth) on top of M14, which sits in triode and stands in for M5. VBP therefore follows |VTp|, the cascode's body effect and the mirror's overdrive over the whole sweep, and M14's width sets how the stack's spare voltage is shared between M5 and M5C.
 
-We first tried an NMOS level shifter from M3's drain to PG. It raised M3's drain, but it put M5C into triode at tt, and the loop through the level shifter has a second pole at PG (about 2.5 pF against 1 mS), so it needed around 15 pF on M3's drain to be stable. The cascoded diode has one pole and clears ss_cold, because full scale there is only 0.20 V.
+## Why a replica
 
-## Budget at ss_cold
+The first cut set VBP one native Vgs (M10 into a res_high_po load) below PG. That shift does not follow the PMOS threshold. At ff_hot, where pfet_01v8_lvt has |VT| near 0.27 V, Vsg5 is only 0.28 V at code 63 and IN = 0, and the fixed shift of about 0.44 V put M5C 59 to 157 mV into triode (first cut and the first Revision 2 wiring alike). The systematic mirror error reached 2.3 % at code 8 and 4.1 % at code 63 there, which is what made the division at ff_hot 18 to 22 %. Resizing M10 only moved the problem into M5.
 
-Code 63, IN = ID, VREG = 1.5 V, operating point of the schematic.
+## The stack at ff_hot
 
-| Device | Vds (V) | Vdsat (V) |
+The spare voltage of the stack is Vsg5 - Vdsat5 - Vdsat5C, and at ff_hot it is about 130 mV at every point of the sweep. Two things make it that large. M5C is wide (W/L = 400), so its Vdsat stays between 90 and 170 mV, and M5 runs at L = 2, where Vdsat grows more slowly than Vsg with current. M14's width decides the split:
+
+| M14 W (um) | M5 at ff_hot (mV) | M5C at ff_hot (mV) |
 |---|---|---|
-| M1, M2 | 0.203 | 0.61 |
-| M3, M4 | 0.191 | 0.116 |
-| M3C | 0.288 | 0.271 |
-| M5 | 0.308 | 0.168 |
-| M5C | 0.508 | 0.164 |
-| M6C | 0.324 | 0.166 |
+| 3 | 122 | -57 |
+| 5.5 | 71 | 52 |
+| 6 | 64 | 68 |
+| 12 | -22 | 128 |
 
-M3C is the tight device, with 17 mV to spare at the nominal LSB. A 20 % high LSB at ss_cold will take it out of saturation at the top of the sweep.
+We use 6 um, which leaves both devices between 62 and 82 mV at every corner. At ss_cold and tt M5C keeps 290 to 500 mV, because the replica only holds M5's Vds.
 
-## ff_hot
+## The NMOS side at ss_cold
 
-The cascoded diode does not fit at ff_hot. At IN = 0 the mirror carries only about 64 uA, so Vsg5 is 0.37 V (pfet_01v8_lvt VT is 0.27 V there), and M5 and M5C together need about 0.30 V plus margin. With VBP 0.37 V below PG, M5C sits at 0.10 V against a saturation voltage of 0.16 V and the mirror error reaches 1 %. A smaller shift (a wider M10 at lower current) pushes M5 into triode instead, and every variant gave 7 to 8 %FS of transfer error at code 8. The shift would have to track the PMOS threshold (about 0.2 V at ff_hot, 0.3 V at tt), or the mirror must run at a higher minimum current. This is not solved yet.
+At ss_cold the tight device is M3C, whose margin is PG - G plus the native's own Vgs - Vdsat (about 0.2 V at ss_cold). PG is low there because |VTp| is 0.65 V, and G is high because the lvt followers carry up to 117 uA. M3C keeps 65 mV at code 8 and IN = ID. A narrower M5 (150 um instead of 200 um) would improve noise and bandwidth slightly but leaves M3C at 36 mV, and 120 um leaves 10 mV.
+
+The full table of margins is in the note on saturation margins of the core.
