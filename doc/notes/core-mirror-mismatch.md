@@ -1,16 +1,28 @@
 # Mismatch of the core at code 8
 
-The code-8 gain is very sensitive to the ratio error e of the mirror M6/M5. The error adds e x I1 to the signal current, and I1 is roughly Kn Vov1 OUT, so the gain moves by e x Vov1/v, which is 28 e at code 8 (v = 25 mV) and 3.5 e at code 63. VT mismatch of M1/M2, M3/M4 and M7/M8 moves the gain by dVT/v, 4 % per mV at code 8.
+The code-8 gain is sensitive to the ratio error e of the mirror M6/M5. The error adds e x I1 to the signal current, and with both triode gates driven I1 / (IN + IKA) is about Vov1/vg, which is 13 at code 8 (vg = 51 mV at tt) and about 1.2 at code 63. A ratio error of 1 % therefore moves the code-8 gain by about 13 %, against 28 % in the first cut. Part of e x I1 grows with OUT squared, so e also bends the line.
 
-In 20 fixed-seed samples at tt the pairs drew the following, at code 8 and IN = ID/2.
+## Mirror ratio
 
-| Pair | Sigma | Gain sigma at code 8 |
-|---|---|---|
-| M6/M5 current ratio | 0.92 % | about 26 % |
-| M2/M1 VT | 0.45 mV | about 1.8 % |
-| M8/M7 VT | 0.39 mV | about 1.6 % |
-| M4/M3 VT | 0.35 mV | about 1.4 % |
+M5/M6 are 200/2 um. The kit draws pfet_01v8_lvt mismatch as a VT offset of 10.9 mV um / sqrt(WL), and the ratio of the pair alone at 47 uA has a sigma of 0.95 % in 60 draws. In the circuit the mirror devices keep only about 65 mV of Vds - Vdsat, which lowers their sensitivity to VT, and the ratio I(M6)/I(M5) read from operating points at IN = ID/2 over 40 fixed seeds at tt (commit 5ff48f1) gives the following.
 
-OUT at IN = ID/2 and code 8 spread from 0.078 to 0.248 V around the nominal 0.153 V (33 % rms), and the transfer error reached 7.8 %FS, because a large e also bends the line. At code 63 the spread is 4.4 % rms and the worst transfer error is 0.45 %FS.
+| Code | Ratio sigma, 40 seeds | Ratio sigma, seeds 1 to 20 | Mean |
+|---|---|---|---|
+| 8 | 0.65 % | 0.63 % | +0.08 % |
+| 16 | 0.67 % | 0.65 % | +0.10 % |
+| 32 | 0.70 % | 0.68 % | +0.12 % |
+| 63 | 0.76 % | 0.74 % | +0.16 % |
 
-Reaching a few percent at code 8 needs sigma(e) near 0.1 %, which is about 100 times the mirror area at the same overdrive. That area puts the PG pole far below the 40 MHz that the bandwidth row needs, and the overdrive cannot rise because of the headroom at ss_cold. The mirror therefore has to be trimmed, chopped or taken out of the signal path.
+This misses the 0.5 % of the transfer budget. A mirror with 0.5 % puts the PG pole low enough to take the bandwidth under 2 MHz (see the note on mirror area against bandwidth).
+
+## Over 20 samples at tt
+
+Both runs are `signoff sim --samples 20` at tt on commit 5ff48f1, before trim.
+
+| Figure | Least | Mean | Greatest | Greatest, first cut |
+|---|---|---|---|---|
+| transfer error at code 8 (%FS) | 0.029 | 0.28 | 0.88 (sample 9) | 7.8 |
+| transfer error at code 63 (%FS) | 0.18 | 0.23 | 0.30 | 0.45 |
+| untrimmed division (%) | 1.06 | 8.7 | 22.4 (sample 9) | 54 |
+
+The transfer error stays within its limit of 1.5 %FS at every sample. The untrimmed division is over 10 % in 6 of 20 samples, against 12 of 20 (worst 31 %) in the first trial of Revision 2. Most of it is an offset on vg, equal at every code, which the offset trim removes. What the trim leaves is the part of e x I1 that does not look like an offset on vg, which is what the 0.5 % budget was meant to bound.

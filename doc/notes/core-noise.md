@@ -1,5 +1,16 @@
 # Core noise
 
-At ID = 32 uA and IN = 10 uA the core and the square-law pair give 13.6 pA/rtHz at 100 kHz referred to IN (tt), against about 7 pA/rtHz in the budget. The mirror M5/M6 makes two thirds of the noise power, the triode pair M1/M2 one fifth, the followers M3/M4 about a tenth and the square-law pair under 2 %. About 40 % of the mirror's share is flicker noise.
+At ID = 32 uA and IN = 10 uA the whole channel gives 7.74 pA/rtHz at 100 kHz referred to IN at tt, 7.80 at ss_cold and 7.73 at ff_hot (noise bench, commit 5ff48f1). The contributions below come from the per-device output of the same .noise run at tt, referred to IN.
 
-The mirror noise is set by its transconductance, about 1.3 mS at 130 uA with an overdrive near 0.2 V. A larger overdrive or source degeneration would lower it, but either one lowers PG, and at ss_cold PG already clears M3C by only 17 mV at full scale. So the noise budget cannot be met by sizing alone while M1 runs at the native overdrive of 0.6 to 0.8 V, which is what makes I1 (up to 230 uA) and therefore the mirror current so large.
+| Source | Noise (pA/rtHz) | Flicker share | Budget (pA/rtHz) |
+|---|---|---|---|
+| mirror M5/M6 | 5.37 | 11 % | 4.5 |
+| triode pair M1/M2 | 4.15 | 2 to 3 % | 4 |
+| followers M3/M4 | 2.23 | 5 % | 2 |
+| DAC with the XN copy | 2.21 | 33 % | 1.8 |
+| both square-law pairs | 1.24 | 5 % | 1 |
+| regulator and bias | 1.03 | 11 to 25 % | 1 |
+
+The replica bias and the mirror cascodes add less than 0.3 pA/rtHz each, because VBP is common to both cascodes.
+
+Revision 2 brought the mirror current at this point down to about 50 uA, and L = 2 took the mirror's flicker share from about 40 % in the first cut to 11 %. The mirror is now thermal noise at gm5 = 0.55 mS (gm/I = 11 /V). Its budget of 4.5 pA/rtHz needs gm5 near 0.38 mS, an overdrive about 0.1 V higher. That would cost PG the same 0.1 V at ss_cold, where M3C has 65 mV to spare (see the note on mirror headroom), so the mirror stays over its budget while the total keeps about 2.3 pA/rtHz from the limit of 10.
