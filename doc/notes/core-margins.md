@@ -81,10 +81,12 @@ The crossings were run the same way from their CI corner. The table gives the sm
 
 ## Triode pair
 
-M1's saturation voltage stays at least twice the largest OUT of the sweep, against the 1.4 that the design rules ask for.
+M1's saturation voltage stays at least 1.8 times the largest OUT of the sweep, against the 1.4 that the design rules ask for. Code 63 is the worst case, because M1's gate is on XN.
 
 | Corner | Vdsat1 at code 63 (mV) | Largest OUT at code 63 (V) | Ratio |
 |---|---|---|---|
 | tt | 508 | 0.251 | 2.03 |
 | ss_cold | 461 | 0.223 | 2.07 |
 | ff_hot | 546 | 0.271 | 2.01 |
+| ss, 1.7 V, 85 C | 543 | 0.302 | 1.80 |
+| ff, 1.9 V, -20 C | 480 | 0.209 | 2.30 |
