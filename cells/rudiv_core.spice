@@ -37,9 +37,9 @@ XM6C G VBP P6 VREG sky130_fd_pr__pfet_01v8_lvt w=500 l=1.25 ad=145 as=145 pd=100
 * the whole sweep. M15 is M5C at a tenth. M14 sits in triode and stands in
 * for M5, with W set so that M5 and M5C share the headroom at ff_hot.
 XM11 NCOPY PG VREG VREG sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ M5 at a tenth
-XM12 NCOPY NCOPY VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM12 NCOPY NCOPY VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regular VT, L=2 for a matched turn-round at 2 to 12 uA
 XM13 VBP NCOPY VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to M12
-XM14 RTOP VBP VREG VREG sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM14 RTOP VBP VREG VREG sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ triode, W splits the ff_hot headroom
 XM15 VBP VBP RTOP VREG sky130_fd_pr__pfet_01v8_lvt w=50 l=1.25 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ M5C at a tenth
 
 * start-up
