@@ -283,27 +283,27 @@ XMNB2 NB2 NG VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.9 as=13.9 pd=96.58 p
 Cwirenc NC VSS 30f $ estimated wire load
 
 * trim sources, LSB/4 steps
-XT0 VDD GATE CASC t0 rudiv_dac_quarter
-XT1 VDD GATE CASC t1 rudiv_dac_half
-XT2_0 VDD GATE CASC t2 rudiv_dac_unit
-XT3_0 VDD GATE CASC t3 rudiv_dac_unit
-XT3_1 VDD GATE CASC t3 rudiv_dac_unit
-XT4_0 VDD GATE CASC t4 rudiv_dac_unit
-XT4_1 VDD GATE CASC t4 rudiv_dac_unit
-XT4_2 VDD GATE CASC t4 rudiv_dac_unit
-XT4_3 VDD GATE CASC t4 rudiv_dac_unit
+XT0 VDD GATE CASC trim0 rudiv_dac_quarter
+XT1 VDD GATE CASC trim1 rudiv_dac_half
+XT2_0 VDD GATE CASC trim2 rudiv_dac_unit
+XT3_0 VDD GATE CASC trim3 rudiv_dac_unit
+XT3_1 VDD GATE CASC trim3 rudiv_dac_unit
+XT4_0 VDD GATE CASC trim4 rudiv_dac_unit
+XT4_1 VDD GATE CASC trim4 rudiv_dac_unit
+XT4_2 VDD GATE CASC trim4 rudiv_dac_unit
+XT4_3 VDD GATE CASC trim4 rudiv_dac_unit
 
 * trim magnitude into TR, off side to VSS
-XMST0 TR Tn0 t0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDT0 VSS Tp0 t0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMST1 TR Tn1 t1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDT1 VSS Tp1 t1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMST2 TR Tn2 t2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDT2 VSS Tp2 t2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMST3 TR Tn3 t3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDT3 VSS Tp3 t3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMST4 TR Tn4 t4 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDT4 VSS Tp4 t4 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMST0 TR Tn0 trim0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDT0 VSS Tp0 trim0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMST1 TR Tn1 trim1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDT1 VSS Tp1 trim1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMST2 TR Tn2 trim2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDT2 VSS Tp2 trim2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMST3 TR Tn3 trim3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDT3 VSS Tp3 trim3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMST4 TR Tn4 trim4 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDT4 VSS Tp4 trim4 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * trim sign, T5 low into XP, high into XN
 XMTP XP Tp5 TR VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
