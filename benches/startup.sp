@@ -1,4 +1,4 @@
-rudiv startup: bias current after the supply ramp
+rudiv startup: bias current and OUT after the supply ramp
 .param code = 32
 .include benches/supply_ramp.inc
 .include benches/code_ramp.inc
@@ -16,10 +16,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vib) v(vreg) v(out)
-tran 100n 100u
+* OUT follows the gate-line filter for tens of microseconds, so the record
+* runs to 200 us and its last tenth is flat enough to give OUT's final value.
+tran 100n 200u
 let ib = i(vib)
-wrdata startup.txt ib
-meas tran vreg_v find v(vreg) at=100u
+let out = v(out)
+wrdata startup.txt ib out
+meas tran vreg_v find v(vreg) at=200u
 echo "vreg_v = $&vreg_v"
 .endc
 .end

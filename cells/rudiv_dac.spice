@@ -1,4 +1,4 @@
-* rudiv_dac: six-bit cascoded PMOS current DAC with a 1 uA LSB and a keep-alive copy at ID/4
+* rudiv_dac: six-bit cascoded PMOS current DAC with a 1 uA LSB, ID into XP, a copy of ID out of XN and ID/4 into IKA
 
 * unit source and cascode
 .subckt rudiv_dac_unit VDD GATE CASC OUT
@@ -272,15 +272,40 @@ XMSC0 NC Dn0 c0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.
 XMDC0 VSS Dp0 c0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches its copy switch
 
 * copy mirror, ID drawn out of XN
-* Self-biased cascodes: the input current through XRC lifts the cascode gates
-* above the mirror gate, so both bottom devices sit at the same Vds at every
-* code and the ratio does not move with the code.
-XRC NC NG VSS sky130_fd_pr__res_high_po_0p35 l=3 $ about 3 kohm, 0.19 V at 63 uA
-XMNC1 NG NC NB1 VSS sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ low Vov for XN compliance
-XMNB1 NB1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.9 as=13.9 pd=96.58 ps=96.58 $ Vov 0.2 V at 63 uA, long for flicker
-XMNC2 XN NC NB2 VSS sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matched to XMNC1
-XMNB2 NB2 NG VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.9 as=13.9 pd=96.58 ps=96.58 $ matched to XMNB1
+* The cascode gates sit on a diode fed by 1 uA plus ID/8, so the bottom
+* devices get more Vds at high codes, where their Vdsat is largest, and the
+* input cascode keeps its Vds at code 8, where the lvt diode voltage is lowest.
+XMNB1 NB1 NC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=112 l=16 ad=32.5 as=32.5 pd=224.6 ps=224.6 $ Vdsat 0.29 V at 73 uA (ff_hot), long and lvt for low noise
+XMNC1 NC ncb NB1 VSS sky130_fd_pr__nfet_01v8 w=400 l=2 ad=116 as=116 pd=800.6 ps=800.6 $ Vdsat 0.08 V, leaves XN down to 0.47 V
+XMNB2 NB2 NC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=112 l=16 ad=32.5 as=32.5 pd=224.6 ps=224.6 $ matched to XMNB1
+XMNC2 XN ncb NB2 VSS sky130_fd_pr__nfet_01v8 w=400 l=2 ad=116 as=116 pd=800.6 ps=800.6 $ matched to XMNC1
+XMNQ ncb ncb VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=9 ad=1.22 as=1.22 pd=8.98 ps=8.98 $ bottom Vds 0.36 V at code 63, 0.21 V at code 8 (ff_hot)
 Cwirenc NC VSS 30f $ estimated wire load
+Cwirencb ncb VSS 20f $ estimated wire load
+
+* cascode bias units, 1 uA and ID/8 (bit 0 left out)
+XQ6 VDD GATE CASC ncb rudiv_dac_unit
+XQ5_0 VDD GATE CASC q5 rudiv_dac_unit
+XQ5_1 VDD GATE CASC q5 rudiv_dac_unit
+XQ5_2 VDD GATE CASC q5 rudiv_dac_unit
+XQ5_3 VDD GATE CASC q5 rudiv_dac_unit
+XQ4_0 VDD GATE CASC q4 rudiv_dac_unit
+XQ4_1 VDD GATE CASC q4 rudiv_dac_unit
+XQ3_0 VDD GATE CASC q3 rudiv_dac_unit
+XQ2 VDD GATE CASC q2 rudiv_dac_half
+XQ1 VDD GATE CASC q1 rudiv_dac_quarter
+
+* steering to the cascode bias, off side to VSS
+XMSQ5 ncb Dn5 q5 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDQ5 VSS Dp5 q5 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSQ4 ncb Dn4 q4 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDQ4 VSS Dp4 q4 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSQ3 ncb Dn3 q3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDQ3 VSS Dp3 q3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSQ2 ncb Dn2 q2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDQ2 VSS Dp2 q2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSQ1 ncb Dn1 q1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDQ1 VSS Dp1 q1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * trim sources, LSB/4 steps
 XT0 VDD GATE CASC trim0 rudiv_dac_quarter

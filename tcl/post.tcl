@@ -28,7 +28,7 @@ proc ::post::transfer {} {
     figure offset_mv [expr {1000.0 * [dict get $result offset]}]
 }
 
-# X and IKA currents by code
+# XP, XN copy and IKA currents by code
 proc ::post::dac {} {
     set data [table dac.txt]
     set codes [measure::column $data code]
@@ -39,21 +39,51 @@ proc ::post::dac {} {
         }
         incr expected
     }
-    set result [measure::dacLinearity [measure::column $data ix]]
-    figure dnl_lsb [dict get $result dnl_lsb]
-    figure inl_lsb [dict get $result inl_lsb]
-    figure lsb_ua [expr {1e6 * [dict get $result lsb]}]
+    if {[llength $codes] != 64} {
+        error "dac.txt: expected 64 codes, found [llength $codes]"
+    }
+    set drive [measure::column $data ix]
+    set copy [measure::column $data ixn]
+
+    # each output against its own endpoint line
+    set driveLinearity [measure::dacLinearity $drive]
+    set copyLinearity [measure::dacLinearity $copy]
+    foreach name {dnl_lsb inl_lsb} {
+        figure $name [expr {max([dict get $driveLinearity $name], [dict get $copyLinearity $name])}]
+    }
+    figure dnl_xp_lsb [dict get $driveLinearity dnl_lsb]
+    figure inl_xp_lsb [dict get $driveLinearity inl_lsb]
+    figure dnl_xn_lsb [dict get $copyLinearity dnl_lsb]
+    figure inl_xn_lsb [dict get $copyLinearity inl_lsb]
+    figure lsb_ua [expr {1e6 * [dict get $driveLinearity lsb]}]
     set keepAlive [measure::dacLinearity [measure::column $data ika]]
-    figure ika_ratio [expr {[dict get $keepAlive lsb] / [dict get $result lsb]}]
+    figure ika_ratio [expr {[dict get $keepAlive lsb] / [dict get $driveLinearity lsb]}]
+
+    # copy ratio over the operating codes
+    set ratios {}
+    foreach code $codes current $drive copied $copy {
+        if {$code >= 8} {
+            lappend ratios [expr {$copied / $current}]
+        }
+    }
+    figure copy_ratio [expr {[tcl::mathop::+ {*}$ratios] / double([llength $ratios])}]
+    figure copy_spread_pct [measure::spreadPct $ratios]
 }
 
-# Bias current after the supply ramp
-proc ::post::startup {rampEnd floor} {
+# Bias current and OUT after the supply ramp
+# OUT below outFloor at the end never came up, and reports the whole window.
+proc ::post::startup {rampEnd floor {outFloor 0.01}} {
     set data [table startup.txt]
-    set result [measure::settleTime [measure::column $data time] \
-        [measure::column $data ib] $rampEnd 0.05 $floor]
+    set times [measure::column $data time]
+    set bias [measure::column $data ib]
+    set out [measure::column $data out]
+    set result [measure::settleTime $times $bias $rampEnd 0.05 $floor]
     figure settle_us [expr {1e6 * [dict get $result settle]}]
     figure ib_final_ua [expr {1e6 * [dict get $result final]}]
+
+    set output [measure::settleTime $times $out $rampEnd 0.01 $outFloor]
+    figure out_settle_us [expr {1e6 * [dict get $output settle]}]
+    figure out_final_v [dict get $output final]
 }
 
 # Loop gain from the Tian probe
