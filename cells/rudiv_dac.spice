@@ -49,6 +49,16 @@ XRF IREF GATE VDD sky130_fd_pr__res_high_po_0p35 l=180 $ 200 kohm, low noise abo
 XMCF VDD GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 m=40 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 30 pF, pole near 23 kHz, lvt stays inverted at ss_cold
 Cwiregate GATE VDD 50f $ estimated wire load
 
+* start-up bypass of XRF
+* HOLD charges from a weak copy of the gate line, so it only starts once IREF
+* flows. Until it crosses the inverter threshold XMSU shorts XRF, and the line
+* follows the diodes instead of feeding its charge back into IREF through XRF.
+* In operation BYPASS sits at VSS and XMSU is off with Vgs near -0.55 V.
+XMSU GATE bypass IREF VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kohm on, against 200 kohm
+XMHC hold GATE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8.4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.1 uA, a tenth of a unit
+XMCH VSS hold VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=10 m=4 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 3 pF in accumulation, well on VSS
+XIH VDD VSS hold bypass rudiv_dac_inv
+
 * cascode bias
 XMBP nbias GATE VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ unit copy, 1 uA
 XMBN1 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for a matched 1 uA sink
