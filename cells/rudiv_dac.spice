@@ -294,7 +294,7 @@ Cwirenc NC VSS 30f $ estimated wire load
 Cwirencb ncb VSS 20f $ estimated wire load
 
 * cascode bias units, 1 uA and ID/8 (bit 0 left out)
-XQ6 VDD GATE CASC ncb rudiv_dac_unit
+XQ6 VDD GATE CASC ncb rudiv_dac_unit $ always on, keeps the cascodes biased at codes 0 and 1
 XQ5_0 VDD GATE CASC q5 rudiv_dac_unit
 XQ5_1 VDD GATE CASC q5 rudiv_dac_unit
 XQ5_2 VDD GATE CASC q5 rudiv_dac_unit
@@ -306,16 +306,16 @@ XQ2 VDD GATE CASC q2 rudiv_dac_half
 XQ1 VDD GATE CASC q1 rudiv_dac_quarter
 
 * steering to the cascode bias, off side to VSS
-XMSQ5 ncb Dn5 q5 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDQ5 VSS Dp5 q5 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSQ4 ncb Dn4 q4 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDQ4 VSS Dp4 q4 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSQ3 ncb Dn3 q3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDQ3 VSS Dp3 q3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSQ2 ncb Dn2 q2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDQ2 VSS Dp2 q2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSQ1 ncb Dn1 q1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDQ1 VSS Dp1 q1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSQ5 ncb Dn5 q5 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 uA at most
+XMDQ5 VSS Dp5 q5 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches its bias switch
+XMSQ4 ncb Dn4 q4 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 uA at most
+XMDQ4 VSS Dp4 q4 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches its bias switch
+XMSQ3 ncb Dn3 q3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 uA at most
+XMDQ3 VSS Dp3 q3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches its bias switch
+XMSQ2 ncb Dn2 q2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 uA at most
+XMDQ2 VSS Dp2 q2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches its bias switch
+XMSQ1 ncb Dn1 q1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 uA at most
+XMDQ1 VSS Dp1 q1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches its bias switch
 
 * trim sources, LSB/4 steps
 XT0 VDD GATE CASC trim0 rudiv_dac_quarter

@@ -2,7 +2,7 @@
 
 ## Cause
 
-OUT follows ID, and ID follows the DAC gate line, which is filtered by XRF (200 kohm) and 30 pF to VDD. The capacitor holds the line near VDD during the supply ramp, so the line starts about 0.35 V above its final level and discharges through XRF into IREF. That current flows into the reference diodes' node, where it is subtracted from the 8 uA of IREF. At 20 us it was still 0.35 uA, so the diodes ran about 4 % low and IREF crept for tens of microseconds. OUT reached 1 % of its final value 42.5 us after the ramp at tt (startup bench, commit 48cab18), beyond the 40 us that leaves margin on the 50 us row, and ss_cold is slower.
+OUT follows ID, and ID follows the DAC gate line, which is filtered by XRF (200 kohm) and 30 pF to VDD. The capacitor holds the line near VDD during the supply ramp, so the line starts about 0.35 V above its final level and discharges through XRF into IREF. That current flows into the reference diodes' node, where it is subtracted from the 8 uA of IREF. At 20 us it was still 0.35 uA, so the diodes ran about 4 % low and IREF crept for tens of microseconds. OUT reached 1 % of its final value 42.5 us after the ramp at tt (startup bench, commit 48cab18), which left too little margin on the 50 us row.
 
 The first bypass was a PMOS across XRF with its body on VDD. With its source near 0.6 V it saw about 1.2 V of reverse body bias, its threshold rose to about 0.85 V, and it barely conducted. OUT still needed 40.5 us.
 
