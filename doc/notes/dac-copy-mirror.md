@@ -46,3 +46,16 @@ The ratio and in_pa come from the dac and noise benches (`signoff sim`, schemati
 | copy change, XN 0.75 to 0.47 V at code 63 (ppm) | 392 | 433 | 565 (561 at 1.7 V) |
 
 The mirror adds two 20 pF gates on NC, which puts the mirror pole near 1 MHz at code 8, far above anything the DAC has to follow.
+
+## Mismatch
+
+Over 30 fixed-seed samples at ss_cold (dac bench, commit 371a60c) the worse of the two outputs reached a DNL of 0.30 LSB and an INL of 0.18 LSB. XP alone reached 0.29 and 0.18 LSB, the copy alone 0.30 and 0.18 LSB.
+
+| Figure | Least | Greatest | Sigma |
+|---|---|---|---|
+| dnl_lsb | 0.099 | 0.302 | 0.060 |
+| inl_lsb | 0.063 | 0.175 | 0.034 |
+| copy_ratio | 0.9926 | 1.0085 | 0.0037 |
+| copy_spread_pct | 0.41 | 2.77 | 0.54 |
+
+The copy's spread under mismatch comes from the two unit arrays, which are drawn independently. At code 8 only eight units make each current, so with a unit sigma of about 1.2 % the copy and ID differ by about 0.6 % sigma there, and less at higher codes. This is a code-dependent error of vg that the trim cannot remove. The mirror adds almost nothing to it, because its bottom devices are 1800 um2 each.
