@@ -6,18 +6,18 @@ The copy of ID that leaves XN comes from a second array of 63 units, steered by 
 
 The self-biased mirror (XRC of 3 kohm, bottom devices W/L = 48/4, cascodes 30/1) left its bottom devices in triode (Vds 0.128 V against a Vdsat of 0.146 V at code 32, tt). The cascodes then did little, and the output current followed the output cascode's Vds.
 
-| Figure, first cut | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| copy ratio, code 8 / code 60 | 1.0047 / 0.9994 | | |
-| copy change, XN 0.75 to 0.47 V at code 63 (ppm) | 953 | 611 | 1976 (at 1.7 V) |
-| input-referred noise of the mirror (pA/rtHz) | 1.76 | | |
-| same, mirror and copy units | 1.85 | | |
+| Figure, first cut | Value |
+|---|---|
+| copy ratio at tt, code 8 and code 60 | 1.0047 and 0.9994 |
+| copy change, XN 0.75 to 0.47 V at code 63 | 953 ppm (tt), 611 ppm (ss_cold), 1976 ppm (ff_hot, 1.7 V) |
+| input-referred noise of the mirror at tt | 1.76 pA/rtHz |
+| same, mirror and copy units | 1.85 pA/rtHz |
 
 ## What limits the mirror
 
-In this kit the thermal noise of nfet_01v8 is about twice the long-channel value. A W/L = 128/16 device at 32 uA has gm = 0.34 mS and 3.5 pA/rtHz of drain noise, which is a gamma near 2.1. Lower gm needs more Vdsat, and the output stack (bottom device plus cascode) must fit below XN = 0.47 V at 73 uA, which is code 63 at ff_hot where the bottom device's Vdsat is 27 % above its tt value. With regular nfet_01v8 bottom devices that fit, each one contributed 1.0 to 1.1 pA/rtHz, so the two made about 1.5 pA/rtHz before the copy units.
+In this kit the thermal noise of nfet_01v8 is about twice the long-channel value. A W/L = 128/16 nfet_01v8 at 32 uA has gm = 0.34 mS and 3.5 pA/rtHz of drain noise, which is a gamma near 2.1. Lower gm needs more Vdsat, and the output stack (bottom device plus cascode) must fit below XN = 0.47 V at 73 uA, which is code 63 at ff_hot where the bottom device's Vdsat is 27 % above its tt value. With regular nfet_01v8 bottom devices that fit, each one contributed 1.0 to 1.1 pA/rtHz, so the two made about 1.5 pA/rtHz before the copy units.
 
-Resistor degeneration does not help within 0.47 V. A res_high_po of 3.4 kohm gave 0.41 pA/rtHz per resistor, but with 0.22 V across it at code 63 the bottom devices went into triode and the copy moved by 4800 ppm over the XN range.
+Resistor degeneration does not help within 0.47 V. With 3.5 kohm of res_high_po under each bottom device (0.22 V at code 63) the resistors added 0.45 pA/rtHz each, but the bottom devices went into triode and the copy moved by 4300 to 6300 ppm over the XN range.
 
 nfet_01v8_lvt has a lower excess noise factor (a total gamma of 1.9 against 2.9 for nfet_01v8 in a single-device .noise at 32 uA), so the bottom devices are lvt. With a fixed cascode bias this broke the ratio at low codes: the lvt diode voltage at code 8 and ff_hot is only 0.46 V, the input cascode was left with 31 mV across it, and the copy was 0.13 % high at code 8 (spread 0.155 % at ff_hot).
 
@@ -49,7 +49,7 @@ The mirror adds two 20 pF gates on NC, which puts the mirror pole near 1 MHz at 
 
 ## Mismatch
 
-Over 30 fixed-seed samples at ss_cold (dac bench, commit 371a60c) the worse of the two outputs reached a DNL of 0.30 LSB and an INL of 0.18 LSB. XP alone reached 0.29 and 0.18 LSB, the copy alone 0.30 and 0.18 LSB.
+Over 30 fixed-seed samples at ss_cold (dac bench, commit 4572fd9) the worse of the two outputs reached a DNL of 0.30 LSB and an INL of 0.18 LSB. XP alone reached 0.29 and 0.18 LSB, the copy alone 0.30 and 0.18 LSB.
 
 | Figure | Least | Greatest | Sigma |
 |---|---|---|---|
