@@ -35,10 +35,10 @@ Each trim code was set at code 32 with XP held at 0.85 V and XN at 0.65 V, and t
 
 | Bit | Nominal (LSB) | tt, XP / XN | ss_cold, XP / XN | ff_hot, XP / XN |
 |---|---|---|---|---|
-| T0 | 0.25 | 0.2495 / 0.2496 | 0.2486 / 0.2486 | 0.2502 / 0.2502 |
-| T1 | 0.5 | 0.4991 / 0.4992 | 0.4983 / 0.4984 | 0.4998 / 0.4998 |
-| T2 | 1 | 1.0000 / 1.0001 | 1.0000 / 1.0001 | 1.0000 / 1.0001 |
-| T3 | 2 | 1.9999 / 2.0001 | 1.9998 / 2.0001 | 2.0000 / 2.0001 |
-| T4 | 4 | 3.9998 / 4.0002 | 3.9996 / 3.9999 | 3.9999 / 4.0001 |
+| T0 | 0.25 | 0.2496 / 0.2496 | 0.2486 / 0.2486 | 0.2501 / 0.2501 |
+| T1 | 0.5 | 0.4992 / 0.4992 | 0.4983 / 0.4984 | 0.4997 / 0.4997 |
+| T2 | 1 | 1.0000 / 1.0001 | 1.0000 / 1.0001 | 1.0000 / 1.0000 |
+| T3 | 2 | 1.9999 / 2.0001 | 1.9998 / 2.0001 | 1.9999 / 2.0001 |
+| T4 | 4 | 3.9999 / 4.0001 | 3.9996 / 3.9999 | 3.9999 / 4.0001 |
 
-Counting a current into XP as positive and one into XN as negative, the trim is monotonic from -31 to +31 at every corner. Its steps lie between 0.2495 and 0.2514 LSB at tt, 0.2485 and 0.2531 LSB at ss_cold and 0.2497 and 0.2502 LSB at ff_hot, and full scale is +-7.75 LSB. The node that T5 does not pick receives less than 0.0002 LSB.
+Counting a current into XP as positive and one into XN as negative, the trim is monotonic from -31 to +31 at every corner. Its steps lie between 0.2495 and 0.2515 LSB at tt, 0.2486 and 0.2531 LSB at ss_cold and 0.2497 and 0.2502 LSB at ff_hot, and full scale is +-7.75 LSB. The node that T5 does not pick receives less than 0.0002 LSB.
