@@ -1,4 +1,4 @@
-* rudiv_dac: six-bit cascoded PMOS current DAC with a 1 uA LSB and a keep-alive copy at ID/4
+* rudiv_dac: six-bit cascoded PMOS current DAC with a 1 uA LSB, ID into XP, a copy of ID out of XN and ID/4 into IKA
 
 * unit source and cascode
 .subckt rudiv_dac_unit VDD GATE CASC OUT
@@ -48,6 +48,16 @@ XMD7 IREF IREF VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.
 XRF IREF GATE VDD sky130_fd_pr__res_high_po_0p35 l=180 $ 200 kohm, low noise above the pole
 XMCF VDD GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 m=40 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 30 pF, pole near 23 kHz, lvt stays inverted at ss_cold
 Cwiregate GATE VDD 50f $ estimated wire load
+
+* start-up bypass of XRF
+* HOLD charges from a weak copy of the gate line, so it only starts once IREF
+* flows. Until it crosses the inverter threshold XMSU shorts XRF, and the line
+* follows the diodes instead of feeding its charge back into IREF through XRF.
+* In operation BYPASS sits at VSS and XMSU is off with Vgs near -0.55 V.
+XMSU GATE bypass IREF VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kohm on, against 200 kohm
+XMHC hold GATE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8.4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.1 uA, a tenth of a unit
+XMCH VSS hold VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=10 m=4 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 3 pF in accumulation, well on VSS
+XIH VDD VSS hold bypass rudiv_dac_inv
 
 * cascode bias
 XMBP nbias GATE VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ unit copy, 1 uA
@@ -272,38 +282,63 @@ XMSC0 NC Dn0 c0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.
 XMDC0 VSS Dp0 c0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches its copy switch
 
 * copy mirror, ID drawn out of XN
-* Self-biased cascodes: the input current through XRC lifts the cascode gates
-* above the mirror gate, so both bottom devices sit at the same Vds at every
-* code and the ratio does not move with the code.
-XRC NC NG VSS sky130_fd_pr__res_high_po_0p35 l=3 $ about 3 kohm, 0.19 V at 63 uA
-XMNC1 NG NC NB1 VSS sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ low Vov for XN compliance
-XMNB1 NB1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.9 as=13.9 pd=96.58 ps=96.58 $ Vov 0.2 V at 63 uA, long for flicker
-XMNC2 XN NC NB2 VSS sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matched to XMNC1
-XMNB2 NB2 NG VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.9 as=13.9 pd=96.58 ps=96.58 $ matched to XMNB1
+* The cascode gates sit on a diode fed by 1 uA plus ID/8, so the bottom
+* devices get more Vds at high codes, where their Vdsat is largest, and the
+* input cascode keeps its Vds at code 8, where the lvt diode voltage is lowest.
+XMNB1 NB1 NC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=112 l=16 ad=32.5 as=32.5 pd=224.6 ps=224.6 $ Vdsat 0.29 V at 73 uA (ff_hot), long and lvt for low noise
+XMNC1 NC ncb NB1 VSS sky130_fd_pr__nfet_01v8 w=400 l=2 ad=116 as=116 pd=800.6 ps=800.6 $ Vdsat 0.08 V, leaves XN down to 0.47 V
+XMNB2 NB2 NC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=112 l=16 ad=32.5 as=32.5 pd=224.6 ps=224.6 $ matched to XMNB1
+XMNC2 XN ncb NB2 VSS sky130_fd_pr__nfet_01v8 w=400 l=2 ad=116 as=116 pd=800.6 ps=800.6 $ matched to XMNC1
+XMNQ ncb ncb VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=9 ad=1.22 as=1.22 pd=8.98 ps=8.98 $ bottom Vds 0.36 V at code 63, 0.21 V at code 8 (ff_hot)
 Cwirenc NC VSS 30f $ estimated wire load
+Cwirencb ncb VSS 20f $ estimated wire load
+
+* cascode bias units, 1 uA and ID/8 (bit 0 left out)
+XQ6 VDD GATE CASC ncb rudiv_dac_unit $ always on, keeps the cascodes biased at codes 0 and 1
+XQ5_0 VDD GATE CASC q5 rudiv_dac_unit
+XQ5_1 VDD GATE CASC q5 rudiv_dac_unit
+XQ5_2 VDD GATE CASC q5 rudiv_dac_unit
+XQ5_3 VDD GATE CASC q5 rudiv_dac_unit
+XQ4_0 VDD GATE CASC q4 rudiv_dac_unit
+XQ4_1 VDD GATE CASC q4 rudiv_dac_unit
+XQ3_0 VDD GATE CASC q3 rudiv_dac_unit
+XQ2 VDD GATE CASC q2 rudiv_dac_half
+XQ1 VDD GATE CASC q1 rudiv_dac_quarter
+
+* steering to the cascode bias, off side to VSS
+XMSQ5 ncb Dn5 q5 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 uA at most
+XMDQ5 VSS Dp5 q5 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches its bias switch
+XMSQ4 ncb Dn4 q4 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 uA at most
+XMDQ4 VSS Dp4 q4 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches its bias switch
+XMSQ3 ncb Dn3 q3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 uA at most
+XMDQ3 VSS Dp3 q3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches its bias switch
+XMSQ2 ncb Dn2 q2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 uA at most
+XMDQ2 VSS Dp2 q2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches its bias switch
+XMSQ1 ncb Dn1 q1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 uA at most
+XMDQ1 VSS Dp1 q1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches its bias switch
 
 * trim sources, LSB/4 steps
-XT0 VDD GATE CASC t0 rudiv_dac_quarter
-XT1 VDD GATE CASC t1 rudiv_dac_half
-XT2_0 VDD GATE CASC t2 rudiv_dac_unit
-XT3_0 VDD GATE CASC t3 rudiv_dac_unit
-XT3_1 VDD GATE CASC t3 rudiv_dac_unit
-XT4_0 VDD GATE CASC t4 rudiv_dac_unit
-XT4_1 VDD GATE CASC t4 rudiv_dac_unit
-XT4_2 VDD GATE CASC t4 rudiv_dac_unit
-XT4_3 VDD GATE CASC t4 rudiv_dac_unit
+XT0 VDD GATE CASC trim0 rudiv_dac_quarter
+XT1 VDD GATE CASC trim1 rudiv_dac_half
+XT2_0 VDD GATE CASC trim2 rudiv_dac_unit
+XT3_0 VDD GATE CASC trim3 rudiv_dac_unit
+XT3_1 VDD GATE CASC trim3 rudiv_dac_unit
+XT4_0 VDD GATE CASC trim4 rudiv_dac_unit
+XT4_1 VDD GATE CASC trim4 rudiv_dac_unit
+XT4_2 VDD GATE CASC trim4 rudiv_dac_unit
+XT4_3 VDD GATE CASC trim4 rudiv_dac_unit
 
 * trim magnitude into TR, off side to VSS
-XMST0 TR Tn0 t0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDT0 VSS Tp0 t0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMST1 TR Tn1 t1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDT1 VSS Tp1 t1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMST2 TR Tn2 t2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDT2 VSS Tp2 t2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMST3 TR Tn3 t3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDT3 VSS Tp3 t3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMST4 TR Tn4 t4 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDT4 VSS Tp4 t4 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMST0 TR Tn0 trim0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDT0 VSS Tp0 trim0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMST1 TR Tn1 trim1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDT1 VSS Tp1 trim1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMST2 TR Tn2 trim2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDT2 VSS Tp2 trim2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMST3 TR Tn3 trim3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDT3 VSS Tp3 trim3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMST4 TR Tn4 trim4 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDT4 VSS Tp4 trim4 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * trim sign, T5 low into XP, high into XN
 XMTP XP Tp5 TR VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
