@@ -164,7 +164,8 @@ Revision 2 drives both gates of the triode pair from two square-law pairs
 and adds an offset trim to the DAC. It was read by a reviewer who had no
 part in it, by hand calculation from the kit's model files, and tried once
 on the first cut's devices at the typical corner. V1 to V3 come from the
-reading and V4 to V6 from the trial.
+reading and V4 to V6 from the trial. Figures in the fix column are from
+``signoff sim`` on the schematics at commit 4b44b18 unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -182,10 +183,12 @@ reading and V4 to V6 from the trial.
        44 to 55 us after the ramp starts. The XN copy and the trim add gate
        capacitance to the same line.
      - serious
-     - The startup bench prints ``out_settle_us``, the time from the end of
-       the ramp until OUT is within 1 % of its final value, and a row of
-       our own holds it at 50 us at every corner.
-     - ``out_settle``
+     - Measured first at 42.5 us from the end of the ramp (tt). A start-up
+       bypass across the gate-line resistor, released by a hold node that
+       a tenth of a unit charges from the gate line, now lets the line
+       follow the diodes until IREF flows. OUT settles in 2.4 to 3.8 us
+       at the corners and crossings.
+     - ``out_settle`` (startup bench, every corner)
    * - V2
      - At ss with res and cap low the LSB is 13 % high, and v at code 63
        reaches 0.243 V against V - VT7 = 0.232 V, so the law bends by about
@@ -193,10 +196,11 @@ reading and V4 to V6 from the trial.
        1.02 to 1.04 V, beyond the DAC's 1.0 V compliance budget, while XN
        falls to 0.495 V.
      - moderate
-     - DAC compliance is budgeted to 1.06 V on XP at VDD = 1.7 V with the
-       trim at full scale, and to 0.47 V on the XN copy. The dac and
-       transfer benches run at code 63 with the trim at +31 at that
-       crossing.
+     - ID into XP moves by at most 376 ppm as XP goes from 0.75 to 1.06 V
+       at 1.7 V with the trim at +31, and the copy by at most 565 ppm as XN
+       falls to 0.47 V (``doc/notes/dac-compliance-trim.md``). At the
+       crossing with the trim at +31 the DAC's INL is 0.009 LSB and the
+       code-63 transfer error 0.19 %FS.
      - crossings record (``doc/crossings.md``)
    * - V3
      - The inner pole of the equaliser loop moves down at the lower loop
@@ -204,34 +208,45 @@ reading and V4 to V6 from the trial.
        85 C, where the output resistance is largest. The first cut already
        read 1.97 MHz there.
      - moderate
-     - The loop devices keep their current density, and the ac bench is
-       run at that crossing.
-     - ``bandwidth`` at every corner; crossings record
+     - Followers at L = 1 um and the mirror at 200/2 um, the largest that
+       holds the PG pole. The crossing reads 2.34 MHz, 17 % of margin, so
+       it is kept as a row.
+     - ``bandwidth`` at every corner; ``bandwidth_slow_hot``
    * - V4
      - With the mirror kept at its W/L at half the current, its ratio sigma
        rose from 0.85 to 1.09 % and the untrimmed division over 20 samples
        fell only from 54 to 31 %.
      - serious
-     - The core mirror is resized for a ratio sigma of at most 0.5 %, and
-       the offset trim is searched for each sample by the trim bench. The
-       untrimmed row stays as it is.
-     - ``division_mismatch`` (untrimmed) and ``trim_division``
+     - The mirror is 200/2 um (ratio sigma 0.63 to 0.74 % over 20 samples
+       at the operating point). The 0.5 % target is not met, because the
+       mirror's gate is the inner pole of the equaliser loop: a 400/4 um
+       mirror gave 0.42 % and 1.19 MHz (``doc/notes/core-mirror-bandwidth.md``).
+       The offset trim, searched per sample, brings the spread to 1.3 %
+       worst. The untrimmed row stays unmet after three attempts
+       (``doc/notes/division-mismatch-attempts.md``).
+     - ``division_mismatch`` (untrimmed, listed) and ``trim_division``
    * - V5
      - The diode-side mirror cascode M5C sat 93 to 157 mV in triode at
        ff_hot, because its gate was a fixed native shift below PG that does
        not track \|VTp\|. Division there was still 18 %.
      - serious
-     - The mirror cascode gates come from a replica that tracks \|VTp\|,
-       and every core device keeps 50 mV of saturation margin from IN = 0
-       to ID at codes 8 and 63 at every corner.
+     - VBP now comes from a replica stack fed by a tenth of the mirror
+       current, so it follows \|VTp\| and the mirror's overdrive. Every
+       saturated core device keeps at least 62 mV at the three corners and
+       the temperature and supply crossings, except the native diode M4C,
+       whose margin is its own threshold (40 mV at ff_hot, IN = 0;
+       ``doc/notes/core-native-diode-margin.md``). Division at ff_hot is
+       4.6 %.
      - ``division`` and ``transfer_error`` at ff_hot; margin table in
        ``doc/notes/core-margins.md``
    * - V6
      - The XN copy mirror of the trial added 2.3 pA/rtHz and a code-dependent
        error of a few percent (division 2.4 % at tt).
      - moderate
-     - The XN copy is a cascoded mirror at lower gm and longer L, with the
-       same ratio at every code. The dac bench judges the copy's DNL and INL
-       beside ID's and prints its ratio spread over the codes.
+     - The copy mirror has lvt bottom devices at L = 16 um and wide
+       cascodes on a bias that scales with the code. It adds 1.3 to
+       1.4 pA/rtHz, and its ratio to ID moves by 0.04 to 0.06 % over codes
+       8 to 63. Under mismatch the two unit arrays differ by 0.4 to 2.4 %
+       over the codes, which the trim cannot remove.
      - ``noise``; ``division`` at tt; ``dac_dnl`` and ``dac_inl`` on the
        copy

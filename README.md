@@ -112,27 +112,36 @@ the supply current (`vreg_v`, `idd_ua`), so a bias stuck at zero shows.
 | Bench | What it does | Figures |
 |---|---|---|
 | transfer | DC sweep of IN from 0 to ID in 64 steps at codes 8 and 63 | `error_pct`, `offset_mv` |
-| dac | one operating point per code, 0 to 63, by `alter` | `dnl_lsb`, `inl_lsb`, `lsb_ua`, `ika_ratio` |
+| dac | one operating point per code, 0 to 63, by `alter`, with ammeters on XP, XN and IKA | `dnl_lsb`, `inl_lsb` (the worse of ID and its copy), `dnl_xp_lsb`, `dnl_xn_lsb`, `inl_xp_lsb`, `inl_xn_lsb`, `lsb_ua`, `ika_ratio`, `copy_ratio`, `copy_spread_pct` |
 | noise | .noise at code 32, IN = 10 uA, referred to the photocurrent | `in_pa` |
 | ac | .ac from the photocurrent to OUT at the same point | `bw_mhz`, `peaking_db` |
 | psrr | .ac from VDD to OUT at 100 kHz | `psrr_db` |
 | power | power-up transient at code 63, IN = 63 uA | `power_mw` |
-| thd | 1 uA at 100 kHz on 10 uA at code 32, four periods read as a DFT | `thd_pct` |
+| thd | 1 uA at 100 kHz on 10 uA at code 32, four periods from 160 to 200 us (after the gate line and MID settle) read as a DFT | `thd_pct` |
 | channel | power-up, then codes 8, 16, 32 and 63 at IN = ID/2 and code 32 at IN = ID | `fullscale_v`, `division_pct` |
+| trim | command bench (`tcl/trim.tcl`): for each mismatch sample, a successive-approximation search of T5..T0 by operating points at codes 8 and 63 (IN = ID/2), then the spread over codes 8, 16, 32 and 63 with the code found | `trim_code`, `division_pct`, `residual_mv` |
 | loop | regulator loop gain by double injection between FB and FBIN, codes 8 and 63 | `phase_margin_deg` |
-| startup | VDD and VREF ramped from 0 in 10 us, ammeter on the bias current | `settle_us` |
+| startup | VDD and VREF ramped from 0 in 10 us, ammeter on the bias current, OUT recorded to 200 us | `settle_us` (bias within 5 %), `out_settle_us` (OUT within 1 %), both from the end of the ramp |
+
+The trim pins sit at code 0 in every bench but trim, because the
+specification's transfer rows are before trim. The dac, loop and startup
+benches use `rudiv_probed`, the top level's wiring with the probed nets
+brought out, so they follow the top level.
 
 The planted fault `tests/faults/open_startup.patch` leaves the bias
 start-up device's drain open, and the startup row must then fail at every
-corner (it reports the whole 90 us window).
+corner (it reports the whole window after the ramp).
 
 ## Use
 
 Two commands do everything on a fresh machine:
 
-    make        # simulates the channel at the typical corner and prints its figures
+    make        # runs every bench at the typical corner and prints every figure
     make test   # what CI runs
 
+`make` fails only when a simulation fails, not when a row misses; the
+sign-off judges the rows. `make crossings` (not run by CI) runs each
+block's shortest bench at the crossings, recorded in `doc/crossings.md`.
 `make test` runs the Tcl measurement tests (`tests/all.tcl`, ending in a line
 `tcl: N passed, N failed`), then `signoff run signoff/rudiv.toml` whole, and
 prints `signoff/pending`. `.ci/run` installs what it needs and runs
@@ -152,7 +161,8 @@ failing item stands in `signoff/pending`, with its reason.
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the top level |
 | `benches/` | ngspice decks, one a bench, and the stimulus they share |
-| `tcl/` | measurements (`measure.tcl`) and the bench posts (`post.tcl`) |
+| `tcl/` | measurements (`measure.tcl`), the bench posts (`post.tcl`) and the trim search driver (`trim.tcl`) |
 | `tests/` | tcltest cases, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | the review table (`design_review.rst`) and design notes (`notes/`) |
+| `crossings/` | the corners with res and cap swapped, kept out of `signoff/` so that CI does not run them, and the record writer |
+| `doc/` | the review table (`design_review.rst`), the crossings record (`crossings.md`) and design notes (`notes/`) |

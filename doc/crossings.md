@@ -35,117 +35,122 @@ Every case is run even after a failure. The target fails only when a simulation 
 
 ## Record
 
-The record below was made by `make crossings` on the cells of Revision 2 as first wired, and will be made again on the final cells.
+The record below was made by `make crossings` on commit 4b44b18, the cells of Revision 2 as signed off, on the schematics with no mismatch.
 
-Run on commit 1c0eb25.
+No simulation failed, and no block stops working at a crossing. Every row that binds at every corner holds at every crossing: transfer error at most 0.26 %FS, division at most 4.7 % (ff, 1.7 V, 85 C), DNL at most 0.0026 LSB and INL at most 0.017 LSB for ID and for its copy, regulator phase margin at least 68.5 deg (tt with res and cap low), and the bias and OUT settled within 4 us of the end of the ramp. The only row that misses is `fullscale`, which the specification holds at the typical corner alone, because full scale follows the LSB and the threshold voltages: it reads 0.179 V (ss, res low) to 0.340 V (ff, res high) over the crossings.
+
+The bandwidth at ss, 1.7 V and 85 C is 2.34 MHz, 17 % above the 2 MHz of the `bandwidth` row. That is less than 20 % of margin, so the case is kept as a row of our own, `bandwidth_slow_hot` (ac bench, ss_cold with the temperature at 85 C).
+
+In the trim case (code 63, trim +31, ss with res and cap low) ID into XP held DNL 0.0011 LSB and INL 0.0093 LSB, and the transfer error at code 63 was 0.19 %FS. Its `copy_spread_pct` of 48.6 % is not a fault of the copy: the dac bench's ammeter on XP also carries the 7.75 LSB of trim current, so the ratio of the copy to the XP current falls with the code.
+
+Run on commit 4b44b18.
 
 | Point | Bench | Figures |
 |---|---|---|
-| ss_cold code=8 temp=85.0 | transfer | vreg_v=1.5016, idd_ua=341.24, error_pct=0.14104, offset_mv=58.584 |
-| ss_cold code=63 temp=85.0 | transfer | vreg_v=1.5016, idd_ua=342.4, error_pct=0.25658, offset_mv=54.188 |
-| ss_cold temp=85.0 | ac | vreg_v=1.5013, idd_ua=395.6, gain_low=77.782, gain_peak=77.782, bw=2.4267e+06, bw_mhz=2.4267, peaking_db=0, transresistance_kohm=7.7463 |
-| ss_cold temp=85.0 | channel | out8=0.1833, out16=0.18096, out32=0.17968, out63=0.17744, outfull=0.30478, vreg_v=1.5015..1.5016, fullscale_v=0.30478, division_pct=3.2471 |
-| ss_cold code=8 temp=85.0 | loop | vreg_v=1.5016, idd_ua=341.24, phase_margin_deg=81.217, unity_mhz=3.0301 |
-| ss_cold code=63 temp=85.0 | loop | vreg_v=1.5009, idd_ua=504.71, phase_margin_deg=91.638, unity_mhz=3.1827 |
-| ss_cold temp=85.0 | startup | vreg_v=1.5012..1.5012, settle_us=0, ib_final_ua=7.1955 |
-| ss_cold temp=85.0 | dac | vreg_v=1.5016, idd_ua=337.57, dnl_lsb=0.00032628, inl_lsb=0.0036939, lsb_ua=0.89439, ika_ratio=0.25012 |
-| ff_hot code=8 temp=-20.0 | transfer | vreg_v=1.5013, idd_ua=414.47, error_pct=0.15268, offset_mv=47.669 |
-| ff_hot code=63 temp=-20.0 | transfer | vreg_v=1.5013, idd_ua=417.22, error_pct=0.22051, offset_mv=45.344 |
-| ff_hot temp=-20.0 | channel | out8=0.12878, out16=0.12765, out32=0.1271, out63=0.1266, outfull=0.20905, vreg_v=1.5011..1.5011, fullscale_v=0.20905, division_pct=1.707 |
-| ff_hot code=8 temp=-20.0 | loop | vreg_v=1.5013, idd_ua=414.47, phase_margin_deg=74.074, unity_mhz=4.6463 |
-| ff_hot code=63 temp=-20.0 | loop | vreg_v=1.5009, idd_ua=603.5, phase_margin_deg=83.706, unity_mhz=5.0288 |
-| ff_hot temp=-20.0 | startup | vreg_v=1.5011..1.5011, settle_us=0, ib_final_ua=6.7817 |
-| ff_hot temp=-20.0 | dac | vreg_v=1.5013, idd_ua=410.6, dnl_lsb=0.00016355, inl_lsb=0.002224, lsb_ua=1.134, ika_ratio=0.24997 |
-| ff_hot code=8 vdd=1.7 | transfer | vreg_v=1.503, idd_ua=466.78, error_pct=0.4788, offset_mv=95.968 |
-| ff_hot code=63 vdd=1.7 | transfer | vreg_v=1.5033, idd_ua=447.38, error_pct=0.24895, offset_mv=64.179 |
-| ff_hot vdd=1.7 | channel | out8=0.20219, out16=0.18421, out32=0.17513, out63=0.16922, outfull=0.28194, vreg_v=1.5024..1.5024, fullscale_v=0.28194, division_pct=18.044 |
-| ff_hot code=8 vdd=1.7 | loop | vreg_v=1.503, idd_ua=466.78, phase_margin_deg=74.795, unity_mhz=4.3743 |
-| ff_hot code=63 vdd=1.7 | loop | vreg_v=1.5019, idd_ua=597.96, phase_margin_deg=80.855, unity_mhz=4.59 |
-| ff_hot vdd=1.7 | startup | vreg_v=1.5025..1.5025, settle_us=0, ib_final_ua=9.5559 |
-| ff_hot vdd=1.7 | dac | vreg_v=1.5033, idd_ua=443.57, dnl_lsb=0.00087616, inl_lsb=0.0070801, lsb_ua=1.1621, ika_ratio=0.25009 |
-| tt_rc_high code=8 | transfer | vreg_v=1.5013, idd_ua=337.29, error_pct=0.088621, offset_mv=52.335 |
-| tt_rc_high code=63 | transfer | vreg_v=1.5013, idd_ua=336.85, error_pct=0.25638, offset_mv=49.025 |
-| tt_rc_high | channel | out8=0.16691, out16=0.16478, out32=0.16381, out63=0.16285, outfull=0.27862, vreg_v=1.5013..1.5013, fullscale_v=0.27862, division_pct=2.4716 |
-| tt_rc_high code=8 | loop | vreg_v=1.5013, idd_ua=337.29, phase_margin_deg=83.415, unity_mhz=2.9982 |
-| tt_rc_high code=63 | loop | vreg_v=1.5007, idd_ua=530.07, phase_margin_deg=93.726, unity_mhz=3.2148 |
-| tt_rc_high | startup | vreg_v=1.501..1.501, settle_us=0, ib_final_ua=5.7626 |
-| tt_rc_high | dac | vreg_v=1.5013, idd_ua=333.26, dnl_lsb=0.00018211, inl_lsb=0.0022551, lsb_ua=0.87906, ika_ratio=0.25004 |
-| tt_rc_low code=8 | transfer | vreg_v=1.5015, idd_ua=415.89, error_pct=0.17735, offset_mv=51.745 |
-| tt_rc_low code=63 | transfer | vreg_v=1.5015, idd_ua=422.48, error_pct=0.21385, offset_mv=48.989 |
-| tt_rc_low | channel | out8=0.13837, out16=0.13725, out32=0.13658, out63=0.13537, outfull=0.22409, vreg_v=1.5013..1.5013, fullscale_v=0.22409, division_pct=2.1915 |
-| tt_rc_low code=8 | loop | vreg_v=1.5015, idd_ua=415.89, phase_margin_deg=70.119, unity_mhz=4.8701 |
-| tt_rc_low code=63 | loop | vreg_v=1.5011, idd_ua=575.71, phase_margin_deg=79.828, unity_mhz=5.3771 |
-| tt_rc_low | startup | vreg_v=1.5013..1.5013, settle_us=0, ib_final_ua=8.5488 |
-| tt_rc_low | dac | vreg_v=1.5015, idd_ua=413.2, dnl_lsb=0.00022745, inl_lsb=0.0032727, lsb_ua=1.1505, ika_ratio=0.25003 |
-| ss_cold_rc_low code=8 | transfer | vreg_v=1.5012, idd_ua=394.89, error_pct=0.14865, offset_mv=40.566 |
-| ss_cold_rc_low code=63 | transfer | vreg_v=1.5012, idd_ua=406.29, error_pct=0.21208, offset_mv=39.443 |
-| ss_cold_rc_low | channel | out8=0.10987, out16=0.10966, out32=0.10946, out63=0.10885, outfull=0.17964, vreg_v=1.501..1.501, fullscale_v=0.17964, division_pct=0.93003 |
-| ss_cold_rc_low code=8 | loop | vreg_v=1.5012, idd_ua=394.89, phase_margin_deg=70.95, unity_mhz=4.9306 |
-| ss_cold_rc_low code=63 | loop | vreg_v=1.5008, idd_ua=556.71, phase_margin_deg=81.466, unity_mhz=5.4 |
-| ss_cold_rc_low | startup | vreg_v=1.501..1.501, settle_us=0, ib_final_ua=7.8359 |
-| ss_cold_rc_low | dac | vreg_v=1.5012, idd_ua=394.21, dnl_lsb=0.00032217, inl_lsb=0.0041813, lsb_ua=1.1572, ika_ratio=0.25002 |
-| ff_hot_rc_high code=8 | transfer | vreg_v=1.5027, idd_ua=384.93, error_pct=0.82638, offset_mv=98.624 |
-| ff_hot_rc_high code=63 | transfer | vreg_v=1.5031, idd_ua=358.47, error_pct=0.32962, offset_mv=64.648 |
-| ff_hot_rc_high | channel | out8=0.24009, out16=0.21857, out32=0.20823, out63=0.20243, outfull=0.34753, vreg_v=1.5023..1.5023, fullscale_v=0.34753, division_pct=17.331 |
-| ff_hot_rc_high code=8 | loop | vreg_v=1.5027, idd_ua=384.93, phase_margin_deg=86.199, unity_mhz=2.8543 |
-| ff_hot_rc_high code=63 | loop | vreg_v=1.5015, idd_ua=546.72, phase_margin_deg=93.182, unity_mhz=3.0746 |
-| ff_hot_rc_high | startup | vreg_v=1.5021, settle_us=0, ib_final_ua=6.3337 |
-| ff_hot_rc_high | dac | vreg_v=1.5031, idd_ua=359.66, dnl_lsb=0.0010939, inl_lsb=0.0017015, lsb_ua=0.89368, ika_ratio=0.25009 |
-| ss_cold_rc_low code=63.0 trim=31.0 | transfer | vreg_v=1.5012, idd_ua=385.55, error_pct=0.10641, offset_mv=24.985 |
-| ss_cold_rc_low code=63.0 trim=31.0 | dac | vreg_v=1.5013, idd_ua=354.61, dnl_lsb=0.01531, inl_lsb=0.22079, lsb_ua=0.86673, ika_ratio=0.33381 |
+| ss_cold code=8 temp=85.0 | transfer | vreg_v=1.5016, idd_ua=334.71, error_pct=0.046133, offset_mv=59.823 |
+| ss_cold code=63 temp=85.0 | transfer | vreg_v=1.5017, idd_ua=332.68, error_pct=0.24233, offset_mv=54.281 |
+| ss_cold temp=85.0 | ac | vreg_v=1.5013, idd_ua=393.65, gain_low=77.754, gain_peak=77.754, bw=2.3382e+06, bw_mhz=2.3382, peaking_db=0, transresistance_kohm=7.7216 |
+| ss_cold temp=85.0 | channel | out8=0.18201, out16=0.18051, out32=0.17945, out63=0.17733, outfull=0.3043, vreg_v=1.5016, fullscale_v=0.3043, division_pct=2.5992 |
+| ss_cold code=8 temp=85.0 | loop | vreg_v=1.5016, idd_ua=334.71, phase_margin_deg=79.846, unity_mhz=2.9794 |
+| ss_cold code=63 temp=85.0 | loop | vreg_v=1.5009, idd_ua=507.9, phase_margin_deg=91.954, unity_mhz=3.1855 |
+| ss_cold temp=85.0 | startup | vreg_v=1.5012..1.5012, settle_us=0, ib_final_ua=7.1955, out_settle_us=3.8452, out_final_v=0.17943 |
+| ss_cold temp=85.0 | dac | vreg_v=1.5017, idd_ua=329.17, dnl_lsb=0.0011506, inl_lsb=0.0098084, dnl_xp_lsb=0.00029431, inl_xp_lsb=0.0035977, dnl_xn_lsb=0.0011506, inl_xn_lsb=0.0098084, lsb_ua=0.89446, ika_ratio=0.25012, copy_ratio=1.0002, copy_spread_pct=0.038285 |
+| ff_hot code=8 temp=-20.0 | transfer | vreg_v=1.5014, idd_ua=408.76, error_pct=0.13834, offset_mv=49.156 |
+| ff_hot code=63 temp=-20.0 | transfer | vreg_v=1.5014, idd_ua=406.93, error_pct=0.21861, offset_mv=45.514 |
+| ff_hot temp=-20.0 | channel | out8=0.12892, out16=0.12774, out32=0.12713, out63=0.12664, outfull=0.20878, vreg_v=1.5012..1.5012, fullscale_v=0.20878, division_pct=1.7844 |
+| ff_hot code=8 temp=-20.0 | loop | vreg_v=1.5014, idd_ua=408.76, phase_margin_deg=72.942, unity_mhz=4.579 |
+| ff_hot code=63 temp=-20.0 | loop | vreg_v=1.5009, idd_ua=608.76, phase_margin_deg=84.106, unity_mhz=5.0403 |
+| ff_hot temp=-20.0 | startup | vreg_v=1.5011..1.5011, settle_us=0, ib_final_ua=6.7817, out_settle_us=2.3311, out_final_v=0.12713 |
+| ff_hot temp=-20.0 | dac | vreg_v=1.5014, idd_ua=401.94, dnl_lsb=0.00087327, inl_lsb=0.0092325, dnl_xp_lsb=0.00021952, inl_xp_lsb=0.0021354, dnl_xn_lsb=0.00087327, inl_xn_lsb=0.0092325, lsb_ua=1.1341, ika_ratio=0.24997, copy_ratio=1.0002, copy_spread_pct=0.047298 |
+| ff_hot code=8 vdd=1.7 | transfer | vreg_v=1.5037, idd_ua=428.84, error_pct=0.055466, offset_mv=68.25 |
+| ff_hot code=63 vdd=1.7 | transfer | vreg_v=1.5038, idd_ua=426.49, error_pct=0.18706, offset_mv=60.806 |
+| ff_hot vdd=1.7 | channel | out8=0.17393, out16=0.17034, out32=0.16832, out63=0.16593, outfull=0.27489, vreg_v=1.5027..1.5027, fullscale_v=0.27489, division_pct=4.7209 |
+| ff_hot code=8 vdd=1.7 | loop | vreg_v=1.5037, idd_ua=428.84, phase_margin_deg=70.833, unity_mhz=4.2469 |
+| ff_hot code=63 vdd=1.7 | loop | vreg_v=1.5021, idd_ua=590.55, phase_margin_deg=80.361, unity_mhz=4.6504 |
+| ff_hot vdd=1.7 | startup | vreg_v=1.5026..1.5027, settle_us=0, ib_final_ua=9.5559, out_settle_us=2.5426, out_final_v=0.16832 |
+| ff_hot vdd=1.7 | dac | vreg_v=1.5039, idd_ua=421.13, dnl_lsb=0.0025261, inl_lsb=0.016699, dnl_xp_lsb=0.00083947, inl_xp_lsb=0.0081258, dnl_xn_lsb=0.0025261, inl_xn_lsb=0.016699, lsb_ua=1.1626, ika_ratio=0.25009, copy_ratio=1.0002, copy_spread_pct=0.04941 |
+| tt_rc_high code=8 | transfer | vreg_v=1.5014, idd_ua=333.25, error_pct=0.086136, offset_mv=54.077 |
+| tt_rc_high code=63 | transfer | vreg_v=1.5014, idd_ua=328.88, error_pct=0.25804, offset_mv=49.227 |
+| tt_rc_high | channel | out8=0.16561, out16=0.16435, out32=0.16363, out63=0.1628, outfull=0.27818, vreg_v=1.5013, fullscale_v=0.27818, division_pct=1.7118 |
+| tt_rc_high code=8 | loop | vreg_v=1.5014, idd_ua=333.25, phase_margin_deg=82.519, unity_mhz=2.9532 |
+| tt_rc_high code=63 | loop | vreg_v=1.5007, idd_ua=538.07, phase_margin_deg=94.198, unity_mhz=3.2084 |
+| tt_rc_high | startup | vreg_v=1.501..1.501, settle_us=0, ib_final_ua=5.7626, out_settle_us=3.5285, out_final_v=0.16362 |
+| tt_rc_high | dac | vreg_v=1.5014, idd_ua=326.62, dnl_lsb=0.00069485, inl_lsb=0.0089756, dnl_xp_lsb=0.00023988, inl_xp_lsb=0.0020775, dnl_xn_lsb=0.00069485, inl_xn_lsb=0.0089756, lsb_ua=0.87911, ika_ratio=0.25004, copy_ratio=1.0002, copy_spread_pct=0.041571 |
+| tt_rc_low code=8 | transfer | vreg_v=1.5016, idd_ua=407.84, error_pct=0.10539, offset_mv=52.991 |
+| tt_rc_low code=63 | transfer | vreg_v=1.5016, idd_ua=410.4, error_pct=0.20281, offset_mv=49.09 |
+| tt_rc_low | channel | out8=0.13858, out16=0.13735, out32=0.13659, out63=0.13537, outfull=0.22382, vreg_v=1.5014..1.5014, fullscale_v=0.22382, division_pct=2.3457 |
+| tt_rc_low code=8 | loop | vreg_v=1.5016, idd_ua=407.84, phase_margin_deg=68.534, unity_mhz=4.7668 |
+| tt_rc_low code=63 | loop | vreg_v=1.5011, idd_ua=575.92, phase_margin_deg=79.798, unity_mhz=5.3972 |
+| tt_rc_low | startup | vreg_v=1.5013..1.5013, settle_us=0, ib_final_ua=8.5488, out_settle_us=2.5559, out_final_v=0.13659 |
+| tt_rc_low | dac | vreg_v=1.5016, idd_ua=402.82, dnl_lsb=0.0012484, inl_lsb=0.0097874, dnl_xp_lsb=0.00029779, inl_xp_lsb=0.003223, dnl_xn_lsb=0.0012484, inl_xn_lsb=0.0097874, lsb_ua=1.1505, ika_ratio=0.25003, copy_ratio=1.0001, copy_spread_pct=0.044001 |
+| ss_cold_rc_low code=8 | transfer | vreg_v=1.5012, idd_ua=392.84, error_pct=0.15443, offset_mv=41.575 |
+| ss_cold_rc_low code=63 | transfer | vreg_v=1.5012, idd_ua=400.36, error_pct=0.20978, offset_mv=39.552 |
+| ss_cold_rc_low | channel | out8=0.10985, out16=0.10963, out32=0.10942, out63=0.10885, outfull=0.17934, vreg_v=1.501..1.501, fullscale_v=0.17934, division_pct=0.91285 |
+| ss_cold_rc_low code=8 | loop | vreg_v=1.5012, idd_ua=392.84, phase_margin_deg=69.866, unity_mhz=4.8464 |
+| ss_cold_rc_low code=63 | loop | vreg_v=1.5008, idd_ua=562.48, phase_margin_deg=81.692, unity_mhz=5.414 |
+| ss_cold_rc_low | startup | vreg_v=1.501, settle_us=0, ib_final_ua=7.8359, out_settle_us=2.4778, out_final_v=0.10942 |
+| ss_cold_rc_low | dac | vreg_v=1.5012, idd_ua=389.94, dnl_lsb=0.0010657, inl_lsb=0.0087523, dnl_xp_lsb=0.00036742, inl_xp_lsb=0.0041088, dnl_xn_lsb=0.0010657, inl_xn_lsb=0.0087523, lsb_ua=1.1572, ika_ratio=0.25002, copy_ratio=1.0001, copy_spread_pct=0.037713 |
+| ff_hot_rc_high code=8 | transfer | vreg_v=1.5033, idd_ua=351.53, error_pct=0.14224, offset_mv=70.594 |
+| ff_hot_rc_high code=63 | transfer | vreg_v=1.5035, idd_ua=342.67, error_pct=0.23071, offset_mv=61.202 |
+| ff_hot_rc_high | channel | out8=0.20774, out16=0.20326, out32=0.20088, out63=0.19894, outfull=0.33992, vreg_v=1.5024..1.5024, fullscale_v=0.33992, division_pct=4.3452 |
+| ff_hot_rc_high code=8 | loop | vreg_v=1.5033, idd_ua=351.53, phase_margin_deg=82.977, unity_mhz=2.7628 |
+| ff_hot_rc_high code=63 | loop | vreg_v=1.5015, idd_ua=548.42, phase_margin_deg=93.52, unity_mhz=3.0741 |
+| ff_hot_rc_high | startup | vreg_v=1.5021..1.5021, settle_us=0, ib_final_ua=6.3337, out_settle_us=3.5198, out_final_v=0.20086 |
+| ff_hot_rc_high | dac | vreg_v=1.5035, idd_ua=341.89, dnl_lsb=0.0010423, inl_lsb=0.0097187, dnl_xp_lsb=0.00065099, inl_xp_lsb=0.0021708, dnl_xn_lsb=0.0010423, inl_xn_lsb=0.0097187, lsb_ua=0.89396, ika_ratio=0.25009, copy_ratio=1.0002, copy_spread_pct=0.044755 |
+| ss_cold_rc_low code=63.0 trim=31.0 | transfer | vreg_v=1.5012, idd_ua=397.59, error_pct=0.19193, offset_mv=37.375 |
+| ss_cold_rc_low code=63.0 trim=31.0 | dac | vreg_v=1.5013, idd_ua=382.58, dnl_lsb=0.0010739, inl_lsb=0.0092787, dnl_xp_lsb=0.00038491, inl_xp_lsb=0.0046576, dnl_xn_lsb=0.0010739, inl_xn_lsb=0.0092787, lsb_ua=1.1571, ika_ratio=0.25004, copy_ratio=0.7868, copy_spread_pct=48.585 |
 
 | Run | Row | Status | Worst and spread |
 |---|---|---|---|
-| ss_1v7_85 | transfer_error | met on the schematic | 0.256584 %FS (at most 1.5) at ss_cold code=63 temp=85.0; 2 values from 0.14104 to 0.25658 |
-| ss_1v7_85 | offset | measured on the schematic | 58.5841 mV (no limit) at ss_cold code=8 temp=85.0; 2 values from 54.188 to 58.584 |
-| ss_1v7_85 | bandwidth | met on the schematic | 2.42673 MHz (at least 2) at ss_cold temp=85.0 |
-| ss_1v7_85 | fullscale | missed on the schematic | 0.304784 V (at least 0.225, at most 0.275) at ss_cold temp=85.0 |
-| ss_1v7_85 | division | met on the schematic | 3.24711 % (at most 10) at ss_cold temp=85.0 |
-| ss_1v7_85 | regulator_phase_margin | met on the schematic | 81.2166 deg (at least 45) at ss_cold code=8 temp=85.0; 2 values from 81.217 to 91.638 |
+| ss_1v7_85 | transfer_error | met on the schematic | 0.242333 %FS (at most 1.5) at ss_cold code=63 temp=85.0; 2 values from 0.046133 to 0.24233 |
+| ss_1v7_85 | offset | measured on the schematic | 59.8229 mV (no limit) at ss_cold code=8 temp=85.0; 2 values from 54.281 to 59.823 |
+| ss_1v7_85 | bandwidth | met on the schematic | 2.33816 MHz (at least 2) at ss_cold temp=85.0 |
+| ss_1v7_85 | fullscale | missed on the schematic | 0.3043 V (at least 0.225, at most 0.275) at ss_cold temp=85.0 |
+| ss_1v7_85 | division | met on the schematic | 2.59922 % (at most 10) at ss_cold temp=85.0 |
+| ss_1v7_85 | regulator_phase_margin | met on the schematic | 79.8463 deg (at least 45) at ss_cold code=8 temp=85.0; 2 values from 79.846 to 91.954 |
 | ss_1v7_85 | startup | met on the schematic | 0 us (at most 50) at ss_cold temp=85.0 |
-| ff_1v9_m20 | transfer_error | met on the schematic | 0.220506 %FS (at most 1.5) at ff_hot code=63 temp=-20.0; 2 values from 0.15268 to 0.22051 |
-| ff_1v9_m20 | offset | measured on the schematic | 47.6692 mV (no limit) at ff_hot code=8 temp=-20.0; 2 values from 45.344 to 47.669 |
-| ff_1v9_m20 | fullscale | missed on the schematic | 0.209049 V (at least 0.225, at most 0.275) at ff_hot temp=-20.0 |
-| ff_1v9_m20 | division | met on the schematic | 1.70699 % (at most 10) at ff_hot temp=-20.0 |
-| ff_1v9_m20 | regulator_phase_margin | met on the schematic | 74.0743 deg (at least 45) at ff_hot code=8 temp=-20.0; 2 values from 74.074 to 83.706 |
+| ss_1v7_85 | out_settle | met on the schematic | 3.8452 us (at most 50) at ss_cold temp=85.0 |
+| ff_1v9_m20 | transfer_error | met on the schematic | 0.218611 %FS (at most 1.5) at ff_hot code=63 temp=-20.0; 2 values from 0.13834 to 0.21861 |
+| ff_1v9_m20 | offset | measured on the schematic | 49.1556 mV (no limit) at ff_hot code=8 temp=-20.0; 2 values from 45.514 to 49.156 |
+| ff_1v9_m20 | fullscale | missed on the schematic | 0.20878 V (at least 0.225, at most 0.275) at ff_hot temp=-20.0 |
+| ff_1v9_m20 | division | met on the schematic | 1.7844 % (at most 10) at ff_hot temp=-20.0 |
+| ff_1v9_m20 | regulator_phase_margin | met on the schematic | 72.9424 deg (at least 45) at ff_hot code=8 temp=-20.0; 2 values from 72.942 to 84.106 |
 | ff_1v9_m20 | startup | met on the schematic | 0 us (at most 50) at ff_hot temp=-20.0 |
-| ff_1v7_85 | transfer_error | met on the schematic | 0.478798 %FS (at most 1.5) at ff_hot code=8 vdd=1.7; 2 values from 0.24895 to 0.4788 |
-| ff_1v7_85 | offset | measured on the schematic | 95.9679 mV (no limit) at ff_hot code=8 vdd=1.7; 2 values from 64.179 to 95.968 |
-| ff_1v7_85 | fullscale | missed on the schematic | 0.281936 V (at least 0.225, at most 0.275) at ff_hot vdd=1.7 |
-| ff_1v7_85 | division | missed on the schematic | 18.0438 % (at most 10) at ff_hot vdd=1.7 |
-| ff_1v7_85 | regulator_phase_margin | met on the schematic | 74.7947 deg (at least 45) at ff_hot code=8 vdd=1.7; 2 values from 74.795 to 80.855 |
+| ff_1v9_m20 | out_settle | met on the schematic | 2.33106 us (at most 50) at ff_hot temp=-20.0 |
+| ff_1v7_85 | transfer_error | met on the schematic | 0.187057 %FS (at most 1.5) at ff_hot code=63 vdd=1.7; 2 values from 0.055466 to 0.18706 |
+| ff_1v7_85 | offset | measured on the schematic | 68.2499 mV (no limit) at ff_hot code=8 vdd=1.7; 2 values from 60.806 to 68.25 |
+| ff_1v7_85 | fullscale | met on the schematic | 0.274894 V (at least 0.225, at most 0.275) at ff_hot vdd=1.7 |
+| ff_1v7_85 | division | met on the schematic | 4.72088 % (at most 10) at ff_hot vdd=1.7 |
+| ff_1v7_85 | regulator_phase_margin | met on the schematic | 70.8333 deg (at least 45) at ff_hot code=8 vdd=1.7; 2 values from 70.833 to 80.361 |
 | ff_1v7_85 | startup | met on the schematic | 0 us (at most 50) at ff_hot vdd=1.7 |
-| tt_rc_high | transfer_error | met on the schematic | 0.256382 %FS (at most 1.5) at tt_rc_high code=63; 2 values from 0.088621 to 0.25638 |
-| tt_rc_high | offset | measured on the schematic | 52.3347 mV (no limit) at tt_rc_high code=8; 2 values from 49.025 to 52.335 |
-| tt_rc_high | fullscale | missed on the schematic | 0.27862 V (at least 0.225, at most 0.275) at tt_rc_high |
-| tt_rc_high | division | met on the schematic | 2.47162 % (at most 10) at tt_rc_high |
-| tt_rc_high | regulator_phase_margin | met on the schematic | 83.4155 deg (at least 45) at tt_rc_high code=8; 2 values from 83.415 to 93.726 |
+| ff_1v7_85 | out_settle | met on the schematic | 2.54261 us (at most 50) at ff_hot vdd=1.7 |
+| tt_rc_high | transfer_error | met on the schematic | 0.258044 %FS (at most 1.5) at tt_rc_high code=63; 2 values from 0.086136 to 0.25804 |
+| tt_rc_high | offset | measured on the schematic | 54.0766 mV (no limit) at tt_rc_high code=8; 2 values from 49.227 to 54.077 |
+| tt_rc_high | fullscale | missed on the schematic | 0.278179 V (at least 0.225, at most 0.275) at tt_rc_high |
+| tt_rc_high | division | met on the schematic | 1.71177 % (at most 10) at tt_rc_high |
+| tt_rc_high | regulator_phase_margin | met on the schematic | 82.5193 deg (at least 45) at tt_rc_high code=8; 2 values from 82.519 to 94.198 |
 | tt_rc_high | startup | met on the schematic | 0 us (at most 50) at tt_rc_high |
-| tt_rc_low | transfer_error | met on the schematic | 0.213853 %FS (at most 1.5) at tt_rc_low code=63; 2 values from 0.17735 to 0.21385 |
-| tt_rc_low | offset | measured on the schematic | 51.7447 mV (no limit) at tt_rc_low code=8; 2 values from 48.989 to 51.745 |
-| tt_rc_low | fullscale | missed on the schematic | 0.224088 V (at least 0.225, at most 0.275) at tt_rc_low |
-| tt_rc_low | division | met on the schematic | 2.19152 % (at most 10) at tt_rc_low |
-| tt_rc_low | regulator_phase_margin | met on the schematic | 70.119 deg (at least 45) at tt_rc_low code=8; 2 values from 70.119 to 79.828 |
+| tt_rc_high | out_settle | met on the schematic | 3.52847 us (at most 50) at tt_rc_high |
+| tt_rc_low | transfer_error | met on the schematic | 0.202812 %FS (at most 1.5) at tt_rc_low code=63; 2 values from 0.10539 to 0.20281 |
+| tt_rc_low | offset | measured on the schematic | 52.9912 mV (no limit) at tt_rc_low code=8; 2 values from 49.09 to 52.991 |
+| tt_rc_low | fullscale | missed on the schematic | 0.223819 V (at least 0.225, at most 0.275) at tt_rc_low |
+| tt_rc_low | division | met on the schematic | 2.34575 % (at most 10) at tt_rc_low |
+| tt_rc_low | regulator_phase_margin | met on the schematic | 68.5335 deg (at least 45) at tt_rc_low code=8; 2 values from 68.534 to 79.798 |
 | tt_rc_low | startup | met on the schematic | 0 us (at most 50) at tt_rc_low |
-| ss_cold_rc_low | transfer_error | met on the schematic | 0.212079 %FS (at most 1.5) at ss_cold_rc_low code=63; 2 values from 0.14865 to 0.21208 |
-| ss_cold_rc_low | offset | measured on the schematic | 40.566 mV (no limit) at ss_cold_rc_low code=8; 2 values from 39.443 to 40.566 |
-| ss_cold_rc_low | fullscale | missed on the schematic | 0.179636 V (at least 0.225, at most 0.275) at ss_cold_rc_low |
-| ss_cold_rc_low | division | met on the schematic | 0.930029 % (at most 10) at ss_cold_rc_low |
-| ss_cold_rc_low | regulator_phase_margin | met on the schematic | 70.95 deg (at least 45) at ss_cold_rc_low code=8; 2 values from 70.95 to 81.466 |
+| tt_rc_low | out_settle | met on the schematic | 2.55588 us (at most 50) at tt_rc_low |
+| ss_cold_rc_low | transfer_error | met on the schematic | 0.209779 %FS (at most 1.5) at ss_cold_rc_low code=63; 2 values from 0.15443 to 0.20978 |
+| ss_cold_rc_low | offset | measured on the schematic | 41.5752 mV (no limit) at ss_cold_rc_low code=8; 2 values from 39.552 to 41.575 |
+| ss_cold_rc_low | fullscale | missed on the schematic | 0.179342 V (at least 0.225, at most 0.275) at ss_cold_rc_low |
+| ss_cold_rc_low | division | met on the schematic | 0.912854 % (at most 10) at ss_cold_rc_low |
+| ss_cold_rc_low | regulator_phase_margin | met on the schematic | 69.8656 deg (at least 45) at ss_cold_rc_low code=8; 2 values from 69.866 to 81.692 |
 | ss_cold_rc_low | startup | met on the schematic | 0 us (at most 50) at ss_cold_rc_low |
-| ff_hot_rc_high | transfer_error | met on the schematic | 0.82638 %FS (at most 1.5) at ff_hot_rc_high code=8; 2 values from 0.32962 to 0.82638 |
-| ff_hot_rc_high | offset | measured on the schematic | 98.6242 mV (no limit) at ff_hot_rc_high code=8; 2 values from 64.648 to 98.624 |
-| ff_hot_rc_high | fullscale | missed on the schematic | 0.347535 V (at least 0.225, at most 0.275) at ff_hot_rc_high |
-| ff_hot_rc_high | division | missed on the schematic | 17.3308 % (at most 10) at ff_hot_rc_high |
-| ff_hot_rc_high | regulator_phase_margin | met on the schematic | 86.1987 deg (at least 45) at ff_hot_rc_high code=8; 2 values from 86.199 to 93.182 |
+| ss_cold_rc_low | out_settle | met on the schematic | 2.47782 us (at most 50) at ss_cold_rc_low |
+| ff_hot_rc_high | transfer_error | met on the schematic | 0.230711 %FS (at most 1.5) at ff_hot_rc_high code=63; 2 values from 0.14224 to 0.23071 |
+| ff_hot_rc_high | offset | measured on the schematic | 70.5944 mV (no limit) at ff_hot_rc_high code=8; 2 values from 61.202 to 70.594 |
+| ff_hot_rc_high | fullscale | missed on the schematic | 0.339918 V (at least 0.225, at most 0.275) at ff_hot_rc_high |
+| ff_hot_rc_high | division | met on the schematic | 4.34521 % (at most 10) at ff_hot_rc_high |
+| ff_hot_rc_high | regulator_phase_margin | met on the schematic | 82.977 deg (at least 45) at ff_hot_rc_high code=8; 2 values from 82.977 to 93.52 |
 | ff_hot_rc_high | startup | met on the schematic | 0 us (at most 50) at ff_hot_rc_high |
-| ss_cold_rc_low_trim | transfer_error | met on the schematic | 0.106408 %FS (at most 1.5) at ss_cold_rc_low code=63.0 trim=31.0 |
-| ss_cold_rc_low_trim | offset | measured on the schematic | 24.985 mV (no limit) at ss_cold_rc_low code=63.0 trim=31.0 |
-
-## Findings
-
-The bias, the regulator and the core hold at every crossing. The bias current settles within the supply ramp everywhere (0 us) and ends between 5.8 and 9.6 uA. The regulator keeps at least 70.1 degrees of phase margin (tt_rc_low, code 8). The transfer error stays within 0.83 %FS, at worst at ff_hot_rc_high and code 8. The bandwidth at ss, 1.7 V and 85 C is 2.43 MHz, 21 % above its limit. The DAC stays linear (DNL at most 0.0011 LSB, INL at most 0.0071 LSB), and its LSB moves from 0.879 uA (tt_rc_high) to 1.162 uA (ff, 1.7 V), inside the +-20 % of the design rules.
-
-The division spread misses at ff, 1.7 V, 85 C (18.0 %) and at ff_hot_rc_high (17.3 %). This is the failure that ff_hot itself shows (18.0 %) and not a new one. OUT at code 8 sits about 19 % above OUT at code 63, which the design note "Mirror headroom in the divider core" (section ff_hot) traces to the mirror cascode at low mirror current. Full scale lands at 0.224 V at tt_rc_low, just under the 0.225 V that is bound at tt.
-
-The trim case does not test the compliance yet. The trim sources of the DAC are tied to the trim pins (design note "Trim sources tied to the trim pins"), so a full trim drives far more than 8 uA into XP, and the DAC bench reads an LSB of 0.867 uA, an INL of 0.22 LSB and a keep-alive ratio of 0.334. In a scratch copy with the nets renamed, the same case gives a DNL of 0.0004 LSB, an INL of 0.0048 LSB, a keep-alive ratio of 0.2500 and a transfer error of 0.19 %FS at code 63.
+| ff_hot_rc_high | out_settle | met on the schematic | 3.51984 us (at most 50) at ff_hot_rc_high |
+| ss_cold_rc_low_trim | transfer_error | met on the schematic | 0.19193 %FS (at most 1.5) at ss_cold_rc_low code=63.0 trim=31.0 |
+| ss_cold_rc_low_trim | offset | measured on the schematic | 37.3753 mV (no limit) at ss_cold_rc_low code=63.0 trim=31.0 |
