@@ -186,7 +186,7 @@ reading and V4 to V6 from the trial. Figures in the fix column are from
      - Measured first at 42.5 us from the end of the ramp (tt). A start-up
        bypass across the gate-line resistor, released by a hold node that
        a tenth of a unit charges from the gate line, now lets the line
-       follow the diodes until IREF flows. OUT settles in 2.4 to 3.8 us
+       follow the diodes until IREF flows. OUT settles in 2.3 to 3.8 us
        at the corners and crossings.
      - ``out_settle`` (startup bench, every corner)
    * - V2
@@ -236,7 +236,7 @@ reading and V4 to V6 from the trial. Figures in the fix column are from
        the temperature and supply crossings, except the native diode M4C,
        whose margin is its own threshold (40 mV at ff_hot, IN = 0;
        ``doc/notes/core-native-diode-margin.md``). Division at ff_hot is
-       4.6 %.
+       4.7 %.
      - ``division`` and ``transfer_error`` at ff_hot; margin table in
        ``doc/notes/core-margins.md``
    * - V6

@@ -71,34 +71,46 @@ once at test, at the typical corner.
 ## Results
 
 Every figure below comes from one run, `signoff run signoff/rudiv.toml` on
-commit d783e40 (2026-12-23), at the corners tt, ss_cold and ff_hot and over
-the fixed-seed mismatch samples that the rows name. Every block was
-simulated from its SPICE schematic, with junction areas and estimated wire
-loads, and nothing was extracted from a layout. The Worst column is the
-worst corner or sample. The verdict of that run was SIGNOFF OPEN: the rows
-that miss are listed in `signoff/pending` with their reasons, and the model
-row has no model yet. A start-up time of 0 means that the bias current was
-within 5 % of its final value before the supply ramp ended.
+commit 8b21944 (2026-12-24), made whole by `.ci/run` on a clean clone, at
+the corners tt, ss_cold and ff_hot and over the fixed-seed mismatch samples
+that the rows name. Every block was simulated from its SPICE schematic, with
+junction areas and estimated wire loads, and nothing was extracted from a
+layout. The Worst column is the worst corner or sample. The verdict of that
+run was SIGNOFF OPEN, with three rows open and listed in `signoff/pending`:
+the model row (no model yet), the untrimmed division over mismatch, and the
+code-8 transfer error over mismatch at ss_cold, where one of 120 runs
+misses. The last two each have three recorded attempts in `doc/notes/`. A
+start-up time of 0 means that the bias current was within 5 % of its final
+value before the supply ramp ended. The last four rows are the project's
+own: the untrimmed and trimmed division over mismatch, OUT's settling
+after power-up, and the bandwidth at the slow, hot, low-supply crossing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| transfer error from the best-fit line, IN swept 0 to ID, gain and offset free, before trim | at most 1.5 | 4.6112 | %FS | ff_hot code=8 | 0.079703 | 4.6112 | missed on the schematic |
-| transfer error as above, over the fixed-seed mismatch run | at most 1.5 | 9.2501 | %FS | ff_hot code=8 sample 6 | 0.061736 | 9.2501 | missed on the schematic |
-| untrimmed output offset at IN = 0, reported and not bound | no limit | 55.056 | mV | tt code=8 | 40.294 | 112.02 | measured on the schematic (stretch) |
-| DAC differential nonlinearity over the fixed-seed mismatch run | at most 0.5 | 0.23969 | LSB | ss_cold sample 2 | 0.029343 | 0.23969 | met on the schematic |
-| DAC integral nonlinearity over the fixed-seed mismatch run | at most 1 | 0.14792 | LSB | ss_cold sample 2 | 0.02977 | 0.14792 | met on the schematic |
-| input-referred current noise at 100 kHz, ID = 32 uA, IN = 10 uA, DAC included, by .noise | at most 10 | 14.434 | pA/rtHz | ss_cold | 13.608 | 14.434 | missed on the schematic |
-| input-referred current noise at 100 kHz, stretch | at most 5 | 14.434 | pA/rtHz | ss_cold | 13.608 | 14.434 | missed on the schematic (stretch) |
-| -3 dB bandwidth from IN to OUT, ID = 32 uA, IN = 10 uA | at least 2 | 2.2491 | MHz | ff_hot | 2.2491 | 2.4219 | met on the schematic |
-| supply ripple rejection from VDD to OUT at 100 kHz, ID = 32 uA, IN = 10 uA | at least 34 | 45.241 | dB | ss_cold | 45.241 | 48.999 | met on the schematic |
-| power from VDD at code 63 and IN = 63 uA | at most 2.2 | 1.3003 | mW | tt | 1.3003 | 1.3003 | met on the schematic |
-| THD at 100 kHz, 1 uA tone on 10 uA, ID = 32 uA, stretch | at most 0.25 | 0.1608 | % | tt | 0.1608 | 0.1608 | met on the schematic (stretch) |
-| OUT at code 32 and IN = ID, whole channel from power-up | at least 0.225, at most 0.275 | 0.25225 | V | tt | 0.25225 | 0.25225 | met on the schematic |
-| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, whole channel from power-up | at most 10 | 22.533 | % | ff_hot | 0.63517 | 22.533 | missed on the schematic |
-| phase margin of the regulator loop, light and heavy load | at least 45 | 78.11 | deg | ff_hot code=8 | 78.11 | 98.46 | met on the schematic |
+| transfer error from the best-fit line, IN swept 0 to ID, gain and offset free, before trim | at most 1.5 | 0.269 | %FS | ss_cold code=63 | 0.056517 | 0.269 | met on the schematic |
+| transfer error as above, over the fixed-seed mismatch run | at most 1.5 | 2.1956 | %FS | ss_cold code=8 sample 7 | 0.0097739 | 2.1956 | missed on the schematic |
+| untrimmed output offset at IN = 0, reported and not bound | no limit | 53.545 | mV | tt code=8 | 39.545 | 68.278 | measured on the schematic (stretch) |
+| DAC differential nonlinearity over the fixed-seed mismatch run | at most 0.5 | 0.30157 | LSB | ss_cold sample 30 | 0.074646 | 0.30157 | met on the schematic |
+| DAC integral nonlinearity over the fixed-seed mismatch run | at most 1 | 0.17531 | LSB | ss_cold sample 20 | 0.049863 | 0.17531 | met on the schematic |
+| input-referred current noise at 100 kHz, ID = 32 uA, IN = 10 uA, DAC included, by .noise | at most 10 | 7.6757 | pA/rtHz | ss_cold | 7.6265 | 7.6757 | met on the schematic |
+| input-referred current noise at 100 kHz, stretch | at most 5 | 7.6757 | pA/rtHz | ss_cold | 7.6265 | 7.6757 | missed on the schematic (stretch) |
+| -3 dB bandwidth from IN to OUT, ID = 32 uA, IN = 10 uA | at least 2 | 2.6678 | MHz | ff_hot | 2.6678 | 2.8877 | met on the schematic |
+| supply ripple rejection from VDD to OUT at 100 kHz, ID = 32 uA, IN = 10 uA | at least 34 | 45.02 | dB | ss_cold | 45.02 | 50.31 | met on the schematic |
+| power from VDD at code 63 and IN = 63 uA | at most 2.2 | 0.9917 | mW | tt | 0.9917 | 0.9917 | met on the schematic |
+| THD at 100 kHz, 1 uA tone on 10 uA, ID = 32 uA, stretch | at most 0.25 | 0.04706 | % | tt | 0.04706 | 0.04706 | met on the schematic (stretch) |
+| OUT at code 32 and IN = ID, whole channel from power-up | at least 0.225, at most 0.275 | 0.25191 | V | tt | 0.25191 | 0.25191 | met on the schematic |
+| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, whole channel from power-up | at most 10 | 4.7338 | % | ff_hot | 0.27953 | 4.7338 | met on the schematic |
+| phase margin of the regulator loop, light and heavy load | at least 45 | 69.595 | deg | ff_hot code=8 | 69.595 | 94.979 | met on the schematic |
 | time from the end of the supply ramp until the bias current is within 5% of its final value | at most 50 | 0 | us | tt | 0 | 0 | met on the schematic |
 | Verilog-A model against the transistors on the transfer sweep, codes 8 and 63 | at most 2 |  | %FS |  |  |  | not measured |
-| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, over the fixed-seed mismatch run | at most 10 | 54.459 | % | tt sample 14 | 2.0937 | 54.459 | missed on the schematic |
+| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, over the fixed-seed mismatch run | at most 10 | 32.929 | % | tt sample 7 | 0.63435 | 32.929 | missed on the schematic |
+| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63 after the offset trim, over the fixed-seed mismatch run | at most 10 | 1.2915 | % | tt sample 8 | 0.39419 | 1.2915 | met on the schematic |
+| time from the end of the supply ramp until OUT is within 1% of its final value | at most 50 | 3.826 | us | ss_cold | 2.3423 | 3.826 | met on the schematic |
+| -3 dB bandwidth from IN to OUT, ID = 32 uA, IN = 10 uA, slow transistors at 1.7 V and 85 C | at least 2 | 2.3382 | MHz | ss_cold temp=85 | 2.3382 | 2.3382 | met on the schematic |
+
+The crossings (slow and hot, fast and cold, fast and hot at 1.7 V, and the
+three CI corners with res and cap swapped) are recorded in
+`doc/crossings.md`.
 
 ## Benches
 

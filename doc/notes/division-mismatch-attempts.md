@@ -10,4 +10,6 @@ The row `division_mismatch` holds the spread of OUT at IN = ID/2 over codes 8, 1
 | 2 | Revision 2, both gates driven, mirror 200/2 um with replica cascode bias | 22.4 % (mean 8.7 %) | 6 | `signoff sim ... channel --samples 20` at tt on 5ff48f1 |
 | 3 | as 2, mirror 400/4 um (ratio sigma 0.42 % against about 0.65 %) | 15.2 % | 4 | `signoff sim ... channel ac --samples 20` at tt on 60ee008 with the mirror, its tenth copy M11 and the start-up copy XMSR scaled to L = 4 um |
 
+With the final DAC, whose copy of ID comes from a second array of units, the signed-off run on 8b21944 reads 32.9 % worst with 7 of 20 samples over 10 %, because the two unit arrays add their own code-dependent mismatch (0.4 to 2.4 % over the codes) to the gate difference. After the trim the same 20 samples spread by 1.3 % at most (`trim_division`).
+
 Attempt 3 halves the mirror's share but leaves the threshold offsets, so four samples still miss, and its 18 pF on PG takes the bandwidth to 1.19 MHz at tt against the 2 MHz of the `bandwidth` row. It was dropped. Sizing alone cannot bring the untrimmed spread under 10 %, because about 2 mV of gate-difference offset already moves the code-8 gain by 4 %, and the pairs' threshold offsets alone are of that size (see the note on mismatch of the core).
