@@ -15,11 +15,13 @@ When the difference has the same sign at both ends, the search stops at the near
 | `vreg_v`, `idd_ua` | VREG and supply current at code 32 with that code |
 | `transient_ops` | operating points that converged only by ngspice's transient fallback |
 
-On the committed cells every sample stays at code 0 (design note "Trim sources tied to the trim pins"). With the DAC's trim nets renamed in a scratch copy, the 20 samples at tt gave these figures.
+In the signoff run on 8b21944 the 20 samples at tt gave these figures.
 
 | Figure | Least | Greatest |
 |---|---|---|
-| `trim_code` | -30 | +27 |
-| `division_pct` | 0.35 % | 1.06 % |
-| `residual_mv` | -0.77 mV | 0.80 mV |
-| untrimmed spread, same samples | 0.50 % | 38.3 % |
+| `trim_code` | -23 | +17 |
+| `division_pct` | 0.39 % | 1.29 % |
+| `residual_mv` | -1.31 mV | 0.80 mV |
+| untrimmed spread, same samples | 0.63 % | 32.9 % |
+
+The codes found have a sigma of about 8.5 steps, about 7 mV of gate difference, so the largest code (-23) leaves 8 of the 31 steps in reserve.
