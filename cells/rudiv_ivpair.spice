@@ -12,7 +12,4 @@ XM7 VREG VREG X X sky130_fd_pr__nfet_01v8_lvt w=32 l=16 ad=9.28 as=9.28 pd=64.58
 * matched to M7
 XM8 X X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* estimated wire load
-Cwire_x X VSS 20f
-
 .ends rudiv_ivpair
