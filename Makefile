@@ -2,7 +2,13 @@
 
 SHELL := /bin/bash
 CONFIG := signoff/rudiv.toml
+CONFIGS := $(CONFIG) signoff/rudiv_core.toml signoff/rudiv_ivpair.toml
 JOBS ?= 2
+
+# drawn cells, each by its own Magic script
+LAYOUT_CELLS := rudiv_core rudiv_ivpair
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
 # every [[bench]] of the configuration, in its order
 BENCHES := $(shell awk '/^\[\[/ {bench = ($$0 == "[[bench]]")} bench && $$1 == "name" {gsub(/"/, "", $$3); print $$3}' $(CONFIG))
@@ -18,7 +24,7 @@ BLOCK_BENCHES := startup loop dac transfer channel
 CROSSING_RUNS := ss_1v7_85 ff_1v9_m20 ff_1v7_85 tt_rc_high tt_rc_low \
 	ss_cold_rc_low ff_hot_rc_high ss_cold_rc_low_trim
 
-.PHONY: all sim test tcl-test signoff pending crossings clean
+.PHONY: all sim layout pictures test tcl-test signoff pending crossings clean
 
 all: sim
 
@@ -69,13 +75,40 @@ crossings:
 	echo "make crossings: record in build/crossings/record.md"; \
 	exit $$status
 
-test: tcl-test signoff pending
+# Magic goes on after a script error and exits 0, so the log is read and
+# the GDS must have been written.
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	@echo "magic $<"
+	@$(MAGIC) $< </dev/null > build/gds/$*.log 2>&1; \
+	if grep -E '^Error|^\[error\]' build/gds/$*.log; then \
+		echo "make layout: $< stopped on an error, log in build/gds/$*.log"; rm -f $@; exit 1; \
+	fi; \
+	if [ ! -s $@ ]; then \
+		echo "make layout: $< wrote no $@, log in build/gds/$*.log"; exit 1; \
+	fi
+
+# Layout pictures for the README, from the GDS that make layout writes
+pictures: layout
+	$(PYTHON_EXE) doc/layout/render.py build/gds/rudiv_core.gds doc/layout/rudiv_core.png
+	$(PYTHON_EXE) doc/layout/render.py build/gds/rudiv_ivpair.gds doc/layout/rudiv_ivpair.png
+
+test: tcl-test layout signoff pending
 
 tcl-test:
 	tclsh tests/all.tcl
 
-signoff:
-	signoff run $(CONFIG)
+# Every configuration runs, even after one fails.
+signoff: layout
+	@status=0; \
+	for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"

@@ -52,11 +52,4 @@ XMSR SENSE PG VREG VREG sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20
 XMSN SENSE MID VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long for a sub-uA sink at Vgs = MID
 XMSU G SENSE VREG VREG sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a few uA into G, regular VT for low leakage
 
-* estimated wire load
-Cwire_out OUT VSS 30f
-Cwire_d1 D1 VSS 20f
-Cwire_g G VSS 20f
-Cwire_pg PG VSS 20f
-Cwire_vbp VBP VSS 20f
-
 .ends rudiv_core

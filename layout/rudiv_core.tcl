@@ -1,0 +1,262 @@
+# rudiv_core layout, drawn with the kit's device generators and routed by hand
+
+load rudiv_core -force
+
+# terminals of the placed devices, {group net kind x y1 y2}
+set terms {}
+# horizontal connections for the columns, {net y kind x}
+set rails {}
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# device with its diffusion's lower-left corner at x y, returns the diffusion's right edge
+proc device {group name type w l nf x y strips gates} {
+    global terms
+    if {[string match pfet* $type]} {
+        set dx 0.18; set dy 0.31; set lift 0.205
+    } else {
+        set dx 0.0; set dy 0.13; set lift 0.16
+    }
+    box [um [expr {$x - $dx}]] [um [expr {$y - $dy}]] [um [expr {$x - $dx}]] [um [expr {$y - $dy}]]
+    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf \
+        guard 0 topc 1 botc 0 full_metal 1
+    set pitch [expr {$l + 0.29}]
+    set top [expr {$y + $w}]
+    if {[llength $gates] == 1} {
+        set gates [lrepeat $nf $gates]
+    }
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend terms [list $group [lindex $strips $k] strip \
+            [expr {$x + 0.145 + $k * $pitch}] $y $top]
+    }
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend terms [list $group [lindex $gates $k] gate \
+            [expr {$x + 0.29 + $l / 2.0 + $k * $pitch}] \
+            [expr {$top + $lift}] [expr {$top + $lift + 0.23}]]
+    }
+    return [expr {$x + $nf * $pitch + 0.29}]
+}
+
+# a row of equal devices, units are {name nf strips gates}
+proc row {group type w l x y gap units} {
+    set index 0
+    foreach unit $units {
+        lassign $unit name nf strips gates
+        set x [expr {[device $group ${name}_[incr index] $type $w $l $nf $x $y $strips $gates] + $gap}]
+    }
+    return $x
+}
+
+# metal1 stubs from the terminals of net in groups to height y
+proc stubs {net y groups} {
+    global terms
+    set xs {}
+    foreach term $terms {
+        lassign $term group name kind x y1 y2
+        if {$name ne $net || [lsearch -exact $groups $group] < 0} continue
+        if {$kind eq "gate"} {
+            if {$y < $y2} continue
+            rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y
+        } elseif {$y < $y1} {
+            rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $y1
+        } elseif {$y > $y2} {
+            continue
+        }
+        lappend xs $x
+    }
+    return $xs
+}
+
+# metal2 track of net at height y, with a via on every terminal it reaches
+proc track {net y groups} {
+    global rails
+    set xs [stubs $net $y $groups]
+    if {$xs eq {}} return
+    foreach x $xs {
+        rect m1 [expr {$x - 0.16}] [expr {$y - 0.2}] [expr {$x + 0.16}] [expr {$y + 0.2}]
+        rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    }
+    set xs [lsort -real $xs]
+    rect m2 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.25}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.25}]
+    lappend rails [list $net $y track [lindex $xs 0]]
+}
+
+# substrate or well tap bar in diffusion and li, with stubs of its net landing on it
+proc tap {kind y x1 x2 groups} {
+    global rails
+    if {$kind eq "p"} {
+        set net VSS; set diff psd; set cont psc
+    } else {
+        set net VREG; set diff nsd; set cont nsc
+    }
+    rect $diff $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect li [expr {$x1 + 0.05}] [expr {$y - 0.17}] [expr {$x2 - 0.05}] [expr {$y + 0.17}]
+    rect $cont [expr {$x1 + 0.13}] [expr {$y - 0.085}] [expr {$x2 - 0.13}] [expr {$y + 0.085}]
+    foreach x [stubs $net $y $groups] {
+        rect m1 [expr {$x - 0.16}] [expr {$y - 0.2}] [expr {$x + 0.16}] [expr {$y + 0.2}]
+        rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    }
+    lappend rails [list $net $y tap $x1]
+}
+
+# metal3 column joining every track and tap of net at x
+proc column {net x} {
+    global rails
+    set ys {}
+    foreach rail $rails {
+        lassign $rail name y kind x1
+        if {$name ne $net} continue
+        if {$kind eq "tap"} {
+            rect m1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+            rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+            rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+            rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        } else {
+            rect m2 [expr {$x - 0.25}] [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
+        }
+        rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        lappend ys $y
+    }
+    set ys [lsort -real $ys]
+    rect m3 [expr {$x - 0.25}] [expr {[lindex $ys 0] - 0.3}] [expr {$x + 0.25}] [expr {[lindex $ys end] + 0.3}]
+    return [lindex $ys end]
+}
+
+proc pin {net index x y} {
+    box [um [expr {$x - 0.25}]] [um [expr {$y - 0.25}]] [um [expr {$x + 0.25}]] [um [expr {$y + 0.25}]]
+    label $net center metal3
+    port make $index
+}
+
+# columns, one per net, left of the devices
+set columns {G -1 PG -2 D1 -3 OUT -4 F3 -5 F4 -6 P5 -7 P6 -8 VBP -9 NCOPY -10
+    SENSE -11 XN -12 XP -13 MID -14 VREG -15 VSS -16}
+set left -16.6
+set right 62.0
+
+# triode pair on one diffusion and one gate pitch, M1 M2 M2 M1 in
+# two-finger units with a dummy at each end, and the small NMOS beside it
+set yA 3.8
+set wA 6.875
+set x [device A XM1M2 nfet_05v0_nvt $wA 4 10 0 $yA \
+    {VSS VSS D1 VSS OUT VSS OUT VSS D1 VSS VSS} \
+    {VSS XN XN XP XP XP XP XN XN VSS}]
+set x [expr {$x + 2.0}]
+set x [expr {[device S XM12 nfet_01v8 4 2 1 $x $yA {VSS NCOPY} NCOPY] + 1.0}]
+set x [expr {[device S XM13 nfet_01v8 4 2 1 $x $yA {VSS VBP} NCOPY] + 1.0}]
+device S XMSN nfet_01v8 0.42 10 1 $x $yA {VSS SENSE} MID
+
+tap p 0.4 $left $right {S}
+track NCOPY 1.4 {S}
+track VBP 2.2 {S}
+track SENSE 3.0 {S}
+track VSS [expr {$yA + 0.6}] {A}
+track D1 [expr {$yA + 1.4}] {A}
+track OUT [expr {$yA + 2.2}] {A}
+set y [expr {$yA + $wA + 1.0}]
+track XN $y {A}
+track XP [expr {$y + 0.8}] {A}
+track NCOPY [expr {$y + 1.6}] {S}
+track MID [expr {$y + 2.4}] {S}
+tap p [expr {$y + 3.2}] $left $right {A}
+
+# followers M3/M4, interdigitated with dummies
+set yB [expr {$y + 4.7}]
+set dummy {XDB 2 {VSS VSS VSS} VSS}
+set m3 {XM3 2 {D1 F3 D1} G}
+set m4 {XM4 2 {OUT F4 OUT} G}
+row B nfet_01v8_lvt 20 1 0 $yB 0.6 [list $dummy $m3 $m4 $m4 $m3 $m3 $m4 $m4 $m3 $dummy]
+track VSS [expr {$yB + 0.6}] {B}
+track D1 [expr {$yB + 1.4}] {B}
+track OUT [expr {$yB + 2.2}] {B}
+track F3 [expr {$yB + 3.0}] {B}
+track F4 [expr {$yB + 3.8}] {B}
+set y [expr {$yB + 20 + 1.0}]
+track G $y {B}
+tap p [expr {$y + 0.8}] $left $right {B}
+
+# native self-cascodes M3C/M4C
+set yC [expr {$y + 2.3}]
+set dummy {XDC 2 {VSS VSS VSS} VSS}
+set m3c {XM3C 2 {F3 PG F3} G}
+set m4c {XM4C 2 {F4 G F4} G}
+row C nfet_05v0_nvt 25 1.5 0 $yC 0.6 [list $dummy $m3c $m4c $m4c $m3c $dummy]
+track VSS [expr {$yC + 0.6}] {C}
+track F3 [expr {$yC + 1.4}] {C}
+track F4 [expr {$yC + 2.2}] {C}
+track PG [expr {$yC + 3.0}] {C}
+track G [expr {$yC + 3.8}] {C}
+set y [expr {$yC + 25 + 1.0}]
+track G $y {C}
+tap p [expr {$y + 0.8}] $left $right {C}
+
+# mirror cascodes M5C/M6C in the n-well, common centroid over two rows
+# Fingers stay at 25 um so that no p-diffusion is more than 15 um from an n-tap.
+set ywell [expr {$y + 2.0}]
+tap n [expr {$y + 3.0}] $left $right {}
+set dummy {XDE 1 {VREG VREG} VREG}
+set m5c {XM5C 5 {P5 PG P5 PG P5 PG} VBP}
+set m6c {XM6C 5 {P6 G P6 G P6 G} VBP}
+set yE [expr {$y + 4.0}]
+foreach group {E1 E2} order [list [list $m5c $m6c $m6c $m5c] [list $m6c $m5c $m5c $m6c]] {
+    row $group pfet_01v8_lvt 25 1.25 0 $yE 0.6 [concat [list $dummy] $order [list $dummy]]
+    track P5 [expr {$yE + 0.6}] $group
+    track P6 [expr {$yE + 1.4}] $group
+    track PG [expr {$yE + 2.2}] $group
+    track G [expr {$yE + 3.0}] $group
+    track VREG [expr {$yE + 3.8}] $group
+    set y [expr {$yE + 25 + 1.0}]
+    track VBP $y $group
+    tap n [expr {$y + 0.8}] $left $right $group
+    set yE [expr {$y + 2.0}]
+}
+
+# mirror M5/M6 as one multi-finger device, drains ABBAABBA, dummy at each end
+set yD [expr {$y + 6.6}]
+set x [device D XM56 pfet_01v8_lvt 25 2 18 0 $yD \
+    {VREG VREG P5 VREG P6 VREG P6 VREG P5 VREG P5 VREG P6 VREG P6 VREG P5 VREG VREG} \
+    [concat VREG [lrepeat 16 PG] VREG]]
+
+# cascode bias and start-up PMOS beside the mirror
+set x [expr {[device F XM11 pfet_01v8_lvt 20 2 1 [expr {$x + 1.0}] $yD {VREG NCOPY} PG] + 1.0}]
+set x [expr {[device F XMSR pfet_01v8_lvt 10 2 1 $x $yD {VREG SENSE} PG] + 1.0}]
+set x [expr {[device F XM14 pfet_01v8_lvt 6 2 1 $x $yD {VREG RTOP} VBP] + 1.0}]
+set x [expr {[device F XM15 pfet_01v8_lvt 25 1.25 2 $x $yD {RTOP VBP RTOP} VBP] + 1.5}]
+device F XMSU pfet_01v8 0.42 1.5 1 $x $yD {VREG G} SENSE
+
+track VBP [expr {$y + 1.6}] {F}
+track NCOPY [expr {$y + 2.4}] {F}
+track SENSE [expr {$y + 3.2}] {F}
+track RTOP [expr {$y + 4.0}] {F}
+track G [expr {$y + 4.8}] {F}
+tap n [expr {$y + 5.6}] $left $right {F}
+track VREG [expr {$yD + 0.6}] {D}
+track P5 [expr {$yD + 1.4}] {D}
+track P6 [expr {$yD + 2.2}] {D}
+set y [expr {$yD + 25 + 1.0}]
+tap n $y $left $right {D}
+track PG [expr {$y + 0.8}] {D F}
+track VBP [expr {$y + 1.6}] {F}
+track SENSE [expr {$y + 2.4}] {F}
+rect nwell [expr {$left - 0.3}] $ywell [expr {$right + 0.3}] [expr {$y + 3.0}]
+
+# columns and ports
+foreach {net x} $columns {
+    set top($net) [column $net $x]
+}
+set index 1
+foreach net {VREG VSS MID XP XN OUT} {
+    pin $net $index [dict get $columns $net] $top($net)
+    incr index
+}
+
+select top cell
+gds write build/gds/rudiv_core.gds
+quit -noprompt
