@@ -210,7 +210,8 @@ reading and V4 to V6 from the trial. Figures in the fix column are from
      - moderate
      - Followers at L = 1 um and the mirror at 200/2 um, the largest that
        holds the PG pole. The crossing reads 2.34 MHz, 17 % of margin, so
-       it is kept as a row.
+       it is kept as a row. With the core and the pairs extracted it reads
+       2.30 MHz (``signoff run`` on cf8d22c).
      - ``bandwidth`` at every corner; ``bandwidth_slow_hot``
    * - V4
      - With the mirror kept at its W/L at half the current, its ratio sigma
@@ -222,7 +223,7 @@ reading and V4 to V6 from the trial. Figures in the fix column are from
        mirror's gate is the inner pole of the equaliser loop: a 400/4 um
        mirror gave 0.42 % and 1.19 MHz (``doc/notes/core-mirror-bandwidth.md``).
        The offset trim, searched per sample, brings the spread to 1.3 %
-       worst. The untrimmed row stays unmet after three attempts
+       worst (1.19 % with the core and the pairs extracted). The untrimmed row stays unmet after three attempts
        (``doc/notes/division-mismatch-attempts.md``).
      - ``division_mismatch`` (untrimmed, listed) and ``trim_division``
    * - V5

@@ -88,6 +88,14 @@ proc track {net y groups} {
     lappend rails [list $net $y track [lindex $xs 0]]
 }
 
+# tracks of nets at 0.8 um pitch from height y
+proc tracks {y nets groups} {
+    foreach net $nets {
+        track $net $y $groups
+        set y [expr {$y + 0.8}]
+    }
+}
+
 # substrate or well tap bar in diffusion and li, with stubs of its net landing on it
 proc tap {kind y x1 x2 groups} {
     global rails
@@ -154,17 +162,11 @@ set x [expr {[device S XM13 nfet_01v8 4 2 1 $x $yA {VSS VBP} NCOPY] + 1.0}]
 device S XMSN nfet_01v8 0.42 10 1 $x $yA {VSS SENSE} MID
 
 tap p 0.4 $left $right {S}
-track NCOPY 1.4 {S}
-track VBP 2.2 {S}
-track SENSE 3.0 {S}
-track VSS [expr {$yA + 0.6}] {A}
-track D1 [expr {$yA + 1.4}] {A}
-track OUT [expr {$yA + 2.2}] {A}
+tracks 1.4 {NCOPY VBP SENSE} {S}
+tracks [expr {$yA + 0.6}] {VSS D1 OUT} {A}
 set y [expr {$yA + $wA + 1.0}]
-track XN $y {A}
-track XP [expr {$y + 0.8}] {A}
-track NCOPY [expr {$y + 1.6}] {S}
-track MID [expr {$y + 2.4}] {S}
+tracks $y {XN XP} {A}
+tracks [expr {$y + 1.6}] {NCOPY MID} {S}
 tap p [expr {$y + 3.2}] $left $right {A}
 
 # followers M3/M4, interdigitated with dummies
@@ -173,11 +175,7 @@ set dummy {XDB 2 {VSS VSS VSS} VSS}
 set m3 {XM3 2 {D1 F3 D1} G}
 set m4 {XM4 2 {OUT F4 OUT} G}
 row B nfet_01v8_lvt 20 1 0 $yB 0.6 [list $dummy $m3 $m4 $m4 $m3 $m3 $m4 $m4 $m3 $dummy]
-track VSS [expr {$yB + 0.6}] {B}
-track D1 [expr {$yB + 1.4}] {B}
-track OUT [expr {$yB + 2.2}] {B}
-track F3 [expr {$yB + 3.0}] {B}
-track F4 [expr {$yB + 3.8}] {B}
+tracks [expr {$yB + 0.6}] {VSS D1 OUT F3 F4} {B}
 set y [expr {$yB + 20 + 1.0}]
 track G $y {B}
 tap p [expr {$y + 0.8}] $left $right {B}
@@ -188,11 +186,7 @@ set dummy {XDC 2 {VSS VSS VSS} VSS}
 set m3c {XM3C 2 {F3 PG F3} G}
 set m4c {XM4C 2 {F4 G F4} G}
 row C nfet_05v0_nvt 25 1.5 0 $yC 0.6 [list $dummy $m3c $m4c $m4c $m3c $dummy]
-track VSS [expr {$yC + 0.6}] {C}
-track F3 [expr {$yC + 1.4}] {C}
-track F4 [expr {$yC + 2.2}] {C}
-track PG [expr {$yC + 3.0}] {C}
-track G [expr {$yC + 3.8}] {C}
+tracks [expr {$yC + 0.6}] {VSS F3 F4 PG G} {C}
 set y [expr {$yC + 25 + 1.0}]
 track G $y {C}
 tap p [expr {$y + 0.8}] $left $right {C}
@@ -207,11 +201,7 @@ set m6c {XM6C 5 {P6 G P6 G P6 G} VBP}
 set yE [expr {$y + 4.0}]
 foreach group {E1 E2} order [list [list $m5c $m6c $m6c $m5c] [list $m6c $m5c $m5c $m6c]] {
     row $group pfet_01v8_lvt 25 1.25 0 $yE 0.6 [concat [list $dummy] $order [list $dummy]]
-    track P5 [expr {$yE + 0.6}] $group
-    track P6 [expr {$yE + 1.4}] $group
-    track PG [expr {$yE + 2.2}] $group
-    track G [expr {$yE + 3.0}] $group
-    track VREG [expr {$yE + 3.8}] $group
+    tracks [expr {$yE + 0.6}] {P5 P6 PG G VREG} $group
     set y [expr {$yE + 25 + 1.0}]
     track VBP $y $group
     tap n [expr {$y + 0.8}] $left $right $group
@@ -231,20 +221,13 @@ set x [expr {[device F XM14 pfet_01v8_lvt 6 2 1 $x $yD {VREG RTOP} VBP] + 1.0}]
 set x [expr {[device F XM15 pfet_01v8_lvt 25 1.25 2 $x $yD {RTOP VBP RTOP} VBP] + 1.5}]
 device F XMSU pfet_01v8 0.42 1.5 1 $x $yD {VREG G} SENSE
 
-track VBP [expr {$y + 1.6}] {F}
-track NCOPY [expr {$y + 2.4}] {F}
-track SENSE [expr {$y + 3.2}] {F}
-track RTOP [expr {$y + 4.0}] {F}
-track G [expr {$y + 4.8}] {F}
+tracks [expr {$y + 1.6}] {VBP NCOPY SENSE RTOP G} {F}
 tap n [expr {$y + 5.6}] $left $right {F}
-track VREG [expr {$yD + 0.6}] {D}
-track P5 [expr {$yD + 1.4}] {D}
-track P6 [expr {$yD + 2.2}] {D}
+tracks [expr {$yD + 0.6}] {VREG P5 P6} {D}
 set y [expr {$yD + 25 + 1.0}]
 tap n $y $left $right {D}
 track PG [expr {$y + 0.8}] {D F}
-track VBP [expr {$y + 1.6}] {F}
-track SENSE [expr {$y + 2.4}] {F}
+tracks [expr {$y + 1.6}] {VBP SENSE} {F}
 rect nwell [expr {$left - 0.3}] $ywell [expr {$right + 0.3}] [expr {$y + 3.0}]
 
 # columns and ports

@@ -71,52 +71,108 @@ once at test, at the typical corner.
 ## Results
 
 Every figure below comes from one run, `signoff run signoff/rudiv.toml` on
-commit 8b21944 (2026-12-24), made whole by `.ci/run` on a clean clone, at
-the corners tt, ss_cold and ff_hot and over the fixed-seed mismatch samples
-that the rows name. Every block was simulated from its SPICE schematic, with
-junction areas and estimated wire loads, and nothing was extracted from a
-layout. The Worst column is the worst corner or sample. The verdict of that
-run was SIGNOFF OPEN, with three rows open and listed in `signoff/pending`:
-the model row (no model yet), the untrimmed division over mismatch, and the
-code-8 transfer error over mismatch at ss_cold, where one of 120 runs
-misses. The last two each have three recorded attempts in `doc/notes/`. A
-start-up time of 0 means that the bias current was within 5 % of its final
-value before the supply ramp ended. The last four rows are the project's
-own: the untrimmed and trimmed division over mismatch, OUT's settling
-after power-up, and the bandwidth at the slow, hot, low-supply crossing.
+commit cf8d22c (2026-12-24), at the corners tt, ss_cold and ff_hot and over
+the fixed-seed mismatch samples that the rows name. The core and the two
+square-law pairs were simulated from their extracted netlists (Magic, C
+only), and the bias, the regulator and the DAC from their SPICE schematics,
+with junction areas and estimated wire loads. signoff labels such a mixed
+netlist "schematic" in its own table. The Worst column is the worst corner
+or sample. Two rows stay open in `signoff/pending`: the model row (no
+model yet) and the untrimmed division over mismatch, with three recorded
+attempts in `doc/notes/`. The list also holds the model, the datasheet
+and the model's planted fault, which are not built yet. The run ended in
+SIGNOFF FAIL for one more reason, which is mended: the pending list still
+held the code-8 transfer error over mismatch, which that run met, and
+signoff refuses a pending row that nothing fails. A start-up time of 0
+means that the bias current was within 5 % of its final value before the
+supply ramp ended. The last four rows are the project's own: the
+untrimmed and trimmed division over mismatch, OUT's settling after
+power-up, and the bandwidth at the slow, hot, low-supply crossing.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| transfer error from the best-fit line, IN swept 0 to ID, gain and offset free, before trim | at most 1.5 | 0.269 | %FS | ss_cold code=63 | 0.056517 | 0.269 | met on the schematic |
-| transfer error as above, over the fixed-seed mismatch run | at most 1.5 | 2.1956 | %FS | ss_cold code=8 sample 7 | 0.0097739 | 2.1956 | missed on the schematic |
-| untrimmed output offset at IN = 0, reported and not bound | no limit | 53.545 | mV | tt code=8 | 39.545 | 68.278 | measured on the schematic (stretch) |
-| DAC differential nonlinearity over the fixed-seed mismatch run | at most 0.5 | 0.30157 | LSB | ss_cold sample 30 | 0.074646 | 0.30157 | met on the schematic |
-| DAC integral nonlinearity over the fixed-seed mismatch run | at most 1 | 0.17531 | LSB | ss_cold sample 20 | 0.049863 | 0.17531 | met on the schematic |
-| input-referred current noise at 100 kHz, ID = 32 uA, IN = 10 uA, DAC included, by .noise | at most 10 | 7.6757 | pA/rtHz | ss_cold | 7.6265 | 7.6757 | met on the schematic |
-| input-referred current noise at 100 kHz, stretch | at most 5 | 7.6757 | pA/rtHz | ss_cold | 7.6265 | 7.6757 | missed on the schematic (stretch) |
-| -3 dB bandwidth from IN to OUT, ID = 32 uA, IN = 10 uA | at least 2 | 2.6678 | MHz | ff_hot | 2.6678 | 2.8877 | met on the schematic |
-| supply ripple rejection from VDD to OUT at 100 kHz, ID = 32 uA, IN = 10 uA | at least 34 | 45.02 | dB | ss_cold | 45.02 | 50.31 | met on the schematic |
-| power from VDD at code 63 and IN = 63 uA | at most 2.2 | 0.9917 | mW | tt | 0.9917 | 0.9917 | met on the schematic |
-| THD at 100 kHz, 1 uA tone on 10 uA, ID = 32 uA, stretch | at most 0.25 | 0.04706 | % | tt | 0.04706 | 0.04706 | met on the schematic (stretch) |
-| OUT at code 32 and IN = ID, whole channel from power-up | at least 0.225, at most 0.275 | 0.25191 | V | tt | 0.25191 | 0.25191 | met on the schematic |
-| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, whole channel from power-up | at most 10 | 4.7338 | % | ff_hot | 0.27953 | 4.7338 | met on the schematic |
-| phase margin of the regulator loop, light and heavy load | at least 45 | 69.595 | deg | ff_hot code=8 | 69.595 | 94.979 | met on the schematic |
-| time from the end of the supply ramp until the bias current is within 5% of its final value | at most 50 | 0 | us | tt | 0 | 0 | met on the schematic |
-| Verilog-A model against the transistors on the transfer sweep, codes 8 and 63 | at most 2 |  | %FS |  |  |  | not measured |
-| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, over the fixed-seed mismatch run | at most 10 | 32.929 | % | tt sample 7 | 0.63435 | 32.929 | missed on the schematic |
-| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63 after the offset trim, over the fixed-seed mismatch run | at most 10 | 1.2915 | % | tt sample 8 | 0.39419 | 1.2915 | met on the schematic |
-| time from the end of the supply ramp until OUT is within 1% of its final value | at most 50 | 3.826 | us | ss_cold | 2.3423 | 3.826 | met on the schematic |
-| -3 dB bandwidth from IN to OUT, ID = 32 uA, IN = 10 uA, slow transistors at 1.7 V and 85 C | at least 2 | 2.3382 | MHz | ss_cold temp=85 | 2.3382 | 2.3382 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Extracted |
+|---|---|---|---|---|---|---|---|---|
+| transfer error from the best-fit line, IN swept 0 to ID, gain and offset free, before trim | at most 1.5 | 0.27506 | %FS | ss_cold code=63 | 0.056717 | 0.27506 | met | core, pairs |
+| transfer error as above, over the fixed-seed mismatch run | at most 1.5 | 1.1821 | %FS | ss_cold code=8 sample 5 | 0.0094699 | 1.1821 | met | core, pairs |
+| untrimmed output offset at IN = 0, reported and not bound | no limit | 53.82 | mV | tt code=8 | 39.966 | 68.316 | measured (stretch) | core, pairs |
+| DAC differential nonlinearity over the fixed-seed mismatch run | at most 0.5 | 0.30156 | LSB | ss_cold sample 30 | 0.074694 | 0.30156 | met | core, pairs |
+| DAC integral nonlinearity over the fixed-seed mismatch run | at most 1 | 0.17561 | LSB | ss_cold sample 5 | 0.050548 | 0.17561 | met | core, pairs |
+| input-referred current noise at 100 kHz, ID = 32 uA, IN = 10 uA, DAC included, by .noise | at most 10 | 7.6182 | pA/rtHz | ff_hot | 7.593 | 7.6182 | met | core, pairs |
+| input-referred current noise at 100 kHz, stretch | at most 5 | 7.6182 | pA/rtHz | ff_hot | 7.593 | 7.6182 | missed (stretch) | core, pairs |
+| -3 dB bandwidth from IN to OUT, ID = 32 uA, IN = 10 uA | at least 2 | 2.6054 | MHz | ff_hot | 2.6054 | 2.8321 | met | core, pairs |
+| supply ripple rejection from VDD to OUT at 100 kHz, ID = 32 uA, IN = 10 uA | at least 34 | 44.92 | dB | ss_cold | 44.92 | 50.295 | met | core, pairs |
+| power from VDD at code 63 and IN = 63 uA | at most 2.2 | 0.98898 | mW | tt | 0.98898 | 0.98898 | met | core, pairs |
+| THD at 100 kHz, 1 uA tone on 10 uA, ID = 32 uA, stretch | at most 0.25 | 0.048355 | % | tt | 0.048355 | 0.048355 | met (stretch) | core, pairs |
+| OUT at code 32 and IN = ID, whole channel from power-up | at least 0.225, at most 0.275 | 0.25343 | V | tt | 0.25343 | 0.25343 | met | core, pairs |
+| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, whole channel from power-up | at most 10 | 4.722 | % | ff_hot | 0.27344 | 4.722 | met | core, pairs |
+| phase margin of the regulator loop, light and heavy load | at least 45 | 68.921 | deg | ff_hot code=8 | 68.921 | 94.64 | met | core, pairs |
+| time from the end of the supply ramp until the bias current is within 5% of its final value | at most 50 | 0 | us | tt | 0 | 0 | met | core, pairs |
+| Verilog-A model against the transistors on the transfer sweep, codes 8 and 63 | at most 2 |  | %FS |  |  |  | not measured |  |
+| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, over the fixed-seed mismatch run | at most 10 | 24.391 | % | tt sample 4 | 0.49862 | 24.391 | missed | core, pairs |
+| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63 after the offset trim, over the fixed-seed mismatch run | at most 10 | 1.1873 | % | tt sample 14 | 0.35959 | 1.1873 | met | core, pairs |
+| time from the end of the supply ramp until OUT is within 1% of its final value | at most 50 | 3.7898 | us | ss_cold | 2.35 | 3.7898 | met | core, pairs |
+| -3 dB bandwidth from IN to OUT, ID = 32 uA, IN = 10 uA, slow transistors at 1.7 V and 85 C | at least 2 | 2.2968 | MHz | ss_cold temp=85 | 2.2968 | 2.2968 | met | core, pairs |
 
 The crossings (slow and hot, fast and cold, fast and hot at 1.7 V, and the
 three CI corners with res and cap swapped) are recorded in
 `doc/crossings.md`.
 
+## Layout
+
+`rudiv_core` and `rudiv_ivpair` are drawn, each by a short Magic script in
+`layout/` that places the kit's device generators and wires them by hand.
+The bias, the regulator and the DAC are still simulated from their
+schematics, and the top level keeps its estimated wire loads between
+blocks.
+The two pictures are generated by `make pictures` (`doc/layout/render.py`)
+from the GDS that `make layout` writes.
+
+![rudiv_core](doc/layout/rudiv_core.png)
+
+In the core the triode pair M1/M2 is one native device of ten 6.875 um
+fingers on one gate pitch (L = 4 um), in the order dummy, M1 M1, M2 M2 M2
+M2, M1 M1, dummy. Both devices then share a centroid and every active
+finger has the same neighbours. The followers M3/M4 and their native
+cascodes M3C/M4C are two-finger units in ABBA order with a dummy unit at
+each end. The mirror M5/M6 is one 18-finger PMOS with its drains in
+ABBAABBA order and a dummy finger at each end, and the mirror cascodes
+M5C/M6C fill two rows, ABBA below BAAB, so they are common-centroid in
+both directions. Each row carries its nets on metal2 tracks over the
+devices, and metal3 columns on the left join the rows and end in the
+ports. Substrate taps run between the NMOS rows and n-well taps between
+the PMOS rows, close enough that no p-diffusion is more than 15 um from
+an n-tap.
+
+![rudiv_ivpair](doc/layout/rudiv_ivpair.png)
+
+Each device of the square-law pair is an nfet_01v8_lvt of four 16 um by 16 um
+fingers in its own guard ring. The two inner fingers are the device and
+the outer two are dummies on its source. The upper device M7 sits in its
+own p-well inside a deep n-well, whose n-well ring is on VREG, and its
+body is tied to its source X through its guard ring. The lower device M8
+sits in the substrate beside it, with its ring on VSS.
+
+| Cell | Area | Wiring capacitance | Own row, tt / ss_cold / ff_hot | Verdict of its own configuration |
+|---|---|---|---|---|
+| `rudiv_core` | 12,738 um2 | 1,625 fF | transfer error with the gates held as at code 8: 0.107 / 0.170 / 0.171 %FS (limit 1.5) | SIGNOFF PASS |
+| `rudiv_ivpair` | 2,928 um2 | 383 fF | linearity of X - VREG/2 against ID from 0 to 63 uA: 0.095 / 0.065 / 0.126 %FS (limit 0.5) | SIGNOFF PASS |
+
+The wiring capacitance is the sum that Magic extracts (C only). In the
+core 639 fF of it lies between VREG and VSS, mostly the n-well, and the
+inner nodes G and PG carry 168 and 186 fF in all against the 20 fF each
+that the schematic assumed, small beside their gate capacitance. In the
+pair it is mostly the deep n-well on VREG, against the p-well on X
+(180 fF) and against the substrate (197 fF).
+
+The planted fault `tests/faults/misrouted_follower.patch` draws the
+sources of the follower M3 on OUT instead of D1, and LVS in the core's own
+configuration must refuse it. The figures in the table come from `signoff
+run` of each block's own configuration on commit cf8d22c.
+
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/` and holds the whole channel.
-The photodiode is the kit's pd2nw junction, 2 pF at 1.2 V reverse, with the
-photocurrent across it and 1 pF of load on OUT. VREF is driven through
+Each bench is a plain ngspice deck in `benches/`, and all but the last two
+hold the whole channel. The photodiode is the kit's pd2nw junction, 2 pF
+at 1.2 V reverse, with the photocurrent across it and 1 pF of load on OUT. VREF is driven through
 10 kohm and each code pin through 1 kohm. ID always means the nominal code
 times 1 uA. Benches that start from an operating point also print VREG and
 the supply current (`vreg_v`, `idd_ua`), so a bias stuck at zero shows.
@@ -134,6 +190,8 @@ the supply current (`vreg_v`, `idd_ua`), so a bias stuck at zero shows.
 | trim | command bench (`tcl/trim.tcl`): for each mismatch sample, a successive-approximation search of T5..T0 by operating points at codes 8 and 63 (IN = ID/2), then the spread over codes 8, 16, 32 and 63 with the code found | `trim_code`, `division_pct`, `residual_mv` |
 | loop | regulator loop gain by double injection between FB and FBIN, codes 8 and 63 | `phase_margin_deg` |
 | startup | VDD and VREF ramped from 0 in 10 us, ammeter on the bias current, OUT recorded to 200 us | `settle_us` (bias within 5 %), `out_settle_us` (OUT within 1 %), both from the end of the ramp |
+| core | the core alone on VREG = 1.5 V and MID = 0.75 V, XP and XN held at the channel's code-8 values at tt (0.7762 and 0.7253 V), 2 uA of keep-alive, IN swept 0 to 8 uA (core configuration) | `error_pct`, `offset_mv`, `ivreg_ua` |
+| ivpair | one square-law pair on VREG = 1.5 V, ID swept 0 to 63 uA into X (pair configuration) | `error_pct` |
 
 The trim pins sit at code 0 in every bench but trim, because the
 specification's transfer rows are before trim. The dac, loop and startup
@@ -155,17 +213,23 @@ Two commands do everything on a fresh machine:
 sign-off judges the rows. `make crossings` (not run by CI) runs each
 block's shortest bench at the crossings, recorded in `doc/crossings.md`.
 `make test` runs the Tcl measurement tests (`tests/all.tcl`, ending in a line
-`tcl: N passed, N failed`), then `signoff run signoff/rudiv.toml` whole, and
-prints `signoff/pending`. `.ci/run` installs what it needs and runs
-`make test`.
+`tcl: N passed, N failed`), draws the two layouts (`make layout`, GDS and
+Magic logs under `build/gds/`), runs `signoff run` whole on the channel
+(`signoff/rudiv.toml`) and on each drawn block (`signoff/rudiv_core.toml`,
+`signoff/rudiv_ivpair.toml`), and prints `signoff/pending`. `.ci/run`
+installs what it needs and runs `make test`. `make pictures` redraws the
+layout pictures under `doc/layout/`.
 
 The project needs these tools, which come with the machine: ngspice,
-tclsh with tcltest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the
-sign-off command (`signoff help`). signoff runs every bench at the typical,
-slow-cold and fast-hot corners, with fixed-seed mismatch where matching
-matters, and holds each figure to the specification. Its last line is the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failing item stands in `signoff/pending`, with its reason.
+tclsh with tcltest, Magic, Netgen, KLayout (and its Python module in
+`$PYTHON_EXE`, for the pictures), the sky130A kit under `$PDK_ROOT`, and
+`signoff`, the sign-off command (`signoff help`). signoff runs DRC (Magic
+and KLayout), LVS and extraction on the drawn blocks, runs every bench at
+the typical, slow-cold and fast-hot corners on their extracted netlists,
+with fixed-seed mismatch where matching matters, and holds each figure to
+the specification. Its last line is the verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failing item stands in
+`signoff/pending`, with its reason.
 
 ## Layout of the repository
 
@@ -174,7 +238,8 @@ failing item stands in `signoff/pending`, with its reason.
 | `cells/` | one SPICE subcircuit a block, and the top level |
 | `benches/` | ngspice decks, one a bench, and the stimulus they share |
 | `tcl/` | measurements (`measure.tcl`), the bench posts (`post.tcl`) and the trim search driver (`trim.tcl`) |
+| `layout/` | one Magic script a drawn block, which places the kit's devices and wires them |
 | `tests/` | tcltest cases, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `signoff/` | the locked limits, the configuration and the pending list |
+| `signoff/` | the locked limits, the configurations of the channel and of each drawn block, and the pending list |
 | `crossings/` | the corners with res and cap swapped, kept out of `signoff/` so that CI does not run them, and the record writer |
-| `doc/` | the review table (`design_review.rst`), the crossings record (`crossings.md`) and design notes (`notes/`) |
+| `doc/` | the review table (`design_review.rst`), the crossings record (`crossings.md`), design notes (`notes/`) and the layout pictures with their generator (`layout/`) |

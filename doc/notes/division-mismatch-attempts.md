@@ -12,4 +12,6 @@ The row `division_mismatch` holds the spread of OUT at IN = ID/2 over codes 8, 1
 
 With the final DAC, whose copy of ID comes from a second array of units, the signed-off run on 8b21944 reads 32.9 % worst with 7 of 20 samples over 10 %, because the two unit arrays add their own code-dependent mismatch (0.4 to 2.4 % over the codes) to the gate difference. After the trim the same 20 samples spread by 1.3 % at most (`trim_division`).
 
+With the core and the square-law pairs extracted (`signoff run` on cf8d22c) the untrimmed spread reads 24.4 % worst, with 10 of 20 samples over 10 %, and the trimmed spread 1.19 % at most. The fingers of the drawn devices draw their mismatch one by one, so these are other samples than the schematic's.
+
 Attempt 3 halves the mirror's share but leaves the threshold offsets, so four samples still miss, and its 18 pF on PG takes the bandwidth to 1.19 MHz at tt against the 2 MHz of the `bandwidth` row. It was dropped. Sizing alone cannot bring the untrimmed spread under 10 %, because about 2 mV of gate-difference offset already moves the code-8 gain by 4 %, and the pairs' threshold offsets alone are of that size (see the note on mismatch of the core).

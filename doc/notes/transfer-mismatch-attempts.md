@@ -1,6 +1,8 @@
 # Transfer error over mismatch at code 8
 
-The row `transfer_error_mismatch` holds the transfer error at codes 8 and 63 to 1.5 %FS in every one of 20 fixed-seed samples at tt, ss_cold and ff_hot. It stays unmet in one of 120 runs: sample 7 at ss_cold and code 8.
+The row `transfer_error_mismatch` holds the transfer error at codes 8 and 63 to 1.5 %FS in every one of 20 fixed-seed samples at tt, ss_cold and ff_hot. On the schematics it stayed unmet in one of 120 runs, sample 7 at ss_cold and code 8.
+
+With the core and the square-law pairs extracted the row is met, at 1.18 %FS worst (ss_cold, code 8, sample 5) and with no run over 1.5 %FS (`signoff run` on cf8d22c). The circuit did not change. Each finger of a drawn device now draws its own mismatch, so the same seeds give other samples, and the margin at ss_cold and code 8 stays thin. The record below is kept for that reason.
 
 ## Cause
 
