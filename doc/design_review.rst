@@ -223,7 +223,8 @@ reading and V4 to V6 from the trial. Figures in the fix column are from
        mirror's gate is the inner pole of the equaliser loop: a 400/4 um
        mirror gave 0.42 % and 1.19 MHz (``doc/notes/core-mirror-bandwidth.md``).
        The offset trim, searched per sample, brings the spread to 1.3 %
-       worst (1.19 % with the core and the pairs extracted). The untrimmed row stays unmet after three attempts
+       worst (1.19 % with the core and the pairs extracted). The untrimmed
+       row stays unmet after three attempts
        (``doc/notes/division-mismatch-attempts.md``).
      - ``division_mismatch`` (untrimmed, listed) and ``trim_division``
    * - V5

@@ -16,6 +16,11 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# square of half-width half centred on x y
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
 # device with its diffusion's lower-left corner at x y, returns the diffusion's right edge
 proc device {group name type w l nf x y strips gates} {
     global terms
@@ -81,7 +86,7 @@ proc track {net y groups} {
     if {$xs eq {}} return
     foreach x $xs {
         rect m1 [expr {$x - 0.16}] [expr {$y - 0.2}] [expr {$x + 0.16}] [expr {$y + 0.2}]
-        rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        square via1 $x $y 0.13
     }
     set xs [lsort -real $xs]
     rect m2 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.25}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.25}]
@@ -109,7 +114,7 @@ proc tap {kind y x1 x2 groups} {
     rect $cont [expr {$x1 + 0.13}] [expr {$y - 0.085}] [expr {$x2 - 0.13}] [expr {$y + 0.085}]
     foreach x [stubs $net $y $groups] {
         rect m1 [expr {$x - 0.16}] [expr {$y - 0.2}] [expr {$x + 0.16}] [expr {$y + 0.2}]
-        rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        square mcon $x $y 0.085
     }
     lappend rails [list $net $y tap $x1]
 }
@@ -122,14 +127,14 @@ proc column {net x} {
         lassign $rail name y kind x1
         if {$name ne $net} continue
         if {$kind eq "tap"} {
-            rect m1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-            rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-            rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-            rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+            square m1 $x $y 0.2
+            square mcon $x $y 0.085
+            square via1 $x $y 0.13
+            square m2 $x $y 0.2
         } else {
             rect m2 [expr {$x - 0.25}] [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
         }
-        rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        square via2 $x $y 0.15
         lappend ys $y
     }
     set ys [lsort -real $ys]
