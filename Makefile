@@ -24,7 +24,7 @@ BLOCK_BENCHES := startup loop dac transfer channel
 CROSSING_RUNS := ss_1v7_85 ff_1v9_m20 ff_1v7_85 tt_rc_high tt_rc_low \
 	ss_cold_rc_low ff_hot_rc_high ss_cold_rc_low_trim
 
-.PHONY: all sim layout pictures test tcl-test signoff pending crossings clean
+.PHONY: all sim layout model pictures test tcl-test signoff pending crossings clean
 
 all: sim
 
@@ -91,6 +91,13 @@ build/gds/%.gds: layout/%.tcl
 		echo "make layout: $< wrote no $@, log in build/gds/$*.log"; exit 1; \
 	fi
 
+# Verilog-A model for ngspice's OSDI
+model: build/model/rudiv.osdi
+
+build/model/rudiv.osdi: model/rudiv.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # Layout pictures for the README, from the GDS that make layout writes
 pictures: layout
 	$(PYTHON_EXE) doc/layout/render.py build/gds/rudiv_core.gds doc/layout/rudiv_core.png \
@@ -99,13 +106,13 @@ pictures: layout
 	$(PYTHON_EXE) doc/layout/render.py build/gds/rudiv_ivpair.gds doc/layout/rudiv_ivpair.png \
 		"M7 in deep n-well@0,21.4" "M8@0,0"
 
-test: tcl-test layout signoff pending
+test: tcl-test layout model signoff pending
 
 tcl-test:
 	tclsh tests/all.tcl
 
 # Every configuration runs, even after one fails.
-signoff: layout
+signoff: layout model
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \

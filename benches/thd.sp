@@ -14,28 +14,6 @@ xdut vdd 0 vref d0 d1 d2 d3 d4 d5 t0 t1 t2 t3 t4 t5 out vreg rudiv
 iin vreg out pwl(0 0 {tramp} 0 {tramp+1u} 10u)
 itone vreg out sin(0 1u 100k 60u)
 
-.control
-set num_threads=1
-save v(out) v(vreg)
-* four whole periods, read as a DFT on the tone's harmonics
-tran 20n 200u 160u 20n
-linearize v(out)
-let samples = length(time) - 1
-let t = time[0,samples-1]
-let y = v(out)[0,samples-1]
-let omega = 2*pi*100e3
-let a1 = mean(y*cos(omega*t))
-let b1 = mean(y*sin(omega*t))
-let fundamental = sqrt(a1^2 + b1^2)
-let harmonics = 0
-let order = 2
-while order <= 5
-  let harmonics = harmonics + mean(y*cos(order*omega*t))^2 + mean(y*sin(order*omega*t))^2
-  let order = order + 1
-end
-let thd_pct = 100*sqrt(harmonics)/fundamental
-let tone_mv = 2e3*fundamental
-echo "thd_pct = $&thd_pct"
-echo "tone_mv = $&tone_mv"
-.endc
+.csparam tstart = 160u
+.include benches/tone_dft.inc
 .end

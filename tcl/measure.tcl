@@ -5,7 +5,8 @@ package provide rudiv::measure 1.0
 
 namespace eval ::measure {
     namespace export readTable column lineFit transferError dacLinearity \
-        settleTime phaseMargin spreadPct simulatorErrors printedValues trimSearch
+        settleTime phaseMargin spreadPct simulatorErrors printedValues trimSearch \
+        slopeThroughZero pairLaw modelError
 }
 
 # Table written by ngspice's wrdata with wr_vecnames and wr_singlescale set.
@@ -362,4 +363,65 @@ proc ::measure::trimSearch {evaluate {range 31}} {
     }
     return [dict create code $code residual [dict get $seen $code] crossed 1 \
         evaluations [dict size $seen]]
+}
+
+# Least-squares slope of a line through the origin
+proc ::measure::slopeThroughZero {xs ys} {
+    if {[llength $xs] != [llength $ys] || [llength $xs] < 1} {
+        error "slope: [llength $xs] x values against [llength $ys] y values"
+    }
+    set sxy 0.0
+    set sxx 0.0
+    foreach x $xs y $ys {
+        set sxy [expr {$sxy + $x * $y}]
+        set sxx [expr {$sxx + $x * $x}]
+    }
+    if {$sxx == 0.0} {
+        error "slope: every x value is zero"
+    }
+    return [expr {$sxy / $sxx}]
+}
+
+# Square-law pair from its standing current at ID = 0 and X - VREG/2 at
+# +-current. Each device carries K7/2 (V - VT7)^2 at rest and the slope is
+# 1 / (2 K7 (V - VT7)), so V - VT7 = 4 Istand dv/dI.
+proc ::measure::pairLaw {standing up down current vreg} {
+    if {$current <= 0.0 || $standing <= 0.0} {
+        error "pair law: current $current and standing current $standing must be positive"
+    }
+    set slope [expr {($up - $down) / (2.0 * $current)}]
+    if {$slope <= 0.0} {
+        error "pair law: X falls as the current rises ($up at +$current, $down at -$current)"
+    }
+    set headroom [expr {4.0 * $standing * $slope}]
+    set k7 [expr {1.0 / (2.0 * $slope * $headroom)}]
+    return [dict create k7 $k7 vt7 [expr {$vreg / 2.0 - $headroom}] headroom $headroom]
+}
+
+# Largest gap between the model and the transistors on one sweep, in % of
+# full scale, the transistors' OUT at the sweep's end (IN = ID). Both sweeps
+# must step IN alike.
+proc ::measure::modelError {ins transistors modelIns model} {
+    if {[llength $transistors] != [llength $ins] || [llength $model] != [llength $modelIns]} {
+        error "model error: each sweep needs as many inputs as outputs"
+    }
+    if {[llength $modelIns] != [llength $ins]} {
+        error "model error: [llength $ins] transistor points against [llength $modelIns] model points"
+    }
+    if {[llength $ins] < 2} {
+        error "model error: a sweep needs at least 2 points"
+    }
+    set fullScale [expr {abs([lindex $transistors end])}]
+    if {$fullScale == 0.0} {
+        error "model error: the transistors' full scale is zero"
+    }
+    set span [expr {abs([lindex $ins end] - [lindex $ins 0])}]
+    set worst 0.0
+    foreach in $ins modelIn $modelIns reference $transistors value $model {
+        if {abs($in - $modelIn) > 1e-6 * $span} {
+            error "model error: the sweeps step IN differently ($in against $modelIn)"
+        }
+        set worst [expr {max($worst, abs($value - $reference))}]
+    }
+    return [expr {100.0 * $worst / $fullScale}]
 }

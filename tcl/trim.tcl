@@ -1,42 +1,20 @@
 # Offset trim of one mismatch sample, run by signoff as the trim bench
 #   tclsh tcl/trim.tcl
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] deck.tcl]
 
 namespace eval ::trim {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable pipe {}
     variable log {}
     variable supply 0.0
     variable fallbacks 0
 }
 
-proc ::trim::setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
-# the bench deck behind the header and cells, with absolute includes
+# the bench deck behind the header and cells
 proc ::trim::writeDeck {folder} {
-    variable root
-    set channel [open [file join $root benches trim.sp] r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set deck [list [lindex $lines 0] \
-        ".include \"[setting SIGNOFF_HEADER]\"" \
-        ".include \"[setting SIGNOFF_NETLIST]\""]
-    foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?\s*$} $line -> path]
-                && [file pathtype $path] eq "relative"} {
-            set line ".include \"[file join $root $path]\""
-        }
-        lappend deck $line
-    }
     set path [file join $folder trim_run.sp]
     set channel [open $path w]
-    puts $channel [join $deck \n]
+    puts $channel [deck::compose benches/trim.sp]
     close $channel
     return $path
 }
@@ -104,8 +82,8 @@ proc ::trim::main {} {
     variable log
     variable supply
     variable fallbacks
-    set folder [setting SIGNOFF_DIR]
-    set supply [setting SIGNOFF_VDD]
+    set folder [deck::setting SIGNOFF_DIR]
+    set supply [deck::setting SIGNOFF_VDD]
     set deck [writeDeck $folder]
     set log [open [file join $folder trim_ngspice.log] w]
     cd $folder

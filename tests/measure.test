@@ -373,3 +373,54 @@ test printedValues-stale {a vector that the op did not make fails} -body {
 test printedValues-empty {no output at all fails} -body {
     measure::printedValues "" {v(out)}
 } -returnCodes error -match glob -result {*no value of v(out)*}
+
+# slope through zero
+
+test slopeThroughZero-exact {a line through the origin comes back exactly} -body {
+    near [measure::slopeThroughZero {8 32 63} {8e-6 32e-6 63e-6}] 1e-6 1e-18
+} -result 1
+
+test slopeThroughZero-weighted {the larger codes weigh more} -body {
+    # 1 x 1 + 2 x 4 over 1 + 4
+    near [measure::slopeThroughZero {1 2} {1 4}] 1.8 1e-12
+} -result 1
+
+test slopeThroughZero-zero {an all-zero input is refused} -body {
+    measure::slopeThroughZero {0 0} {1 2}
+} -returnCodes error -match glob -result {*every x value is zero*}
+
+# square-law pair: K7 = 400 uA/V^2 and V - VT7 = 0.3 V give a standing current
+# of 18 uA and a slope of 1 / (2 x 400u x 0.3) = 4166.7 V/A
+
+test pairLaw-known {K7 and VT7 come back from an ideal pair} -body {
+    set slope [expr {1.0 / (2.0 * 400e-6 * 0.3)}]
+    set law [measure::pairLaw 18e-6 [expr {32e-6 * $slope}] [expr {-32e-6 * $slope}] 32e-6 1.5]
+    list [near [dict get $law k7] 400e-6 1e-12] [near [dict get $law vt7] 0.45 1e-12]
+} -result {1 1}
+
+test pairLaw-swapped {a pair whose node falls with the current is refused} -body {
+    measure::pairLaw 18e-6 -0.1 0.1 32e-6 1.5
+} -returnCodes error -match glob -result {*falls as the current rises*}
+
+test pairLaw-dead {a pair with no standing current is refused} -body {
+    measure::pairLaw 0 0.1 -0.1 32e-6 1.5
+} -returnCodes error -match glob -result {*must be positive*}
+
+# model error against the transistors' OUT at IN = ID
+
+test modelError-known {largest gap over the end value} -body {
+    near [measure::modelError {0 1 2} {0.05 0.15 0.25} {0 1 2} {0.05 0.16 0.245}] 4.0 1e-9
+} -result 1
+
+test modelError-order {the worst gap is found wherever it lies} -body {
+    list [near [measure::modelError {0 1 2} {0.05 0.15 0.25} {0 1 2} {0.055 0.15 0.25}] 2.0 1e-9] \
+        [near [measure::modelError {0 1 2} {0.05 0.15 0.25} {0 1 2} {0.05 0.15 0.245}] 2.0 1e-9]
+} -result {1 1}
+
+test modelError-steps {sweeps that step IN differently are refused} -body {
+    measure::modelError {0 1 2} {0.05 0.15 0.25} {0 1.5 2} {0.05 0.15 0.25}
+} -returnCodes error -match glob -result {*step IN differently*}
+
+test modelError-short {a model sweep with fewer points is refused} -body {
+    measure::modelError {0 1 2} {0.05 0.15 0.25} {0 1} {0.05 0.15}
+} -returnCodes error -match glob -result {*3 transistor points against 2*}
