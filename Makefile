@@ -24,7 +24,7 @@ BLOCK_BENCHES := startup loop dac transfer channel
 CROSSING_RUNS := ss_1v7_85 ff_1v9_m20 ff_1v7_85 tt_rc_high tt_rc_low \
 	ss_cold_rc_low ff_hot_rc_high ss_cold_rc_low_trim
 
-.PHONY: all sim layout pictures test tcl-test signoff pending crossings clean
+.PHONY: all sim layout pictures datasheet test tcl-test signoff pending crossings clean
 
 all: sim
 
@@ -98,6 +98,32 @@ pictures: layout
 		"M3C/M4C@0,52" "M3/M4@0,26" "M1/M2 (ABBA)@0,7"
 	$(PYTHON_EXE) doc/layout/render.py build/gds/rudiv_ivpair.gds doc/layout/rudiv_ivpair.png \
 		"M7 in deep n-well@0,21.4" "M8@0,0"
+
+# Typical curves of the datasheet, on the extracted core and pairs as in
+# sign-off and the other blocks from their schematics
+DATASHEET := build/datasheet
+DATASHEET_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+DATASHEET_CELLS := cells/rudiv_bias.spice cells/rudiv_ldo.spice cells/rudiv_dac.spice \
+	$(LAYOUT_CELLS:%=$(DATASHEET)/extracted/%.spice)
+DATASHEET_CURVES := transfer noise response psrr powerup
+DATASHEET_FILES := $(DATASHEET_CURVES:%=benches/curves/%.sp) $(DATASHEET_CURVES:%=doc/datasheet/%.gp)
+
+datasheet: layout $(DATASHEET_FILES)
+	@command -v gnuplot >/dev/null || (apt-get update -qq && apt-get install -y -qq --no-install-recommends gnuplot-nox)
+	@grep -q '^\.lib tt' $(DATASHEET_LIB) || { echo "make datasheet: no tt section in $(DATASHEET_LIB)"; exit 1; }
+	@rm -rf $(DATASHEET); mkdir -p $(DATASHEET) doc/datasheet
+	signoff extract $(CONFIG) $(LAYOUT_CELLS) --to $(DATASHEET)/extracted --out $(DATASHEET)/extract
+	@{ echo "* typical corner for the datasheet curves"; \
+		echo '.lib "$(DATASHEET_LIB)" tt'; \
+		echo ".option reltol=1e-4"; \
+		echo ".temp 27"; \
+		echo ".param vdd=1.8"; \
+		echo ".param vref=1.2"; \
+		for cell in $(DATASHEET_CELLS); do echo ".include \"$(CURDIR)/$$cell\""; done; \
+	} > $(DATASHEET)/header.spice
+	@printf '%s\n' 'set num_threads=1' 'set ngbehavior=hsa' 'set ng_nomodcheck' \
+		"setcs sourcepath = ( \$$sourcepath '$(CURDIR)' )" > $(DATASHEET)/.spiceinit
+	tclsh tcl/curves.tcl $(DATASHEET) $(JOBS)
 
 test: tcl-test layout signoff pending
 

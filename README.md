@@ -219,6 +219,12 @@ Magic logs under `build/gds/`), runs `signoff run` whole on the channel
 `signoff/rudiv_ivpair.toml`), and prints `signoff/pending`. `.ci/run`
 installs what it needs and runs `make test`. `make pictures` redraws the
 layout pictures under `doc/layout/`.
+`make datasheet` (not run by CI, about 7 minutes) draws the typical curves
+of the datasheet into `doc/datasheet/` from the decks in `benches/curves/`,
+at tt, 1.8 V and 27 C with the core and pairs extracted, and writes the
+figures read off them to `build/datasheet/curves.txt`. Each plot names the
+commit of the cells in its footer. The target installs gnuplot when it is
+missing.
 
 The project needs these tools, which come with the machine: ngspice,
 tclsh with tcltest, Magic, Netgen, KLayout (and its Python module in
@@ -236,10 +242,10 @@ signed off. SIGNOFF OPEN means that every failing item stands in
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the top level |
-| `benches/` | ngspice decks, one a bench, and the stimulus they share |
-| `tcl/` | measurements (`measure.tcl`), the bench posts (`post.tcl`) and the trim search driver (`trim.tcl`) |
+| `benches/` | ngspice decks, one a bench, the stimulus they share, and the datasheet curves (`curves/`) |
+| `tcl/` | measurements (`measure.tcl`, `sweep.tcl`), the bench posts (`post.tcl`), the trim search driver (`trim.tcl`) and the datasheet curve driver (`curves.tcl`) |
 | `layout/` | one Magic script a drawn block, which places the kit's devices and wires them |
 | `tests/` | tcltest cases, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the configurations of the channel and of each drawn block, and the pending list |
 | `crossings/` | the corners with res and cap swapped, kept out of `signoff/` so that CI does not run them, and the record writer |
-| `doc/` | the review table (`design_review.rst`), the crossings record (`crossings.md`), design notes (`notes/`) and the layout pictures with their generator (`layout/`) |
+| `doc/` | the review table (`design_review.rst`), the crossings record (`crossings.md`), design notes (`notes/`), the layout pictures with their generator (`layout/`) and the datasheet curves with their gnuplot scripts (`datasheet/`) |
