@@ -155,6 +155,12 @@ records: model
 	done; \
 	cp build/records/records.md doc/records.md; \
 	echo "make records: doc/records.md"; \
+	if [ -s build/records/tt/transresistance.txt ]; then \
+		command -v gnuplot >/dev/null || (apt-get update -qq && apt-get install -y -qq --no-install-recommends gnuplot-nox); \
+		gnuplot -e "data='build/records/tt'; output='doc/datasheet/transresistance.png'; \
+			footer='make records, model card of tt from commit $$commit, core and pairs extracted'" \
+			doc/datasheet/transresistance.gp || status=1; \
+	fi; \
 	exit $$status
 
 test: tcl-test layout model signoff pending
