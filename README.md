@@ -6,7 +6,7 @@ denominator current ID from a 6-bit current DAC with a 1 uA LSB, so the DAC
 code sets the transresistance from code 8 to code 63 and the range moves
 smoothly with the code, with no switched resistor in the signal path.
 
-    OUT = k (IN + ID/4) / ID,    k = 2 K7 (V - VT7) / Kn = 0.2 V
+    OUT = k (IN + ID/4) / ID,    k = K7 (V - VT7) / Kn = 0.2 V
 
 The divider is the triode-pair voltage-controlled resistor of the CMOS
 current-mode divider (W. Liu, S.-I. Liu and S.-K. Wei, "CMOS Current-Mode
@@ -29,6 +29,9 @@ offset trim removes it: T5 picks XP (low) or XN (high), and T0 to T4 add
 a current of 0.25 uA per step into that node, so one step moves the gate
 difference by about 0.8 mV and the range is about +-25 mV. The trim is set
 once at test, at the typical corner.
+
+The datasheet is `doc/datasheet.md`, with its typical curves in
+`doc/datasheet/`.
 
 ## Block diagram
 
@@ -77,10 +80,14 @@ square-law pairs were simulated from their extracted netlists (Magic, C
 only), and the bias, the regulator and the DAC from their SPICE schematics,
 with junction areas and estimated wire loads. signoff labels such a mixed
 netlist "schematic" in its own table. The Worst column is the worst corner
-or sample. Two rows stay open in `signoff/pending`: the model row (no
-model yet) and the untrimmed division over mismatch, with three recorded
-attempts in `doc/notes/`. The list also holds the model, the datasheet
-and the model's planted fault, which are not built yet. The run ended in
+or sample. Two rows stay open in `signoff/pending`: the model row and the
+untrimmed division over mismatch, with their attempts in `doc/notes/`.
+The model row was not yet built in that run. Its figures come from the
+model bench (`signoff sim signoff/rudiv.toml model`) on commit 8276b5c with
+the same netlists: 1.57 %FS at tt, 0.94 at ss_cold and 2.70 at ff_hot,
+all at code 8 (at most 0.33 at code 63), against a limit of 2. The gap is
+the core's systematic error current at code 8, so the planted unequal
+mirror that this row must catch is listed too. The run ended in
 SIGNOFF FAIL for one more reason, which is mended: the pending list still
 held the code-8 transfer error over mismatch, which that run met, and
 signoff refuses a pending row that nothing fails. A start-up time of 0
@@ -192,11 +199,16 @@ the supply current (`vreg_v`, `idd_ua`), so a bias stuck at zero shows.
 | startup | VDD and VREF ramped from 0 in 10 us, ammeter on the bias current, OUT recorded to 200 us | `settle_us` (bias within 5 %), `out_settle_us` (OUT within 1 %), both from the end of the ramp |
 | core | the core alone on VREG = 1.5 V and MID = 0.75 V, XP and XN held at the channel's code-8 values at tt (0.7762 and 0.7253 V), 2 uA of keep-alive, IN swept 0 to 8 uA (core configuration) | `error_pct`, `offset_mv`, `ivreg_ua` |
 | ivpair | one square-law pair on VREG = 1.5 V, ID swept 0 to 63 uA into X (pair configuration) | `error_pct` |
+| model | command bench (`tcl/model.tcl`, decks in `benches/model/`): the channel at codes 8, 32 and 63 gives the LSB, copy and keep-alive ratios and the regulator's gain, one square-law pair gives K7 and VT7, the core with its follower gate held at VSS gives Kn of the triode pair, and the core alone gives the pole. The transistors and the model card then sweep IN at codes 8 and 63 | `error_pct` (largest gap in % of the transistors' OUT at IN = ID), `error_8_pct`, `error_63_pct`, the card's values |
 
 The trim pins sit at code 0 in every bench but trim, because the
 specification's transfer rows are before trim. The dac, loop and startup
 benches use `rudiv_probed`, the top level's wiring with the probed nets
 brought out, so they follow the top level.
+
+The planted fault `tests/faults/unequal_core_mirror.patch` gives the
+mirror's M6 a 6 um finger more than M5, drawn and netlisted alike, and the
+model row must then fail (31.5 %FS at code 8 and tt, by the model bench).
 
 The planted fault `tests/faults/open_startup.patch` leaves the bias
 start-up device's drain open, and the startup row must then fail at every
@@ -219,6 +231,10 @@ Magic logs under `build/gds/`), runs `signoff run` whole on the channel
 `signoff/rudiv_ivpair.toml`), and prints `signoff/pending`. `.ci/run`
 installs what it needs and runs `make test`. `make pictures` redraws the
 layout pictures under `doc/layout/`.
+`make model` compiles `model/rudiv.va` with OpenVAF into `build/model/`.
+`make records` (not run by CI) runs the model bench at each corner and
+then the model alone for the transfer at every code and THD over tone
+amplitude, and writes `doc/records.md`, failures too.
 `make datasheet` (not run by CI, about 7 minutes) draws the typical curves
 of the datasheet into `doc/datasheet/` from the decks in `benches/curves/`,
 at tt, 1.8 V and 27 C with the core and pairs extracted, and writes the
@@ -226,7 +242,7 @@ figures read off them to `build/datasheet/curves.txt`. Each plot names the
 commit of the cells in its footer. The target installs gnuplot when it is
 missing.
 
-The project needs these tools, which come with the machine: ngspice,
+The project needs these tools, which come with the machine: ngspice, OpenVAF,
 tclsh with tcltest, Magic, Netgen, KLayout (and its Python module in
 `$PYTHON_EXE`, for the pictures), the sky130A kit under `$PDK_ROOT`, and
 `signoff`, the sign-off command (`signoff help`). signoff runs DRC (Magic
@@ -243,7 +259,8 @@ signed off. SIGNOFF OPEN means that every failing item stands in
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the top level |
 | `benches/` | ngspice decks, one a bench, the stimulus they share, and the datasheet curves (`curves/`) |
-| `tcl/` | measurements (`measure.tcl`, `sweep.tcl`), the bench posts (`post.tcl`), the trim search driver (`trim.tcl`) and the datasheet curve driver (`curves.tcl`) |
+| `tcl/` | measurements (`measure.tcl`, `sweep.tcl`), the bench posts (`post.tcl`), the command benches' deck helpers (`deck.tcl`), the trim search and model bench drivers (`trim.tcl`, `model.tcl`), the records driver (`records.tcl`) and the datasheet curve driver (`curves.tcl`) |
+| `model/` | the Verilog-A model |
 | `layout/` | one Magic script a drawn block, which places the kit's devices and wires them |
 | `tests/` | tcltest cases, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the configurations of the channel and of each drawn block, and the pending list |

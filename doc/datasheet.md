@@ -1,0 +1,117 @@
+# rudiv datasheet
+
+rudiv is the photocurrent-to-voltage channel of an ambient-light and proximity sensor in SKY130. It divides the photodiode current IN by a denominator current ID from a 6-bit current DAC with a 1 uA LSB:
+
+    OUT = k (IN + ID/4) / ID,    k = K7 (V - VT7) / Kn = 0.2 V at tt
+
+The code therefore sets the transresistance, from 25 kohm at code 8 to 3.2 kohm at code 63, and the range moves smoothly with the code because no resistor is switched in the signal path. OUT at IN = ID is 0.25 V at every code. The divider is the triode-pair voltage-controlled resistor of the CMOS current-mode divider (W. Liu, S.-I. Liu and S.-K. Wei, "CMOS Current-Mode Divider and Its Applications", IEEE Transactions on Circuits and Systems II, section II).
+
+## Features
+
+- Transresistance set by a 6-bit code, guaranteed from code 8 to code 63 (18 dB)
+- Full scale 0.25 V at IN = ID at every code
+- 1.5 V internal rail from a 1.2 V reference, supply 1.7 to 1.9 V, -20 to 85 C
+- 6-bit offset trim of the divider's gate difference, set once at test
+- Input-referred noise 7.6 pA/rtHz at 100 kHz, bandwidth 2.6 MHz at code 32
+- Power under 1 mW at code 63 and IN = 63 uA
+- Verilog-A model (OpenVAF) with its card taken from block runs at each corner
+
+## Block diagram
+
+```
+ VDD ──┬───────────────┬──────────────────────────────────┐
+       │               │                                  │
+  rudiv_bias ──IB──> rudiv_ldo ──VREG 1.5 V──┬────────┬───┼──────────┐
+   │    beta           │  MID = VREG/2       │        │   │          │
+   │    multiplier  VREF 1.2 V         rudiv_ivpair rudiv_ivpair  photodiode
+   IREF 8 uA                                 │ XP     │ XN          (IN)
+   │                                         │        │             │
+  rudiv_dac ──ID──────────────────────────> XP        │             │
+   D0..D5  ──copy of ID drawn out of──────────────── XN             │
+   T0..T5  ──trim into XP or XN                                     │
+           └─IKA = ID/4 ─────────────> rudiv_core (M1 on XN, M2 on XP)
+                                              OUT <─────────────────┘
+```
+
+Two square-law NMOS pairs turn ID into the gate difference 2v of the triode pair M1/M2, a follower pair holds their drain voltages equal, and a cascoded PMOS mirror copies M1's current into M2's branch. The difference current then carries IN + ID/4, and OUT = (IN + ID/4) / (Kn 2v).
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.7 to 1.9 V |
+| VREF | input | 1.2 V reference for the regulator |
+| D0..D5 | input | code of ID, 1 uA an LSB, guaranteed from 8 to 63 |
+| T0..T4 | input | trim magnitude, 0.25 uA a step into the selected node |
+| T5 | input | trim sign: low into XP (raises the gate difference), high into XN |
+| OUT | output | photodiode anode, OUT = k (IN + ID/4) / ID |
+| VREG | output | 1.5 V rail, photodiode cathode |
+
+## Electrical characteristics
+
+The transistor figures come from `signoff run signoff/rudiv.toml` on commit cf8d22c, whose cells are those of this release, at tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, res and cap high) and ff_hot (1.9 V, 85 C, res and cap low). The core and the square-law pairs were extracted (Magic, C only), the bias, regulator and DAC were simulated from their schematics. The model row comes from the model bench (`signoff sim signoff/rudiv.toml model` at each corner, run by `make records` on commit 4e7107f) with the same netlists. The photodiode is the kit's pd2nw junction (2 pF at 1.2 V reverse) with 1 pF on OUT.
+
+| Parameter | Conditions | Min | Typ (tt) | Max | Unit | From |
+|---|---|---|---|---|---|---|
+| Full scale, OUT at IN = ID | code 32, tt | 0.225 | 0.253 | 0.275 | V | extracted |
+| Transfer error from the best-fit line | codes 8 and 63, every corner | | | 0.28 (limit 1.5) | %FS | extracted |
+| Transfer error over mismatch | 20 samples | | | 1.18 (limit 1.5) | %FS | extracted |
+| Untrimmed offset at IN = 0 | codes 8 and 63 | 40 | 54 | 68 | mV | extracted |
+| Spread of OUT at IN = ID/2, codes 8 to 63 | every corner | | | 4.7 (limit 10) | % | extracted |
+| Same after trim | 20 samples, tt | | | 1.19 (limit 10) | % | extracted |
+| Same before trim | 20 samples, tt | | | 24.4 (limit 10, not met) | % | extracted |
+| DAC DNL / INL | 30 samples | | | 0.30 / 0.18 | LSB | extracted |
+| Input-referred noise at 100 kHz | code 32, IN = 10 uA | | 7.6 | 7.62 (limit 10) | pA/rtHz | extracted |
+| Bandwidth, IN to OUT | code 32, IN = 10 uA | 2.61 (limit 2) | 2.8 | | MHz | extracted |
+| Same, ss at 1.7 V and 85 C | | 2.30 (limit 2) | | | MHz | extracted |
+| Supply rejection at 100 kHz | code 32, IN = 10 uA | 44.9 (limit 34) | | | dB | extracted |
+| Power | code 63, IN = 63 uA, tt | | 0.99 | 2.2 | mW | extracted |
+| THD at 100 kHz | 1 uA on 10 uA, code 32, tt | | 0.048 | 0.25 (stretch) | % | extracted |
+| OUT settling after power-up | to 1 % | | | 3.8 (limit 50) | us | extracted |
+| Regulator phase margin | light and heavy load | 68.9 (limit 45) | | | deg | extracted |
+| Model against transistors | codes 8 and 63 | | 1.57 | 2.70 at ff_hot (limit 2, not met) | %FS | model and extracted |
+
+## Typical curves
+
+Drawn by `make datasheet` at tt, 1.8 V and 27 C with the core and pairs extracted. Each plot names the commit of its cells in its footer. The transresistance curve is drawn by `make records` from the model card of the same corner.
+
+![Transfer](datasheet/transfer.png)
+
+![Transresistance against code](datasheet/transresistance.png)
+
+![Input-referred noise](datasheet/noise.png)
+
+![Response from IN to OUT](datasheet/response.png)
+
+![Supply rejection](datasheet/psrr.png)
+
+![Power-up](datasheet/powerup.png)
+
+At tt the -3 dB bandwidth is 0.82 MHz at code 8 and 5.9 MHz at code 63 (IN = ID/2), because the core's pole scales with the gate difference. Noise is 7.6 pA/rtHz at 100 kHz and rises to 23 pA/rtHz at 1 kHz. Supply rejection is 60 dB at 100 Hz, 48 dB at 100 kHz and 28 dB at 1 MHz. OUT settles within 1 % 3.1 us after the supply ramp ends.
+
+## Layout
+
+| Cell | Area | Wiring capacitance |
+|---|---|---|
+| `rudiv_core` | 12,738 um2 | 1,625 fF |
+| `rudiv_ivpair` (two in the channel) | 2,928 um2 | 383 fF |
+
+![rudiv_core](layout/rudiv_core.png)
+
+![rudiv_ivpair](layout/rudiv_ivpair.png)
+
+The bias, the regulator and the DAC are not drawn yet.
+
+## Use
+
+**Setting the code.** The code on D0..D5 sets ID = code x 1 uA and the transresistance k / ID, about 200 kohm uA divided by the code. Pick the lowest code whose full scale (IN = ID) covers the largest photocurrent expected. Codes below 8 are not guaranteed.
+
+**Changing range.** The code may change while the channel runs. OUT moves to its new value with the core's pole, at least 0.8 MHz at code 8, and nothing switches in the signal path, so there is no glitch beyond that settling. The DAC's gate line is filtered near 23 kHz, but only ID's steering moves at a code change.
+
+**Trimming.** The untrimmed spread of OUT between codes over mismatch reaches 24 %, and it is one offset on the gate difference. At test, at the typical corner, set IN = ID/2 and search T5..T0 for the trim that makes OUT equal at codes 8 and 63 (a successive-approximation search of six steps does it), then store the trim code. One step moves the gate difference by about 0.8 mV and the range is about +-25 mV. After trim the spread is 1.2 % worst over the 20 samples.
+
+**Power-up.** Apply VDD and VREF together. The bias starts by itself and VREG settles within 2 us of the end of a 10 us ramp. OUT is within 1 % of its final value after 4 us, and the DAC's gate line and MID keep drifting slowly for tens of microseconds, so read precision figures after about 150 us.
+
+## Model
+
+`model/rudiv.va` is compiled by `make model` with OpenVAF into `build/model/rudiv.osdi`. It reads the pins with a smooth threshold at VDD/2 and writes the equations above with the square-law pairs' law, one output capacitance that sets the pole, and the trim as a current into XP or XN. The model bench writes a card for each corner into its run folder (`model_card.spice`), and `make records` uses these cards for the transfer at every code and THD over amplitude, recorded in `doc/records.md`. The model follows the transistors within 0.33 %FS at code 63 at every corner. At code 8 the core's systematic error current puts the transistors up to 2.7 %FS above it at ff_hot, which is why the model row is still open.
