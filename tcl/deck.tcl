@@ -4,6 +4,7 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval ::deck {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable osdi [file join $root build model rudiv.osdi]
 }
 
 proc ::deck::setting {name} {
@@ -33,6 +34,15 @@ proc ::deck::compose {bench {extra {}}} {
         lappend deck $line
     }
     return [join $deck \n]
+}
+
+# Deck lines that load the compiled Verilog-A model
+proc ::deck::modelLines {} {
+    variable osdi
+    if {![file readable $osdi]} {
+        error "no compiled model at $osdi (make model builds it)"
+    }
+    return [list ".control" "pre_osdi $osdi" ".endc"]
 }
 
 # Run a deck in batch mode in a folder. A non-zero exit or an error line in

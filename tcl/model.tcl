@@ -5,7 +5,6 @@
 source [file join [file dirname [file normalize [info script]]] deck.tcl]
 
 namespace eval ::model {
-    variable osdi [file join $::deck::root build model rudiv.osdi]
     variable codes {8 63}
 }
 
@@ -89,12 +88,9 @@ proc ::model::sweeps {folder kind} {
 }
 
 proc ::model::main {} {
-    variable osdi
     variable codes
     set folder [deck::setting SIGNOFF_DIR]
-    if {![file readable $osdi]} {
-        error "no compiled model at $osdi (make model builds it)"
-    }
+    set load [deck::modelLines]
     foreach code $codes {
         file delete [file join $folder sweep_$code.txt]
     }
@@ -113,7 +109,7 @@ proc ::model::main {} {
     deck::run $folder transistors [deck::compose benches/model/transistors.sp]
     set transistors [sweeps $folder transistors]
     dict set card cout 0.0
-    set extra [list ".control" "pre_osdi $osdi" ".endc" [cardLine $card]]
+    set extra [concat $load [list [cardLine $card]]]
     set log [deck::run $folder card [deck::compose benches/model/card.sp $extra]]
     set model [sweeps $folder model]
     lassign [values $log {bw_hz rt_ohm}] bare resistance

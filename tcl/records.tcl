@@ -6,23 +6,14 @@
 source [file join [file dirname [file normalize [info script]]] deck.tcl]
 
 namespace eval ::records {
-    variable osdi [file join $::deck::root build model rudiv.osdi]
     variable amplitudes {0.5e-6 1e-6 2e-6 4e-6 8e-6}
     variable fullScaleBand {0.225 0.275}
     variable divisionLimit 10.0
 }
 
-proc ::records::modelLines {} {
-    variable osdi
-    if {![file readable $osdi]} {
-        error "no compiled model at $osdi (make model builds it)"
-    }
-    return [list ".control" "pre_osdi $osdi" ".endc"]
-}
-
 # transfer, transresistance and full scale at every code
 proc ::records::codes {folder} {
-    deck::run $folder codes [deck::compose benches/records/codes.sp [modelLines]]
+    deck::run $folder codes [deck::compose benches/records/codes.sp [deck::modelLines]]
     set rows {}
     for {set code 8} {$code <= 63} {incr code} {
         set table [measure::readTable [file join $folder code_$code.txt]]
@@ -41,7 +32,7 @@ proc ::records::thd {folder} {
     set rows {}
     set index 0
     foreach amplitude $amplitudes {
-        set text [deck::compose benches/records/thd.sp [concat [modelLines] [list ".param amplitude = $amplitude"]]]
+        set text [deck::compose benches/records/thd.sp [concat [deck::modelLines] [list ".param amplitude = $amplitude"]]]
         set log [deck::run $folder thd_[incr index] $text]
         lappend rows [list $amplitude {*}[measure::printedValues $log {thd_pct tone_mv}]]
     }

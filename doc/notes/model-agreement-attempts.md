@@ -20,7 +20,9 @@ Figures are the largest gap in % of full scale (the transistors' OUT at IN = ID)
 |---|---|---|---|
 | 1. Kn as the mean over Vds from 0.05 to 0.25 V, the card as above | 1.57 | 0.94 | 2.70 |
 | 2. Kn falling with Vds, I2 - I1 = Kn vg Vds (1 - theta Vds), theta from the same runs (0.05 to 0.09 /V) | 1.70 | 1.42 | 2.62 |
-| 3. the core's mirror drains matched | open | | |
+| 3. the core's mirror drains matched (schematic study, not merged, model row not rerun) | open | | |
+
+For attempt 3 a schematic study split M6C and drove a 150 um slice of it from a small compare that holds P6 within 0.7 mV of P5. The core's error current at code 8 fell from 171, 132 and 275 nA to 13, 10 and 25 nA at tt, ss_cold and ff_hot, and the channel's division at ff_hot from 4.73 to 1.34 %, while noise rose from 7.6 to 8.7 pA/rtHz and the bandwidth at ss and 85 C fell from 2.36 to 2.16 MHz (schematic, `signoff sim` one corner at a time). It needs the core redrawn before the model row can be run on it.
 
 Attempt 2 bends the model more than the transistors bend at code 63 (1.1 mV at IN = ID) and was dropped. Taking an offset or an output conductance from the core's own transfer would close the gap, but it would also take in a mirror fault, so the card keeps to the blocks as designed.
 
