@@ -8,7 +8,7 @@ vvreg vreg 0 1.5
 vmid mid 0 0.75
 vxp xp 0 0.7762
 vxn xn 0 0.7253
-xdut vreg 0 mid xp xn out rudiv_core
+xdut vreg 0 mid xp xn out hold hold rudiv_core
 ika vreg out dc {id/4}
 iin vreg out dc 0
 

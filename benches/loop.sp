@@ -8,7 +8,7 @@ rudiv loop: regulator loop gain by a probe between FB and FBIN
 
 .include cells/rudiv.spice
 xdut vdd 0 vref d0 d1 d2 d3 d4 d5 t0 t1 t2 t3 t4 t5 out vreg
-+ ib ib fb fbin xp xp xn xn out rudiv_probed
++ ib ib fb fbin hold hold xp xp xn xn out rudiv_probed
 iin vreg out dc {in}
 
 * loop probe: series voltage and shunt current injection at FBIN

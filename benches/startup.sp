@@ -7,7 +7,7 @@ rudiv startup: bias current and OUT after the supply ramp
 * ammeter in the bias line
 .include cells/rudiv.spice
 xdut vdd 0 vref d0 d1 d2 d3 d4 d5 t0 t1 t2 t3 t4 t5 out vreg
-+ ib_bias ib_ldo fb fb xp xp xn xn out rudiv_probed
++ ib_bias ib_ldo fb fb hold hold xp xp xn xn out rudiv_probed
 vib ib_bias ib_ldo 0
 iin vreg out pwl(0 0 {tramp} 0 {tramp+1u} 16u)
 

@@ -1,6 +1,6 @@
 * rudiv divider core, OUT = Vds2 = (IN + IKA) / (Kn v)
 
-.subckt rudiv_core VREG VSS MID XP XN OUT
+.subckt rudiv_core VREG VSS MID XP XN OUT HOLD HOLDIN
 
 * triode pair
 * native for Vov1 0.36 to 0.8 V, W for Kn = 0.78 mA/V^2 (full scale 0.25 V at tt with vg = 2v)
@@ -29,7 +29,9 @@ XM6 P6 PG VREG VREG sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=58 as=58 pd=400.58 
 * wide for low Vdsat, since the stack has only Vsg5 at ff_hot
 * L=1.25 for gain against the PG to G difference, which sets the systematic ratio error
 XM5C PG VBP P5 VREG sky130_fd_pr__pfet_01v8_lvt w=500 l=1.25 ad=145 as=145 pd=1000.58 ps=1000.58
-XM6C G VBP P6 VREG sky130_fd_pr__pfet_01v8_lvt w=500 l=1.25 ad=145 as=145 pd=1000.58 ps=1000.58
+XM6C G VBP P6 VREG sky130_fd_pr__pfet_01v8_lvt w=400 l=1.25 ad=116 as=116 pd=800.58 ps=800.58
+* slice of M6C on the drain-matching loop, a fifth so that the loop trims P6 without owning it
+XM6S G HOLDIN P6 VREG sky130_fd_pr__pfet_01v8_lvt w=100 l=1.25 ad=29 as=29 pd=200.58 ps=200.58
 
 * cascode gate bias
 * A tenth of the mirror current is turned by M12/M13 into a replica of the
@@ -41,6 +43,24 @@ XM12 NCOPY NCOPY VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58
 XM13 VBP NCOPY VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to M12
 XM14 RTOP VBP VREG VREG sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ triode, W splits the ff_hot headroom
 XM15 VBP VBP RTOP VREG sky130_fd_pr__pfet_01v8_lvt w=50 l=1.25 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ M5C at a tenth
+
+* drain-matching amplifier, HOLD = A (P5 - P6)
+* NMOS-input folded cascode. The inputs sit 0.16 to 0.26 V below VREG and
+* HOLD must rest near VBP, which falls to about 0.48 V at ss_cold, so the
+* output branch swings between a PMOS cascode and a self-cascoded NMOS mirror.
+* Every bias is a scaled copy of the running mirror, so the amplifier is dead
+* until the mirror carries current and cannot hold it off.
+XM20 TAIL NCOPY VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of M12, I/20
+XM21 FA P5 TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ area for offset and flicker
+XM22 FB P6 TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to M21
+XM23 FA PG VREG VREG sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ M5 at I/25
+XM24 FB PG VREG VREG sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to M23
+XM25 NA VBP FA VREG sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ folding cascode on the mirror's own VBP
+XM26 HOLD VBP FB VREG sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to M25
+XM27 NM NA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so that M29 keeps it saturated
+XM28 NO NA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to M27
+XM29 NA NA NM VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ self-cascode of M27
+XM30 HOLD NA NO VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to M29
 
 * start-up
 * The loop also rests with no current, G near VSS and OUT carried by M2 alone.

@@ -7,7 +7,7 @@ rudiv model: DAC currents, regulator and pair nodes at codes 8, 32 and 63
 
 * ammeters on the three DAC outputs
 xdut vdd 0 vref d0 d1 d2 d3 d4 d5 t0 t1 t2 t3 t4 t5 out vreg
-+ ib ib fb fb xp_dac xp xn_dac xn ika_dac rudiv_probed
++ ib ib fb fb hold hold xp_dac xp xn_dac xn ika_dac rudiv_probed
 vix xp_dac xp 0
 vixn xn xn_dac 0
 vika ika_dac out 0

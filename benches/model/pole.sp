@@ -1,5 +1,5 @@
 rudiv model: bandwidth of the core from IN to OUT at the gates of code 32
-xcore vreg 0 mid xp xn out rudiv_core
+xcore vreg 0 mid xp xn out hold hold rudiv_core
 vvreg vreg 0 {vreg}
 vmid mid 0 {vreg/2}
 vxp xp 0 {xp}

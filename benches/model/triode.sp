@@ -1,7 +1,7 @@
 rudiv model: triode pair of the core at the gates of code 32
 * The follower gate G is held at VSS, so M3 and M4 are off and the sources
 * on D1 and OUT carry M1's and M2's drain currents alone.
-xcore vreg 0 mid xp xn out rudiv_core
+xcore vreg 0 mid xp xn out hold hold rudiv_core
 vvreg vreg 0 {vreg}
 vmid mid 0 {vreg/2}
 vxp xp 0 {xp}
