@@ -22,16 +22,16 @@ At ff_hot and IN = 0 the slice's gate rests about 0.10 V above VBP, and at ss_co
 
 ## Cost
 
-The channel on the schematic core (`signoff sim` at tt, ss_cold and ff_hot, no mismatch, on 29a4b49) keeps every row. Against the Revision 2 schematic:
+The channel on the schematic core (`signoff sim` at tt, ss_cold and ff_hot, no mismatch, on fefb9fd) keeps every row. Against the Revision 2 schematic:
 
 | Figure | Revision 2 | Revision 3 |
 |---|---|---|
-| model row, worst corner | 2.70 %FS (extracted) | 0.64 %FS (ff_hot) |
-| division, worst corner | 4.73 % (ff_hot) | 1.19 % (ff_hot) |
-| noise at 100 kHz, worst corner | 7.68 pA/rtHz | 8.11 pA/rtHz (ss_cold) |
-| bandwidth, worst corner | 2.67 MHz | 2.52 MHz (tt) |
+| model row, worst corner | 2.70 %FS (extracted) | 0.66 %FS (tt) |
+| division, worst corner | 4.73 % (ff_hot) | 1.18 % (ff_hot) |
+| noise at 100 kHz, worst corner | 7.68 pA/rtHz | 8.14 pA/rtHz (ss_cold) |
+| bandwidth, worst corner | 2.67 MHz | 2.51 MHz (tt) |
 | bandwidth at ss, 1.7 V, 85 C | 2.34 MHz | 2.17 MHz |
-| THD at tt | 0.047 % | 0.063 % |
+| THD at tt | 0.047 % | 0.064 % |
 | power at tt | 0.99 mW | 1.00 mW |
 
-The slow-hot bandwidth keeps 9 % of margin, so that crossing stays a row.
+The slow-hot bandwidth keeps 8 % of margin, so that crossing stays a row.
