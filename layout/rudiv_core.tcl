@@ -119,7 +119,7 @@ proc tap {kind y x1 x2 groups} {
     lappend rails [list $net $y tap $x1]
 }
 
-# metal3 column joining every track and tap of net at x
+# metal3 column joining every track and tap of net at x, on either side
 proc column {net x} {
     global rails
     set ys {}
@@ -132,7 +132,7 @@ proc column {net x} {
             square via1 $x $y 0.13
             square m2 $x $y 0.2
         } else {
-            rect m2 [expr {$x - 0.25}] [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
+            rect m2 [expr {min($x - 0.25, $x1)}] [expr {$y - 0.25}] [expr {max($x + 0.25, $x1)}] [expr {$y + 0.25}]
         }
         square via2 $x $y 0.15
         lappend ys $y
@@ -148,10 +148,11 @@ proc pin {net index x y} {
     port make $index
 }
 
-# columns, one per net, left of the devices
+# columns, one per net, left of the devices and right of the amplifier
 set columns {G -1 PG -2 D1 -3 OUT -4 F3 -5 F4 -6 P5 -7 P6 -8 VBP -9 NCOPY -10
-    SENSE -11 XN -12 XP -13 MID -14 VREG -15 VSS -16}
-set left -16.6
+    SENSE -11 XN -12 XP -13 MID -14 VREG -15 VSS -16 HOLDIN -17
+    TAIL 55.2 FA 56.0 FB 56.8 NA 57.6 NM 58.4 NO 59.2 HOLD 60.0}
+set left -17.6
 set right 62.0
 
 # triode pair on one diffusion and one gate pitch, M1 M2 M2 M1 in
@@ -196,22 +197,72 @@ set y [expr {$yC + 25 + 1.0}]
 track G $y {C}
 tap p [expr {$y + 0.8}] $left $right {C}
 
+# drain-matching amplifier NMOS right of the followers, columns on the right
+set xK 35.6
+set m29 {XM29 1 {NM NA} NA}
+set m30 {XM30 1 {NO HOLD} NA}
+row M nfet_01v8_lvt 8 2 $xK $yB 0.6 [list $m29 $m30 $m30 $m29]
+tracks [expr {$yB + 0.6}] {NM NA NO HOLD} {M}
+track NA [expr {$yB + 9.0}] {M}
+
+# M27/M28 in two rows, AB below BA
+set yK [expr {$yB + 12.2}]
+device K XM27M28_1 nfet_01v8 0.5 8 2 $xK $yK {NM VSS NO} NA
+tracks [expr {$yK - 2.4}] {NM VSS NO} {K}
+track NA [expr {$yK + 1.5}] {K}
+set yK [expr {$yK + 4.7}]
+device L XM27M28_2 nfet_01v8 0.5 8 2 $xK $yK {NO VSS NM} NA
+tracks [expr {$yK - 2.4}] {NO VSS NM} {L}
+track NA [expr {$yK + 1.5}] {L}
+
+# input pair just under the n-well edge, so that its gates reach the
+# P5/P6 tracks of the cascode row above on short stubs
+set yK [expr {$yC + 20.0}]
+set x [expr {[device P XM20 nfet_01v8 2 2 1 $xK $yK {VSS TAIL} NCOPY] + 1.0}]
+device P XM21M22 nfet_01v8_lvt 5 1 10 $x $yK \
+    {TAIL TAIL FA TAIL FB TAIL FB TAIL FA TAIL TAIL} \
+    {TAIL P5 P5 P6 P6 P6 P6 P5 P5 TAIL}
+tracks [expr {$yK + 0.6}] {VSS TAIL FA FB NCOPY} {P}
+track TAIL $y {P}
+
 # mirror cascodes M5C/M6C in the n-well, common centroid over two rows
 # Fingers stay at 25 um so that no p-diffusion is more than 15 um from an n-tap.
 set ywell [expr {$y + 2.0}]
 tap n [expr {$y + 3.0}] $left $right {}
 set dummy {XDE 1 {VREG VREG} VREG}
 set m5c {XM5C 5 {P5 PG P5 PG P5 PG} VBP}
-set m6c {XM6C 5 {P6 G P6 G P6 G} VBP}
+# the middle finger of every M6C unit is the slice M6S
+set m6c {XM6C 5 {P6 G P6 G P6 G} {VBP VBP HOLDIN VBP VBP}}
 set yE [expr {$y + 4.0}]
 foreach group {E1 E2} order [list [list $m5c $m6c $m6c $m5c] [list $m6c $m5c $m5c $m6c]] {
     row $group pfet_01v8_lvt 25 1.25 0 $yE 0.6 [concat [list $dummy] $order [list $dummy]]
     tracks [expr {$yE + 0.6}] {P5 P6 PG G VREG} $group
     set y [expr {$yE + 25 + 1.0}]
-    track VBP $y $group
+    tracks $y {VBP HOLDIN} $group
+    set y [expr {$y + 0.8}]
     tap n [expr {$y + 0.8}] $left $right $group
     set yE [expr {$y + 2.0}]
 }
+
+# amplifier inputs on the P5/P6 tracks of the lower cascode row
+track P5 [expr {$ywell + 2.6}] {P}
+track P6 [expr {$ywell + 3.4}] {P}
+
+# amplifier PMOS beside the lower cascode row, M23/M24 with dummies
+set xQ 39.4
+set yQ [expr {$ywell + 7.0}]
+set dummy {XDQ 1 {VREG VREG} VREG}
+set m2324 {XM23M24 4 {FA VREG FB VREG FA} PG}
+row Q pfet_01v8_lvt 4 2 $xQ $yQ 0.6 [list $dummy $m2324 $dummy]
+tracks [expr {$yQ + 0.6}] {FA VREG FB} {Q}
+tracks [expr {$yQ + 5.0}] {PG VREG} {Q}
+
+set yQ [expr {$ywell + 14.0}]
+set m25 {XM25 1 {FA NA} VBP}
+set m26 {XM26 1 {FB HOLD} VBP}
+row R pfet_01v8_lvt 6 2 $xQ $yQ 0.6 [list $m25 $m26 $m26 $m25]
+tracks [expr {$yQ + 0.6}] {FA NA FB HOLD} {R}
+track VBP [expr {$yQ + 7.0}] {R}
 
 # mirror M5/M6 as one multi-finger device, drains ABBAABBA, dummy at each end
 set yD [expr {$y + 6.6}]
@@ -240,7 +291,7 @@ foreach {net x} $columns {
     set top($net) [column $net $x]
 }
 set index 1
-foreach net {VREG VSS MID XP XN OUT} {
+foreach net {VREG VSS MID XP XN OUT HOLD HOLDIN} {
     pin $net $index [dict get $columns $net] $top($net)
     incr index
 }
