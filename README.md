@@ -23,6 +23,14 @@ signal low. The keep-alive current ID/4 keeps the followers conducting at
 IN = 0, and because it scales with ID its offset is the same at every code.
 OUT at IN = ID is 0.25 V at every code.
 
+The mirror's cascodes end on different nodes (M5C on PG, M6C on G), so
+M6's drain would sit a few mV below M5's and the core would add an error
+current to IN + ID/4 that moves with OUT. A fifth of M6C takes its gate
+from a folded-cascode amplifier that holds M6's drain P6 at M5's drain P5,
+which brings that error current under 20 nA at every corner. The
+amplifier's output HOLD and the slice's gate HOLDIN are separate ports of
+the core, joined at the top level, so a probe can open that loop.
+
 The remaining error of the gate difference (mirror ratio, threshold
 offsets of the pairs) is one offset on 2v, equal at every code. A 6-bit
 offset trim removes it: T5 picks XP (low) or XN (high), and T0 to T4 add
@@ -56,7 +64,7 @@ The datasheet is `doc/datasheet.md`, with its typical curves in
 | `rudiv_ldo` | VDD VSS VREF IB FB FBIN VREG MID | two-stage Miller regulator, VREG = VREF / 0.8, MID = VREG / 2 |
 | `rudiv_dac` | VDD VSS D0..D5 T0..T5 IREF XP XN IKA | cascoded PMOS current-steering DAC: ID into XP, a copy of ID out of XN, ID/4 into OUT, the offset trim |
 | `rudiv_ivpair` | VREG VSS X | square-law pair, v = X - VREG/2 = ID / (2 K7 (V - VT7)); used twice, on XP and on XN |
-| `rudiv_core` | VREG VSS MID XP XN OUT | triode pair M1/M2, follower pair, cascoded mirror with its replica bias, start-up |
+| `rudiv_core` | VREG VSS MID XP XN OUT HOLD HOLDIN | triode pair M1/M2, follower pair, cascoded mirror with its replica bias, the drain-matching amplifier (output HOLD, slice gate HOLDIN), start-up |
 | `rudiv` | VDD VSS VREF D0..D5 T0..T5 OUT VREG | top level, wiring only (`rudiv_probed` holds the wiring with the nets that benches probe brought out) |
 
 ### Pins of the top level
@@ -143,9 +151,15 @@ cascodes M3C/M4C are two-finger units in ABBA order with a dummy unit at
 each end. The mirror M5/M6 is one 18-finger PMOS with its drains in
 ABBAABBA order and a dummy finger at each end, and the mirror cascodes
 M5C/M6C fill two rows, ABBA below BAAB, so they are common-centroid in
-both directions. Each row carries its nets on metal2 tracks over the
-devices, and metal3 columns on the left join the rows and end in the
-ports. Substrate taps run between the NMOS rows and n-well taps between
+both directions. The slice of M6C on HOLDIN is the middle finger of every
+M6C unit, so it shares that centroid. The drain-matching amplifier sits
+right of the follower and cascode rows: the input pair M21/M22 as one
+diffusion in AABBBBAA order with dummies on TAIL, just under the n-well so
+that its gates reach the P5 and P6 tracks on short stubs, M23/M24 and
+M25/M26 in ABBA order beside the lower cascode row, M29/M30 in ABBA order
+beside the followers and M27/M28 in two rows, AB below BA. Each row carries its nets on metal2 tracks over the
+devices, and metal3 columns join the rows and end in the ports (the
+amplifier's own nets on columns at its right edge). Substrate taps run between the NMOS rows and n-well taps between
 the PMOS rows, close enough that no p-diffusion is more than 15 um from
 an n-tap.
 

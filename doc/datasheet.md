@@ -12,7 +12,7 @@ The code therefore sets the transresistance, from 25 kohm at code 8 to 3.2 kohm 
 - Full scale 0.25 V at IN = ID at every code
 - 1.5 V internal rail from a 1.2 V reference, supply 1.7 to 1.9 V, -20 to 85 C
 - 6-bit offset trim of the divider's gate difference, set once at test
-- Input-referred noise 7.6 pA/rtHz at 100 kHz, bandwidth 2.6 MHz at code 32
+- Input-referred noise 8 pA/rtHz at 100 kHz, bandwidth 2.5 MHz at code 32
 - Power under 1 mW at code 63 and IN = 63 uA
 - Verilog-A model (OpenVAF) with its card taken from block runs at each corner
 
@@ -33,7 +33,7 @@ The code therefore sets the transresistance, from 25 kohm at code 8 to 3.2 kohm 
                                               OUT <─────────────────┘
 ```
 
-Two square-law NMOS pairs turn ID into the gate difference 2v of the triode pair M1/M2, a follower pair holds their drain voltages equal, and a cascoded PMOS mirror copies M1's current into M2's branch. The difference current then carries IN + ID/4, and OUT = (IN + ID/4) / (Kn 2v).
+Two square-law NMOS pairs turn ID into the gate difference 2v of the triode pair M1/M2, a follower pair holds their drain voltages equal, and a cascoded PMOS mirror copies M1's current into M2's branch. The difference current then carries IN + ID/4, and OUT = (IN + ID/4) / (Kn 2v). A small folded-cascode amplifier holds the drains of the mirror's two sides at the same voltage through a slice of the output cascode, so the mirror adds no error current that moves with OUT.
 
 ## Pins
 
@@ -73,7 +73,7 @@ The transistor figures come from `signoff run signoff/rudiv.toml` on commit cf8d
 
 ## Typical curves
 
-Drawn by `make datasheet` at tt, 1.8 V and 27 C with the core and pairs extracted. Each plot names the commit of its cells in its footer. The transresistance curve is drawn by `make records` from the model card of the same corner.
+Drawn by `make datasheet` at tt, 1.8 V and 27 C with the core and pairs extracted, on the cells of 7b1de61, which each plot names in its footer. The transresistance curve is drawn by `make records` from the model card of the same corner.
 
 ![Transfer](datasheet/transfer.png)
 
@@ -87,13 +87,13 @@ Drawn by `make datasheet` at tt, 1.8 V and 27 C with the core and pairs extracte
 
 ![Power-up](datasheet/powerup.png)
 
-At tt the -3 dB bandwidth is 0.82 MHz at code 8 and 5.9 MHz at code 63 (IN = ID/2), because the core's pole scales with the gate difference. Noise is 7.6 pA/rtHz at 100 kHz and rises to 23 pA/rtHz at 1 kHz. Supply rejection is 60 dB at 100 Hz, 48 dB at 100 kHz and 28 dB at 1 MHz. OUT settles within 1 % 3.1 us after the supply ramp ends.
+At tt the -3 dB bandwidth is 0.70 MHz at code 8 and 5.8 MHz at code 63 (IN = ID/2), because the core's pole scales with the gate difference. Noise is 8.0 pA/rtHz at 100 kHz and rises to 24 pA/rtHz at 1 kHz. Supply rejection is 60 dB at 100 Hz, 48 dB at 100 kHz and 29 dB at 1 MHz. OUT settles within 1 % 3.1 us after the supply ramp ends. These figures are read off the curves by `make datasheet` on 7b1de61.
 
 ## Layout
 
 | Cell | Area | Wiring capacitance |
 |---|---|---|
-| `rudiv_core` | 12,738 um2 | 1,625 fF |
+| `rudiv_core` | 13,026 um2 | 1,816 fF |
 | `rudiv_ivpair` (two in the channel) | 2,928 um2 | 383 fF |
 
 ![rudiv_core](layout/rudiv_core.png)
@@ -106,7 +106,7 @@ The bias, the regulator and the DAC are not drawn yet.
 
 **Setting the code.** The code on D0..D5 sets ID = code x 1 uA and the transresistance k / ID, about 200 kohm uA divided by the code. Pick the lowest code whose full scale (IN = ID) covers the largest photocurrent expected. Codes below 8 are not guaranteed.
 
-**Changing range.** The code may change while the channel runs. OUT moves to its new value with the core's pole, at least 0.8 MHz at code 8, and nothing switches in the signal path, so there is no glitch beyond that settling. The DAC's gate line is filtered near 23 kHz, but only ID's steering moves at a code change.
+**Changing range.** The code may change while the channel runs. OUT moves to its new value with the core's pole, about 0.7 MHz at code 8 at tt, and nothing switches in the signal path, so there is no glitch beyond that settling. The DAC's gate line is filtered near 23 kHz, but only ID's steering moves at a code change.
 
 **Trimming.** The untrimmed spread of OUT between codes over mismatch reaches 24 %, and it is one offset on the gate difference. At test, at the typical corner, set IN = ID/2 and search T5..T0 for the trim that makes OUT equal at codes 8 and 63 (a successive-approximation search of six steps does it), then store the trim code. One step moves the gate difference by about 0.8 mV and the range is about +-25 mV. After trim the spread is 1.2 % worst over the 20 samples.
 
@@ -114,4 +114,4 @@ The bias, the regulator and the DAC are not drawn yet.
 
 ## Model
 
-`model/rudiv.va` is compiled by `make model` with OpenVAF into `build/model/rudiv.osdi`. It reads the pins with a smooth threshold at VDD/2 and writes the equations above with the square-law pairs' law, one output capacitance that sets the pole, and the trim as a current into XP or XN. The model bench writes a card for each corner into its run folder (`model_card.spice`), and `make records` uses these cards for the transfer at every code and THD over amplitude, recorded in `doc/records.md`. The model follows the transistors within 0.33 %FS at code 63 at every corner. At code 8 the core's systematic error current puts the transistors up to 2.7 %FS above it at ff_hot, which is why the model row is still open.
+`model/rudiv.va` is compiled by `make model` with OpenVAF into `build/model/rudiv.osdi`. It reads the pins with a smooth threshold at VDD/2 and writes the equations above with the square-law pairs' law, one output capacitance that sets the pole, and the trim as a current into XP or XN. The model bench writes a card for each corner into its run folder (`model_card.spice`), and `make records` uses these cards for the transfer at every code and THD over amplitude, recorded in `doc/records.md`. The model follows the transistors within 0.62 %FS at tt, 0.36 %FS at ss_cold and 0.64 %FS at ff_hot over codes 8 and 63 (`make records` on 7b1de61, core and pairs extracted), against the 2 %FS of the model row.

@@ -20,16 +20,16 @@ Figures are the largest gap in % of full scale (the transistors' OUT at IN = ID)
 |---|---|---|---|
 | 1. Kn as the mean over Vds from 0.05 to 0.25 V, the card as above | 1.57 | 0.94 | 2.70 |
 | 2. Kn falling with Vds, I2 - I1 = Kn vg Vds (1 - theta Vds), theta from the same runs (0.05 to 0.09 /V) | 1.70 | 1.42 | 2.62 |
-| 3. the core's mirror drains matched (schematic study, not merged, model row not rerun) | open | | |
+| 3. the core's mirror drains matched (Revision 3), the card as in 1 | 0.62 | 0.36 | 0.64 |
 
-For attempt 3 a schematic study split M6C and drove a 150 um slice of it from a small compare that holds P6 within 0.7 mV of P5. The core's error current at code 8 fell from 171, 132 and 275 nA to 13, 10 and 25 nA at tt, ss_cold and ff_hot, and the channel's division at ff_hot from 4.73 to 1.34 %, while noise rose from 7.6 to 8.7 pA/rtHz and the bandwidth at ss and 85 C fell from 2.36 to 2.16 MHz (schematic, `signoff sim` one corner at a time). It needs the core redrawn before the model row can be run on it.
+Attempt 3 is in the core, not in the model. A fifth of M6C takes its gate from a folded-cascode amplifier that holds P6 at P5 (see the note on the drain matching), and the core was redrawn with it. Its figures come from `make records`, which runs the model bench at each corner on the extracted Revision 3 core and pairs of 7b1de61. The code-8 gap fell from 2.70 to 0.64 %FS at ff_hot. At code 63 the gap is 0.33 to 0.58 %FS, as before.
 
-Attempt 2 bends the model more than the transistors bend at code 63 (1.1 mV at IN = ID) and was dropped. Taking an offset or an output conductance from the core's own transfer would close the gap, but it would also take in a mirror fault, so the card keeps to the blocks as designed.
+Attempt 2 bends the model more than the transistors bend at code 63 (1.1 mV at IN = ID) and was dropped. Taking an offset or an output conductance from the core's own transfer would have closed the gap as well, but it would also have taken in a mirror fault, so the card keeps to the blocks as designed.
 
 ## Fix
 
-The gap belongs to the core. The next core revision matches the cascode drains of the mirror (or gives M5/M6 more Vds margin at ff_hot) so that the error current stays within about 50 nA over the sweep, and the core is then redrawn and signed off again. Until then the row stays listed.
+The gap belonged to the core, and Revision 3 removes it there: the drain-matching amplifier keeps the core's error current within 20 nA over the sweep at the three corners (schematic), and the row is met at every corner on the extracted core.
 
 ## Planted fault
 
-`tests/faults/unequal_core_mirror.patch` gives M6 a 6 um finger more than M5, drawn and netlisted alike. With it the model bench at tt reads 31.5 %FS at code 8 and 3.5 %FS at code 63, against 1.57 and 0.29 without, from `tcl/model.tcl` on the extracted faulty core. The faults check cannot show this catch while the row misses at ff_hot, so the fault is listed too.
+`tests/faults/unequal_core_mirror.patch` gives M6 a 6 um finger more than M5, drawn and netlisted alike. The drain-matching amplifier holds M6's drain voltage, not its width, so it leaves this error in place. On the Revision 2 core the model bench at tt read 31.5 %FS at code 8 with the fault, and on the Revision 3 schematic 33.4 %FS at code 8 and 3.6 %FS at code 63 (`signoff sim` on a patched copy of 29a4b49). The faults check of `signoff run` now reruns the row at every corner with the fault drawn and extracted.
