@@ -81,55 +81,52 @@ The datasheet is `doc/datasheet.md`, with its typical curves in
 
 ## Results
 
-Every figure below comes from one run, `signoff run signoff/rudiv.toml` on
-commit cf8d22c (2026-12-24), at the corners tt, ss_cold and ff_hot and over
-the fixed-seed mismatch samples that the rows name. The core and the two
-square-law pairs were simulated from their extracted netlists (Magic, C
-only), and the bias, the regulator and the DAC from their SPICE schematics,
-with junction areas and estimated wire loads. signoff labels such a mixed
-netlist "schematic" in its own table. The Worst column is the worst corner
-or sample. Two rows stay open in `signoff/pending`: the model row and the
-untrimmed division over mismatch, with their attempts in `doc/notes/`.
-The model row was not yet built in that run. Its figures come from the
-model bench (`signoff sim signoff/rudiv.toml model`) on commit 8276b5c with
-the same netlists: 1.57 %FS at tt, 0.94 at ss_cold and 2.70 at ff_hot,
-all at code 8 (at most 0.33 at code 63), against a limit of 2. The gap is
-the core's systematic error current at code 8, so the planted unequal
-mirror that this row must catch is listed too. The run ended in
-SIGNOFF FAIL for one more reason, which is mended: the pending list still
-held the code-8 transfer error over mismatch, which that run met, and
-signoff refuses a pending row that nothing fails. A start-up time of 0
-means that the bias current was within 5 % of its final value before the
-supply ramp ended. The last four rows are the project's own: the
-untrimmed and trimmed division over mismatch, OUT's settling after
-power-up, and the bandwidth at the slow, hot, low-supply crossing.
+Every figure below comes from one run, `.ci/run` on a clean clone of
+commit 7b1de61 (2026-12-24), whose `signoff run signoff/rudiv.toml` held
+the channel at tt, ss_cold and ff_hot and over the fixed-seed mismatch
+samples that the rows name. The core and the two square-law pairs were
+simulated from their extracted netlists (Magic, C only), and the bias, the
+regulator and the DAC from their SPICE schematics, with junction areas and
+estimated wire loads. signoff labels such a mixed netlist "schematic" in its
+own table. The Worst column is the worst corner or sample.
+
+The run ended in SIGNOFF OPEN. The one row that misses is the untrimmed
+division over mismatch (18.8 % worst, 6 of 20 samples over 10 %), which
+carries its three recorded attempts as out of reach and stays in
+`signoff/pending`. After the offset trim the same samples spread by 1.34 %
+at most. The last four rows are the project's own: the untrimmed and
+trimmed division over mismatch, OUT's settling after power-up, and the
+bandwidth at the slow, hot, low-supply crossing. A start-up time of 0 means
+that the bias current was within 5 % of its final value before the supply
+ramp ended.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Extracted |
 |---|---|---|---|---|---|---|---|---|
-| transfer error from the best-fit line, IN swept 0 to ID, gain and offset free, before trim | at most 1.5 | 0.27506 | %FS | ss_cold code=63 | 0.056717 | 0.27506 | met | core, pairs |
-| transfer error as above, over the fixed-seed mismatch run | at most 1.5 | 1.1821 | %FS | ss_cold code=8 sample 5 | 0.0094699 | 1.1821 | met | core, pairs |
-| untrimmed output offset at IN = 0, reported and not bound | no limit | 53.82 | mV | tt code=8 | 39.966 | 68.316 | measured (stretch) | core, pairs |
-| DAC differential nonlinearity over the fixed-seed mismatch run | at most 0.5 | 0.30156 | LSB | ss_cold sample 30 | 0.074694 | 0.30156 | met | core, pairs |
-| DAC integral nonlinearity over the fixed-seed mismatch run | at most 1 | 0.17561 | LSB | ss_cold sample 5 | 0.050548 | 0.17561 | met | core, pairs |
-| input-referred current noise at 100 kHz, ID = 32 uA, IN = 10 uA, DAC included, by .noise | at most 10 | 7.6182 | pA/rtHz | ff_hot | 7.593 | 7.6182 | met | core, pairs |
-| input-referred current noise at 100 kHz, stretch | at most 5 | 7.6182 | pA/rtHz | ff_hot | 7.593 | 7.6182 | missed (stretch) | core, pairs |
-| -3 dB bandwidth from IN to OUT, ID = 32 uA, IN = 10 uA | at least 2 | 2.6054 | MHz | ff_hot | 2.6054 | 2.8321 | met | core, pairs |
-| supply ripple rejection from VDD to OUT at 100 kHz, ID = 32 uA, IN = 10 uA | at least 34 | 44.92 | dB | ss_cold | 44.92 | 50.295 | met | core, pairs |
-| power from VDD at code 63 and IN = 63 uA | at most 2.2 | 0.98898 | mW | tt | 0.98898 | 0.98898 | met | core, pairs |
-| THD at 100 kHz, 1 uA tone on 10 uA, ID = 32 uA, stretch | at most 0.25 | 0.048355 | % | tt | 0.048355 | 0.048355 | met (stretch) | core, pairs |
-| OUT at code 32 and IN = ID, whole channel from power-up | at least 0.225, at most 0.275 | 0.25343 | V | tt | 0.25343 | 0.25343 | met | core, pairs |
-| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, whole channel from power-up | at most 10 | 4.722 | % | ff_hot | 0.27344 | 4.722 | met | core, pairs |
-| phase margin of the regulator loop, light and heavy load | at least 45 | 68.921 | deg | ff_hot code=8 | 68.921 | 94.64 | met | core, pairs |
+| transfer error from the best-fit line, IN swept 0 to ID, gain and offset free, before trim | at most 1.5 | 0.28393 | %FS | ss_cold code=63 | 0.2031 | 0.28393 | met | core, pairs |
+| transfer error as above, over the fixed-seed mismatch run | at most 1.5 | 1.1735 | %FS | ss_cold code=8 sample 4 | 0.025295 | 1.1735 | met | core, pairs |
+| untrimmed output offset at IN = 0, reported and not bound | no limit | 49.438 | mV | tt code=8 | 39.648 | 61.29 | measured (stretch) | core, pairs |
+| DAC differential nonlinearity over the fixed-seed mismatch run | at most 0.5 | 0.30158 | LSB | ss_cold sample 30 | 0.07454 | 0.30158 | met | core, pairs |
+| DAC integral nonlinearity over the fixed-seed mismatch run | at most 1 | 0.17497 | LSB | ss_cold sample 20 | 0.049565 | 0.17497 | met | core, pairs |
+| input-referred current noise at 100 kHz, ID = 32 uA, IN = 10 uA, DAC included, by .noise | at most 10 | 8.1092 | pA/rtHz | ss_cold | 7.9673 | 8.1092 | met | core, pairs |
+| input-referred current noise at 100 kHz, stretch | at most 5 | 8.1092 | pA/rtHz | ss_cold | 7.9673 | 8.1092 | missed (stretch) | core, pairs |
+| -3 dB bandwidth from IN to OUT, ID = 32 uA, IN = 10 uA | at least 2 | 2.4508 | MHz | ff_hot | 2.4508 | 2.5163 | met | core, pairs |
+| supply ripple rejection from VDD to OUT at 100 kHz, ID = 32 uA, IN = 10 uA | at least 34 | 45.014 | dB | ss_cold | 45.014 | 50.541 | met | core, pairs |
+| power from VDD at code 63 and IN = 63 uA | at most 2.2 | 1.0008 | mW | tt | 1.0008 | 1.0008 | met | core, pairs |
+| THD at 100 kHz, 1 uA tone on 10 uA, ID = 32 uA, stretch | at most 0.25 | 0.068874 | % | tt | 0.068874 | 0.068874 | met (stretch) | core, pairs |
+| OUT at code 32 and IN = ID, whole channel from power-up | at least 0.225, at most 0.275 | 0.25329 | V | tt | 0.25329 | 0.25329 | met | core, pairs |
+| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, whole channel from power-up | at most 10 | 1.187 | % | ff_hot | 0.23445 | 1.187 | met | core, pairs |
+| phase margin of the regulator loop, light and heavy load | at least 45 | 68.41 | deg | ff_hot code=8 | 68.41 | 94.835 | met | core, pairs |
 | time from the end of the supply ramp until the bias current is within 5% of its final value | at most 50 | 0 | us | tt | 0 | 0 | met | core, pairs |
-| Verilog-A model against the transistors on the transfer sweep, codes 8 and 63 | at most 2 |  | %FS |  |  |  | not measured |  |
-| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, over the fixed-seed mismatch run | at most 10 | 24.391 | % | tt sample 4 | 0.49862 | 24.391 | missed | core, pairs |
-| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63 after the offset trim, over the fixed-seed mismatch run | at most 10 | 1.1873 | % | tt sample 14 | 0.35959 | 1.1873 | met | core, pairs |
-| time from the end of the supply ramp until OUT is within 1% of its final value | at most 50 | 3.7898 | us | ss_cold | 2.35 | 3.7898 | met | core, pairs |
-| -3 dB bandwidth from IN to OUT, ID = 32 uA, IN = 10 uA, slow transistors at 1.7 V and 85 C | at least 2 | 2.2968 | MHz | ss_cold temp=85 | 2.2968 | 2.2968 | met | core, pairs |
+| Verilog-A model against the transistors on the transfer sweep, codes 8 and 63 | at most 2 | 0.64184 | %FS | ff_hot | 0.35532 | 0.64184 | met | core, pairs |
+| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, over the fixed-seed mismatch run | at most 10 | 18.821 | % | tt sample 11 | 0.43415 | 18.821 | missed | core, pairs |
+| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63 after the offset trim, over the fixed-seed mismatch run | at most 10 | 1.3426 | % | tt sample 14 | 0.35872 | 1.3426 | met | core, pairs |
+| time from the end of the supply ramp until OUT is within 1% of its final value | at most 50 | 3.8613 | us | ss_cold | 2.35 | 3.8613 | met | core, pairs |
+| -3 dB bandwidth from IN to OUT, ID = 32 uA, IN = 10 uA, slow transistors at 1.7 V and 85 C | at least 2 | 2.126 | MHz | ss_cold temp=85 | 2.126 | 2.126 | met | core, pairs |
 
 The crossings (slow and hot, fast and cold, fast and hot at 1.7 V, and the
 three CI corners with res and cap swapped) are recorded in
-`doc/crossings.md`.
+`doc/crossings.md` for the Revision 2 cells. They have not been run on the
+Revision 3 core yet, which `signoff/pending` lists.
 
 ## Layout
 
@@ -174,20 +171,22 @@ sits in the substrate beside it, with its ring on VSS.
 
 | Cell | Area | Wiring capacitance | Own row, tt / ss_cold / ff_hot | Verdict of its own configuration |
 |---|---|---|---|---|
-| `rudiv_core` | 12,738 um2 | 1,625 fF | transfer error with the gates held as at code 8: 0.107 / 0.170 / 0.171 %FS (limit 1.5) | SIGNOFF PASS |
+| `rudiv_core` | 13,026 um2 | 1,816 fF | transfer error with the gates held as at code 8: 0.243 / 0.238 / 0.263 %FS (limit 1.5) | SIGNOFF PASS |
 | `rudiv_ivpair` | 2,928 um2 | 383 fF | linearity of X - VREG/2 against ID from 0 to 63 uA: 0.095 / 0.065 / 0.126 %FS (limit 0.5) | SIGNOFF PASS |
 
 The wiring capacitance is the sum that Magic extracts (C only). In the
-core 639 fF of it lies between VREG and VSS, mostly the n-well, and the
-inner nodes G and PG carry 168 and 186 fF in all against the 20 fF each
-that the schematic assumed, small beside their gate capacitance. In the
+core 862 fF of it lies between VREG and VSS, mostly the n-well, and the
+inner nodes G and PG carry 195 and 223 fF in all against the 20 fF each
+that the schematic once assumed, small beside their gate capacitance. The
+mirror drains P5 and P6, which the amplifier senses, carry 141 and 145 fF,
+and HOLD and HOLDIN 19 and 34 fF. In the
 pair it is mostly the deep n-well on VREG, against the p-well on X
 (180 fF) and against the substrate (197 fF).
 
 The planted fault `tests/faults/misrouted_follower.patch` draws the
 sources of the follower M3 on OUT instead of D1, and LVS in the core's own
 configuration must refuse it. The figures in the table come from `signoff
-run` of each block's own configuration on commit cf8d22c.
+run` of each block's own configuration in the same `.ci/run` on 7b1de61.
 
 ## Benches
 
@@ -222,7 +221,10 @@ brought out, so they follow the top level.
 
 The planted fault `tests/faults/unequal_core_mirror.patch` gives the
 mirror's M6 a 6 um finger more than M5, drawn and netlisted alike, and the
-model row must then fail (31.5 %FS at code 8 and tt, by the model bench).
+model row must then fail. In the `.ci/run` on 7b1de61 it read 29.9 to
+34.8 %FS over the three corners, against 0.64 %FS at most without it. The
+drain-matching amplifier holds M6's drain voltage, not its width, so it
+leaves this error in place.
 
 The planted fault `tests/faults/open_startup.patch` leaves the bias
 start-up device's drain open, and the startup row must then fail at every

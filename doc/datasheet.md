@@ -49,27 +49,27 @@ Two square-law NMOS pairs turn ID into the gate difference 2v of the triode pair
 
 ## Electrical characteristics
 
-The transistor figures come from `signoff run signoff/rudiv.toml` on commit cf8d22c, whose cells are those of this release, at tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, res and cap high) and ff_hot (1.9 V, 85 C, res and cap low). The core and the square-law pairs were extracted (Magic, C only), the bias, regulator and DAC were simulated from their schematics. The model row comes from the model bench (`signoff sim signoff/rudiv.toml model` at each corner, run by `make records` on commit 4e7107f) with the same netlists. The photodiode is the kit's pd2nw junction (2 pF at 1.2 V reverse) with 1 pF on OUT.
+The figures come from one run, `.ci/run` on a clean clone of commit 7b1de61, whose `signoff run signoff/rudiv.toml` held the channel at tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, res and cap high) and ff_hot (1.9 V, 85 C, res and cap low). In that run the core and the square-law pairs were extracted (Magic, C only), and the bias, the regulator and the DAC were simulated from their schematics. The From column says which netlist each figure rests on. The model row compares the Verilog-A model, with its card from block runs at the same corner, against the same netlists. The photodiode is the kit's pd2nw junction (2 pF at 1.2 V reverse) with 1 pF on OUT.
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | From |
 |---|---|---|---|---|---|---|
-| Full scale, OUT at IN = ID | code 32, tt | 0.225 | 0.253 | 0.275 | V | extracted |
-| Transfer error from the best-fit line | codes 8 and 63, every corner | | | 0.28 (limit 1.5) | %FS | extracted |
-| Transfer error over mismatch | 20 samples | | | 1.18 (limit 1.5) | %FS | extracted |
-| Untrimmed offset at IN = 0 | codes 8 and 63 | 40 | 54 | 68 | mV | extracted |
-| Spread of OUT at IN = ID/2, codes 8 to 63 | every corner | | | 4.7 (limit 10) | % | extracted |
-| Same after trim | 20 samples, tt | | | 1.19 (limit 10) | % | extracted |
-| Same before trim | 20 samples, tt | | | 24.4 (limit 10, not met) | % | extracted |
-| DAC DNL / INL | 30 samples | | | 0.30 / 0.18 | LSB | extracted |
-| Input-referred noise at 100 kHz | code 32, IN = 10 uA | | 7.6 | 7.62 (limit 10) | pA/rtHz | extracted |
-| Bandwidth, IN to OUT | code 32, IN = 10 uA | 2.61 (limit 2) | 2.8 | | MHz | extracted |
-| Same, ss at 1.7 V and 85 C | | 2.30 (limit 2) | | | MHz | extracted |
-| Supply rejection at 100 kHz | code 32, IN = 10 uA | 44.9 (limit 34) | | | dB | extracted |
-| Power | code 63, IN = 63 uA, tt | | 0.99 | 2.2 | mW | extracted |
-| THD at 100 kHz | 1 uA on 10 uA, code 32, tt | | 0.048 | 0.25 (stretch) | % | extracted |
-| OUT settling after power-up | to 1 % | | | 3.8 (limit 50) | us | extracted |
-| Regulator phase margin | light and heavy load | 68.9 (limit 45) | | | deg | extracted |
-| Model against transistors | codes 8 and 63 | | 1.57 | 2.70 at ff_hot (limit 2, not met) | %FS | model and extracted |
+| Full scale, OUT at IN = ID | code 32, tt | 0.225 | 0.253 | 0.275 | V | core and pairs extracted |
+| Transfer error from the best-fit line | codes 8 and 63, every corner | | 0.25 | 0.28 (limit 1.5) | %FS | core and pairs extracted |
+| Transfer error over mismatch | 20 samples | | | 1.17 (limit 1.5) | %FS | core and pairs extracted |
+| Untrimmed offset at IN = 0 | codes 8 and 63 | 40 | 49 | 61 | mV | core and pairs extracted |
+| Spread of OUT at IN = ID/2, codes 8 to 63 | every corner | | 0.50 | 1.19 (limit 10) | % | core and pairs extracted |
+| Same after trim | 20 samples, tt | | | 1.34 (limit 10) | % | core and pairs extracted |
+| Same before trim | 20 samples, tt | | | 18.8 (limit 10, not met) | % | core and pairs extracted |
+| DAC DNL / INL | 30 samples | | | 0.30 / 0.17 | LSB | DAC schematic |
+| Input-referred noise at 100 kHz | code 32, IN = 10 uA | | 7.98 | 8.11 (limit 10) | pA/rtHz | core and pairs extracted |
+| Bandwidth, IN to OUT | code 32, IN = 10 uA | 2.45 (limit 2) | 2.45 | | MHz | core and pairs extracted |
+| Same, ss at 1.7 V and 85 C | | 2.13 (limit 2) | | | MHz | core and pairs extracted |
+| Supply rejection at 100 kHz | code 32, IN = 10 uA | 45.0 (limit 34) | 47.7 | | dB | core and pairs extracted |
+| Power | code 63, IN = 63 uA, tt | | 1.00 | 2.2 | mW | core and pairs extracted |
+| THD at 100 kHz | 1 uA on 10 uA, code 32, tt | | 0.069 | 0.25 (stretch) | % | core and pairs extracted |
+| OUT settling after power-up | to 1 % | | 3.1 | 3.9 (limit 50) | us | core and pairs extracted |
+| Regulator phase margin | light and heavy load | 68.4 (limit 45) | 75.3 | | deg | regulator schematic |
+| Model against transistors | codes 8 and 63 | | 0.62 | 0.64 at ff_hot (limit 2) | %FS | model against core and pairs extracted |
 
 ## Typical curves
 
@@ -108,7 +108,7 @@ The bias, the regulator and the DAC are not drawn yet.
 
 **Changing range.** The code may change while the channel runs. OUT moves to its new value with the core's pole, about 0.7 MHz at code 8 at tt, and nothing switches in the signal path, so there is no glitch beyond that settling. The DAC's gate line is filtered near 23 kHz, but only ID's steering moves at a code change.
 
-**Trimming.** The untrimmed spread of OUT between codes over mismatch reaches 24 %, and it is one offset on the gate difference. At test, at the typical corner, set IN = ID/2 and search T5..T0 for the trim that makes OUT equal at codes 8 and 63 (a successive-approximation search of six steps does it), then store the trim code. One step moves the gate difference by about 0.8 mV and the range is about +-25 mV. After trim the spread is 1.2 % worst over the 20 samples.
+**Trimming.** The untrimmed spread of OUT between codes over mismatch reaches 19 %, and it is one offset on the gate difference. At test, at the typical corner, set IN = ID/2 and search T5..T0 for the trim that makes OUT equal at codes 8 and 63 (a successive-approximation search of six steps does it), then store the trim code. One step moves the gate difference by about 0.8 mV and the range is about +-25 mV. After trim the spread is 1.34 % worst over the 20 samples.
 
 **Power-up.** Apply VDD and VREF together. The bias starts by itself and VREG settles within 2 us of the end of a 10 us ramp. OUT is within 1 % of its final value after 4 us, and the DAC's gate line and MID keep drifting slowly for tens of microseconds, so read precision figures after about 150 us.
 

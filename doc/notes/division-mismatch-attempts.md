@@ -15,3 +15,5 @@ With the final DAC, whose copy of ID comes from a second array of units, the sig
 With the core and the square-law pairs extracted (`signoff run` on cf8d22c) the untrimmed spread reads 24.4 % worst, with 10 of 20 samples over 10 %, and the trimmed spread 1.19 % at most. The fingers of the drawn devices draw their mismatch one by one, so these are other samples than the schematic's.
 
 Attempt 3 halves the mirror's share but leaves the threshold offsets, so four samples still miss, and its 18 pF on PG takes the bandwidth to 1.19 MHz at tt against the 2 MHz of the `bandwidth` row. It was dropped. Sizing alone cannot bring the untrimmed spread under 10 %, because about 2 mV of gate-difference offset already moves the code-8 gain by 4 %, and the pairs' threshold offsets alone are of that size (see the note on mismatch of the core).
+
+With the Revision 3 core (drain-matching amplifier) and the pairs extracted, the `.ci/run` on 7b1de61 reads 18.8 % worst untrimmed, with 6 of 20 samples over 10 %, and 1.34 % at most after the trim. The row now carries its three attempts as `out_of_reach`, so it is printed as unmet and stays in `signoff/pending`.

@@ -32,4 +32,4 @@ The gap belonged to the core, and Revision 3 removes it there: the drain-matchin
 
 ## Planted fault
 
-`tests/faults/unequal_core_mirror.patch` gives M6 a 6 um finger more than M5, drawn and netlisted alike. The drain-matching amplifier holds M6's drain voltage, not its width, so it leaves this error in place. On the Revision 2 core the model bench at tt read 31.5 %FS at code 8 with the fault, and on the Revision 3 schematic 33.4 %FS at code 8 and 3.6 %FS at code 63 (`signoff sim` on a patched copy of 29a4b49). The faults check of `signoff run` now reruns the row at every corner with the fault drawn and extracted.
+`tests/faults/unequal_core_mirror.patch` gives M6 a 6 um finger more than M5, drawn and netlisted alike. The drain-matching amplifier holds M6's drain voltage, not its width, so it leaves this error in place. On the Revision 2 core the model bench at tt read 31.5 %FS at code 8 with the fault, and on the Revision 3 schematic 33.4 %FS at code 8 and 3.6 %FS at code 63 (`signoff sim` on a patched copy of 29a4b49). The faults check of `signoff run` reruns the row at every corner with the fault drawn and extracted, and in the `.ci/run` on 7b1de61 it read 29.9 to 34.8 %FS, so the fault is caught.
