@@ -12,10 +12,6 @@ PYTHON_EXE ?= python3
 
 # every [[bench]] of the configuration, in its order
 BENCHES := $(shell awk '/^\[\[/ {bench = ($$0 == "[[bench]]")} bench && $$1 == "name" {gsub(/"/, "", $$3); print $$3}' $(CONFIG))
-BENCH_PATTERN := $(subst $(eval) ,|,$(strip $(BENCHES)))
-
-# a run that printed its figures, as signoff sim lists them
-FIGURES := [a-z_][a-z0-9_]*=[^,]*(, [a-z_][a-z0-9_]*=[^,]*)*( and [0-9]+ more)?
 
 # each block's shortest bench: bias, regulator, DAC, square-law pairs and
 # core, whole channel
@@ -24,43 +20,36 @@ BLOCK_BENCHES := startup loop dac transfer channel
 CROSSING_RUNS := ss_1v7_85 ff_1v9_m20 ff_1v7_85 tt_rc_high tt_rc_low \
 	ss_cold_rc_low ff_hot_rc_high ss_cold_rc_low_trim
 
-.PHONY: all sim layout model pictures datasheet records test tcl-test signoff pending crossings clean
+.PHONY: all sim staircase layout model pictures datasheet records test tcl-test signoff pending crossings clean
 
 all: sim
 
-# Every bench at the typical corner, no mismatch. signoff sim exits 1 both
-# for a missed row and for a failed run, so the log is read to tell them
-# apart: a run that failed has no figure list, and its rows are not measured.
-sim:
+# Every bench at the typical corner, no mismatch, on what the configuration
+# names (the drawn cells' GDS and the compiled model). signoff sim prints
+# each bench's figures and each row, and its exit status is the target's.
+sim: layout model
 	@mkdir -p build
-	@status=0; \
-	set -o pipefail; \
-	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) | tee build/sim.log || status=$$?; \
-	if [ $$status -gt 1 ]; then \
-		echo "make sim: signoff sim stopped with exit code $$status"; exit 1; \
-	fi; \
-	failed=$$(grep -E '^($(BENCH_PATTERN)) tt[^:]*: ' build/sim.log | grep -vE ': $(FIGURES)$$'; \
-		grep -E '^row [^,]+, not measured' build/sim.log); \
-	for bench in $(BENCHES); do \
-		grep -qE "^$$bench tt[^:]*: " build/sim.log || failed="$$failed"$$'\n'"$$bench printed nothing"; \
-	done; \
-	if [ -n "$$failed" ]; then \
-		echo "make sim: a simulation failed:"; echo "$$failed" | sed '/^$$/d'; exit 1; \
-	fi; \
-	if [ $$status -eq 1 ]; then \
-		echo "make sim: every simulation ran; the rows marked missed are open"; \
-	fi
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS)
+
+# The photocurrent staircase of the transfer benches, a generated include
+staircase:
+	tclsh tcl/staircase.tcl benches/in_staircase.inc
 
 # Temperature and supply crossings come from the CI corners by --at, and the
 # res and cap swaps from the corners of crossings/rudiv.toml. Every run is
 # made and recorded even when an earlier one fails.
-crossings:
+crossings: layout model
 	@rm -rf build/crossings; mkdir -p build/crossings
 	@crossing() { \
 		name=$$1; shift; \
 		echo "== $$name: signoff sim $(CROSSINGS) $$* --samples 0"; \
+		echo "$$*" > build/crossings/$$name.args; \
+		rm -rf build/signoff/rudiv-crossings.sim.*; \
 		signoff sim $(CROSSINGS) "$$@" --samples 0 -j $(JOBS) | tee build/crossings/$$name.log; \
-		echo "exit $${PIPESTATUS[0]}" >> build/crossings/$$name.log; \
+		echo "$${PIPESTATUS[0]}" > build/crossings/$$name.exit; \
+		for table in build/signoff/rudiv-crossings.sim.*/spec/table.md; do \
+			if [ -f "$$table" ]; then cp "$$table" build/crossings/$$name.table.md; fi; \
+		done; \
 	}; \
 	crossing ss_1v7_85 $(BLOCK_BENCHES) ac --corner ss_cold --at temp=85; \
 	crossing ff_1v9_m20 $(BLOCK_BENCHES) --corner ff_hot --at temp=-20; \

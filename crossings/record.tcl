@@ -1,18 +1,16 @@
-# Crossing record from the logs of make crossings, as Markdown tables
+# Crossing record from make crossings: for each run, its signoff sim command,
+# the exit status and signoff's own table (spec/table.md), quoted whole
 #   tclsh crossings/record.tcl build/crossings RUN ...
-# Exits 1 after writing the record when any simulation failed.
+# Which rows are met, missed or not measured is signoff's to say, in its
+# table. The record fails after it is written when a run left no table, no
+# exit status, or stopped with an exit status above 1 (signoff sim exits 1
+# for a missed row, which the record shows and does not fail on).
 
-set figurePattern {^[a-z_][a-z0-9_]*=[^,]*(, [a-z_][a-z0-9_]*=[^,]*)*( and [0-9]+ more)?$}
-
-proc cell {text} {
-    string map {| \\|} $text
-}
-
-proc readLog {path} {
+proc readFile {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    return $text
+    return [string trim $text]
 }
 
 lassign $argv folder
@@ -24,64 +22,45 @@ if {$folder eq "" || [llength $runs] == 0} {
 
 # commit of the run
 set commit [exec git rev-parse --short HEAD]
-set changed [exec git status --porcelain -- cells benches tcl signoff crossings]
+set changed [exec git status --porcelain -- cells layout benches tcl signoff crossings]
 if {$changed ne ""} {
-    append commit ", with uncommitted changes to the cells, benches or configuration"
-}
-
-set figures {}
-set rows {}
-set failures {}
-foreach run $runs {
-    set path [file join $folder $run.log]
-    if {![file exists $path]} {
-        lappend failures "$run: no log"
-        continue
-    }
-    set text [readLog $path]
-    if {![regexp -line {^exit (\d+)$} $text -> status]} {
-        lappend failures "$run: signoff sim did not finish"
-    } elseif {$status > 1} {
-        lappend failures "$run: signoff sim stopped with exit code $status"
-    }
-    set printed 0
-    foreach line [split $text \n] {
-        if {[regexp {^row ([^,]+), ([^:]+): (.*)$} $line -> row status detail]} {
-            lappend rows [list $run $row $status $detail]
-            if {[string match "not measured*" $status]} {
-                lappend failures "$run: row $row not measured"
-            }
-        } elseif {[regexp {^(\w[\w-]*) (\w[\w.+-]*(?: [a-z_]\w*=\S+)*): (.*)$} $line -> bench point summary]} {
-            incr printed
-            set failed [expr {![regexp $figurePattern $summary]}]
-            lappend figures [list $point $bench $summary $failed]
-            if {$failed} {
-                lappend failures "$run: $bench at $point failed"
-            }
-        }
-    }
-    if {$printed == 0} {
-        lappend failures "$run: no bench printed anything"
-    }
+    append commit ", with uncommitted changes to the cells, layout, benches or configuration"
 }
 
 puts "Run on commit $commit."
-puts ""
-puts "| Point | Bench | Figures |"
-puts "|---|---|---|"
-foreach entry $figures {
-    lassign $entry point bench summary failed
-    if {$failed} {
-        set summary "run failed: $summary"
+set failures {}
+foreach run $runs {
+    puts ""
+    puts "### $run"
+    puts ""
+    set files {}
+    foreach kind {args exit table.md} {
+        set path [file join $folder $run.$kind]
+        if {[file exists $path]} {
+            dict set files $kind [readFile $path]
+        } else {
+            lappend failures "$run: no $run.$kind"
+        }
     }
-    puts "| [cell $point] | $bench | [cell $summary] |"
-}
-puts ""
-puts "| Run | Row | Status | Worst and spread |"
-puts "|---|---|---|---|"
-foreach entry $rows {
-    lassign $entry run row status detail
-    puts "| $run | $row | $status | [cell $detail] |"
+    if {[dict exists $files args]} {
+        puts "`signoff sim crossings/rudiv.toml [dict get $files args] --samples 0`"
+        puts ""
+    }
+    if {[dict exists $files exit]} {
+        set status [dict get $files exit]
+        puts "Exit status $status."
+        puts ""
+        if {![string is integer -strict $status]} {
+            lappend failures "$run: exit status '$status' is not a number"
+        } elseif {$status > 1} {
+            lappend failures "$run: signoff sim stopped with exit status $status"
+        }
+    }
+    if {[dict exists $files table.md]} {
+        puts [dict get $files table.md]
+    } else {
+        puts "No table: signoff sim wrote no spec/table.md."
+    }
 }
 
 if {[llength $failures] > 0} {

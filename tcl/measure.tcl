@@ -4,13 +4,27 @@ package require Tcl 8.6
 package provide rudiv::measure 1.0
 
 namespace eval ::measure {
-    namespace export readTable column lineFit transferError dacLinearity \
+    namespace export number readTable column lineFit transferError dacLinearity \
         settleTime phaseMargin spreadPct simulatorErrors printedValues trimSearch \
         slopeThroughZero pairLaw modelError
 }
 
+# A number that the simulator printed or wrote, as a double. Anything else,
+# nan and inf included, is an error that names what the value was.
+proc ::measure::number {value what} {
+    if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+        error "$what: '$value' is not a number"
+    }
+    set number [expr {double($value)}]
+    if {[string match -nocase *inf* $number]} {
+        error "$what: '$value' is not a number"
+    }
+    return $number
+}
+
 # Table written by ngspice's wrdata with wr_vecnames and wr_singlescale set.
-# Returns a dict from column name to a list of numbers.
+# Lines starting with # are comments (a generated test record says so in its
+# first line). Returns a dict from column name to a list of numbers.
 proc ::measure::readTable {path} {
     if {![file readable $path]} {
         error "no data file $path"
@@ -21,8 +35,9 @@ proc ::measure::readTable {path} {
 
     set lines {}
     foreach line [split $text \n] {
-        if {[string trim $line] ne ""} {
-            lappend lines [string trim $line]
+        set line [string trim $line]
+        if {$line ne "" && [string index $line 0] ne "#"} {
+            lappend lines $line
         }
     }
     if {[llength $lines] < 2} {
@@ -44,10 +59,7 @@ proc ::measure::readTable {path} {
             error "$path line $row has [llength $fields] fields, expected [llength $names]"
         }
         foreach name $names field $fields {
-            if {![string is double -strict $field] || [string match -nocase *nan* $field]} {
-                error "$path line $row: '$field' is not a number"
-            }
-            dict lappend table $name [expr {double($field)}]
+            dict lappend table $name [number $field "$path line $row"]
         }
     }
     return $table
@@ -291,12 +303,7 @@ proc ::measure::printedValues {text names} {
         if {![dict exists $found $key]} {
             error "the simulator printed no value of $name"
         }
-        set value [dict get $found $key]
-        if {![string is double -strict $value] || [string match -nocase *nan* $value]
-                || [string match -nocase *inf* $value]} {
-            error "$name = '$value' is not a number"
-        }
-        lappend values [expr {double($value)}]
+        lappend values [number [dict get $found $key] $name]
     }
     return $values
 }
@@ -305,12 +312,7 @@ proc ::measure::printedValues {text names} {
 proc ::measure::trimError {evaluate seenName code} {
     upvar 1 $seenName seen
     if {![dict exists $seen $code]} {
-        set value [{*}$evaluate $code]
-        if {![string is double -strict $value] || [string match -nocase *nan* $value]
-                || [string match -nocase *inf* $value]} {
-            error "trim search: the error at code $code is '$value', not a number"
-        }
-        dict set seen $code [expr {double($value)}]
+        dict set seen $code [number [{*}$evaluate $code] "trim search: the error at code $code"]
     }
     return [dict get $seen $code]
 }

@@ -75,14 +75,16 @@ proc ::model::cardLine {card} {
     return $line
 }
 
-# IN and OUT of each code's sweep, renamed after the run
+# IN and OUT of each code's sweep, renamed after the run. IN is the first
+# column: i-sweep of the model's .dc sweep, in of the transistors' staircase.
 proc ::model::sweeps {folder kind} {
     foreach code $::model::codes {
         set from [file join $folder sweep_$code.txt]
         set to [file join $folder ${kind}_$code.txt]
         file rename -force $from $to
         set table [measure::readTable $to]
-        dict set result $code [list [measure::column $table i-sweep] [measure::column $table out]]
+        set in [lindex [dict keys $table] 0]
+        dict set result $code [list [measure::column $table $in] [measure::column $table out]]
     }
     return $result
 }

@@ -20,10 +20,12 @@ proc ::post::figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-# IN swept 0 to ID against OUT
+# IN swept or stepped 0 to ID against OUT. IN is the table's first column,
+# its scale: a .dc sweep names it i-sweep, the staircase benches in.
 proc ::post::transfer {} {
     set data [table transfer.txt]
-    set result [measure::transferError [measure::column $data i-sweep] [measure::column $data out]]
+    set in [lindex [dict keys $data] 0]
+    set result [measure::transferError [measure::column $data $in] [measure::column $data out]]
     figure error_pct [dict get $result error_pct]
     figure offset_mv [expr {1000.0 * [dict get $result offset]}]
 }

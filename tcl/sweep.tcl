@@ -1,6 +1,7 @@
 # Measurements on frequency sweeps, for the datasheet curves
 
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
 package provide rudiv::sweep 1.0
 
 namespace eval ::sweep {
@@ -19,10 +20,7 @@ proc ::sweep::checkSweep {freqs values} {
     set previous 0.0
     foreach freq $freqs value $values {
         foreach number [list $freq $value] {
-            if {![string is double -strict $number] || [string match -nocase *nan* $number]
-                    || [string match -nocase *inf* $number]} {
-                error "sweep: '$number' is not a number"
-            }
+            measure::number $number sweep
         }
         if {$freq <= $previous} {
             error "sweep: frequencies must be positive and rise, found $freq after $previous"

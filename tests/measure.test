@@ -235,6 +235,25 @@ test spreadPct-single {one value is refused} -body {
     measure::spreadPct {0.1}
 } -returnCodes error -match glob -result {*at least 2*}
 
+# numbers: the one reader behind tables, printed values and the trim search
+
+test number-good {plain and exponent forms come back as doubles} -body {
+    list [measure::number 0.25 v] [measure::number -1.5e-06 v] [measure::number 3 v]
+} -result {0.25 -1.5e-6 3.0}
+
+test number-nan {nan is refused, in any case} -body {
+    list [catch {measure::number nan v}] [catch {measure::number NaN v}] [catch {measure::number -nan v}]
+} -result {1 1 1}
+
+test number-inf {inf is refused, either sign and any spelling} -body {
+    list [catch {measure::number inf v}] [catch {measure::number -Inf v}] \
+        [catch {measure::number Infinity v}] [catch {measure::number 1e999 v}]
+} -result {1 1 1 1}
+
+test number-garbled {a garbled number names what it was} -body {
+    measure::number 1.2.3 {v(out)}
+} -returnCodes error -result {v(out): '1.2.3' is not a number}
+
 # tables
 
 test readTable-good {named columns} -body {
@@ -253,6 +272,15 @@ test readTable-garbled {a garbled number fails} -body {
 test readTable-nan {a nan fails} -body {
     measure::readTable [file join $caseDir transfer_nan.txt]
 } -returnCodes error -match glob -result {*is not a number*}
+
+test readTable-inf {an inf fails} -body {
+    measure::readTable [file join $caseDir transfer_inf.txt]
+} -returnCodes error -match glob -result {*'inf' is not a number*}
+
+test readTable-comment {a first line starting with # is a comment} -body {
+    set table [measure::readTable [file join $caseDir startup_step.txt]]
+    list [dict keys $table] [llength [measure::column $table time]]
+} -result {{time ib out} 1001}
 
 test readTable-ragged {a short row fails} -body {
     measure::readTable [file join $caseDir transfer_ragged.txt]
@@ -333,7 +361,7 @@ test trimSearch-never {an error that never crosses zero stops at the nearer end}
 
 test trimSearch-garbled {an error that is not a number fails} -body {
     measure::trimSearch [list apply {{code} {return 1.2.3}}]
-} -returnCodes error -match glob -result {*'1.2.3', not a number*}
+} -returnCodes error -match glob -result {*'1.2.3' is not a number*}
 
 test trimSearch-nan {an error of nan fails} -body {
     measure::trimSearch [list apply {{code} {return nan}}]
@@ -360,6 +388,10 @@ test printedValues-garbled {a garbled number fails} -body {
 
 test printedValues-nan {a nan fails} -body {
     measure::printedValues "v(out) = nan\n" {v(out)}
+} -returnCodes error -match glob -result {*is not a number*}
+
+test printedValues-inf {an inf fails} -body {
+    measure::printedValues "v(out) = -inf\n" {v(out)}
 } -returnCodes error -match glob -result {*is not a number*}
 
 test printedValues-error {a simulator error fails even beside a value} -body {

@@ -194,13 +194,18 @@ Each bench is a plain ngspice deck in `benches/`, and all but the last two
 hold the whole channel. The photodiode is the kit's pd2nw junction, 2 pF
 at 1.2 V reverse, with the photocurrent across it and 1 pF of load on OUT. VREF is driven through
 10 kohm and each code pin through 1 kohm. ID always means the nominal code
-times 1 uA. Benches that start from an operating point also print VREG and
+times 1 uA. signoff runs the kit in ngspice's HSPICE mode, where every
+`.dc` point and every `op` starts from the junction guess and the channel
+goes through gmin stepping at each one, so the transfer, dac, core and
+model benches step IN or the code in one transient from one operating
+point and read each step where it has settled
+(`doc/notes/bench-convergence.md`). Benches that start from an operating point also print VREG and
 the supply current (`vreg_v`, `idd_ua`), so a bias stuck at zero shows.
 
 | Bench | What it does | Figures |
 |---|---|---|
-| transfer | DC sweep of IN from 0 to ID in 64 steps at codes 8 and 63 | `error_pct`, `offset_mv` |
-| dac | one operating point per code, 0 to 63, by `alter`, with ammeters on XP, XN and IKA | `dnl_lsb`, `inl_lsb` (the worse of ID and its copy), `dnl_xp_lsb`, `dnl_xn_lsb`, `inl_xp_lsb`, `inl_xn_lsb`, `lsb_ua`, `ika_ratio`, `copy_ratio`, `copy_spread_pct` |
+| transfer | transient staircase of IN from 0 to ID in 64 steps held 4 us each (`benches/in_staircase.inc`), OUT read at the end of each step, codes 8 and 63 | `error_pct`, `offset_mv` |
+| dac | one operating point at code 0, then a transient staircase of codes 1 to 63 held 10 us each (gear integration), with ammeters on XP, XN and IKA read at the end of each code | `dnl_lsb`, `inl_lsb` (the worse of ID and its copy), `dnl_xp_lsb`, `dnl_xn_lsb`, `inl_xp_lsb`, `inl_xn_lsb`, `lsb_ua`, `ika_ratio`, `copy_ratio`, `copy_spread_pct` |
 | noise | .noise at code 32, IN = 10 uA, referred to the photocurrent | `in_pa` |
 | ac | .ac from the photocurrent to OUT at the same point | `bw_mhz`, `peaking_db` |
 | psrr | .ac from VDD to OUT at 100 kHz | `psrr_db` |
@@ -210,9 +215,9 @@ the supply current (`vreg_v`, `idd_ua`), so a bias stuck at zero shows.
 | trim | command bench (`tcl/trim.tcl`): for each mismatch sample, a successive-approximation search of T5..T0 by operating points at codes 8 and 63 (IN = ID/2), then the spread over codes 8, 16, 32 and 63 with the code found | `trim_code`, `division_pct`, `residual_mv` |
 | loop | regulator loop gain by double injection between FB and FBIN, codes 8 and 63 | `phase_margin_deg` |
 | startup | VDD and VREF ramped from 0 in 10 us, ammeter on the bias current, OUT recorded to 200 us | `settle_us` (bias within 5 %), `out_settle_us` (OUT within 1 %), both from the end of the ramp |
-| core | the core alone on VREG = 1.5 V and MID = 0.75 V, XP and XN held at the channel's code-8 values at tt (0.7762 and 0.7253 V), 2 uA of keep-alive, IN swept 0 to 8 uA (core configuration) | `error_pct`, `offset_mv`, `ivreg_ua` |
+| core | the core alone on VREG = 1.5 V and MID = 0.75 V, XP and XN held at the channel's code-8 values at tt (0.7762 and 0.7253 V), 2 uA of keep-alive, IN stepped 0 to 8 uA on the transfer bench's staircase (core configuration) | `error_pct`, `offset_mv`, `ivreg_ua` |
 | ivpair | one square-law pair on VREG = 1.5 V, ID swept 0 to 63 uA into X (pair configuration) | `error_pct` |
-| model | command bench (`tcl/model.tcl`, decks in `benches/model/`): the channel at codes 8, 32 and 63 gives the LSB, copy and keep-alive ratios and the regulator's gain, one square-law pair gives K7 and VT7, the core with its follower gate held at VSS gives Kn of the triode pair, and the core alone gives the pole. The transistors and the model card then sweep IN at codes 8 and 63 | `error_pct` (largest gap in % of the transistors' OUT at IN = ID), `error_8_pct`, `error_63_pct`, the card's values |
+| model | command bench (`tcl/model.tcl`, decks in `benches/model/`): the channel at codes 8, 32 and 63 gives the LSB, copy and keep-alive ratios and the regulator's gain, one square-law pair gives K7 and VT7, the core with its follower gate held at VSS gives Kn of the triode pair, and the core alone gives the pole. The transistors (on the transfer bench's staircase) and the model card (by .dc) then step IN in 64 steps at codes 8 and 63 | `error_pct` (largest gap in % of the transistors' OUT at IN = ID), `error_8_pct`, `error_63_pct`, the card's values |
 
 The trim pins sit at code 0 in every bench but trim, because the
 specification's transfer rows are before trim. The dac, loop and startup
@@ -237,9 +242,14 @@ Two commands do everything on a fresh machine:
     make        # runs every bench at the typical corner and prints every figure
     make test   # what CI runs
 
-`make` fails only when a simulation fails, not when a row misses; the
-sign-off judges the rows. `make crossings` (not run by CI) runs each
-block's shortest bench at the crossings, recorded in `doc/crossings.md`.
+`make` first draws the layouts and compiles the model that
+`signoff/rudiv.toml` names, then runs `signoff sim` on every bench at tt,
+and its exit status is signoff's: it fails when a simulation fails or a
+row at tt misses. `make crossings` (not run by CI) runs each block's
+shortest bench at the crossings and quotes signoff's table of each run in
+its record, `doc/crossings.md`. `make staircase` rewrites
+`benches/in_staircase.inc`, the generated photocurrent staircase, from
+`tcl/staircase.tcl`.
 `make test` runs the Tcl measurement tests (`tests/all.tcl`, ending in a line
 `tcl: N passed, N failed`), draws the two layouts (`make layout`, GDS and
 Magic logs under `build/gds/`), runs `signoff run` whole on the channel

@@ -29,9 +29,9 @@ The ac bench runs at ss, 1.7 V and 85 C because the output resistance, and with 
 
 ## Running
 
-`make crossings` runs every case with `signoff sim` on the schematics, with no mismatch and two jobs (`make crossings JOBS=N` for more). Temperature and supply are set by `--at` on a CI corner. The swapped corners are in `crossings/rudiv.toml`, which includes the sign-off configuration and adds them. It is kept outside `signoff/` because CI runs every configuration there. Each case writes `build/crossings/RUN.log`, and `crossings/record.tcl` turns the logs into the tables of the record in `build/crossings/record.md`, headed by the commit that was run.
+`make crossings` runs every case with `signoff sim` with no mismatch and two jobs (`make crossings JOBS=N` for more), on the netlists that the sign-off configuration names (the core and the pairs extracted, the other blocks from their schematics). Temperature and supply are set by `--at` on a CI corner. The swapped corners are in `crossings/rudiv.toml`, which includes the sign-off configuration and adds them. It is kept outside `signoff/` because CI runs every configuration there. Each case writes `build/crossings/RUN.log`, its arguments, its exit status and a copy of signoff's own table of the run (`spec/table.md`), and `crossings/record.tcl` quotes them, table by table, in `build/crossings/record.md`, headed by the commit that was run.
 
-Every case is run even after a failure. The target fails only when a simulation fails or a figure is missing, and a missed row is only reported. The rows are those of the specification, so a row bound at tt alone is still judged. For example, `fullscale` is held only at tt because full scale moves with the threshold voltages, and it shows as missed at most crossings. The whole run takes about 11 minutes with two jobs (18 minutes of CPU time).
+Every case is run even after a failure. Which rows are met, missed or not measured is signoff's to say, in its table. The target fails only when a case left no table or no exit status, or signoff sim stopped with an exit status above 1; a missed row (exit status 1) is shown in the table and does not fail it. The rows are those of the specification, so a row bound at tt alone is still judged. For example, `fullscale` is held only at tt because full scale moves with the threshold voltages, and it shows as missed at most crossings.
 
 ## Record
 
