@@ -252,3 +252,78 @@ reading and V4 to V6 from the trial. Figures in the fix column are from
        over the codes, which the trim cannot remove.
      - ``noise``; ``division`` at tt; ``dac_dnl`` and ``dac_inl`` on the
        copy
+
+Review of the landed work: CI time, ``make`` and the records
+------------------------------------------------------------
+
+One reviewer read the landed project on 3608fd9: the benches' run times
+from the run folders, the README's commands on a fresh clone, and the
+datasheet against the records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - CI took 3,306 s on 3608fd9 and 4,336 s on 8a70b6b, against the
+       specification's 30 minutes. signoff runs the kit in ngspice's HSPICE
+       mode, where every ``.dc`` point and every ``op`` starts from the
+       junction guess, and each of the channel's went through gmin
+       stepping: the transfer bench took 21,276 s of CPU time in 126 runs
+       and the DAC bench 10,489 s in 90.
+     - serious
+     - The transfer, core and model benches step IN, and the DAC bench the
+       code, in one transient from one operating point, and read each step
+       where it has settled: 141 to 9 s a transfer run and 158 to 44 s a
+       DAC run at tt, with the transfer error within 0.0003 %FS and DNL and
+       INL within 0.0001 LSB (``doc/notes/bench-convergence.md``). The trim
+       search keeps its operating points.
+     - the ``.ci/run`` elapsed time; the before-and-after table of the
+       note
+   * - L2
+     - ``make``, the README's first command, exited 2 on a fresh clone: its
+       ``sim`` target did not build the layouts and the model that
+       ``signoff/rudiv.toml`` names, so every row read "not measured".
+     - moderate
+     - ``sim`` depends on ``layout`` and ``model``, as ``test`` does, and
+       its exit status is ``signoff sim``'s.
+     - ``make`` on a fresh clone of a8815d7: exit 0 in 153 s, every row at
+       tt met but the noise stretch goal
+   * - L3
+     - ``make sim`` and the crossings record told a failed run from a
+       missed row by patterns of their own over signoff's log, written
+       twice.
+     - minor
+     - ``make sim`` passes signoff's exit status on, and the crossings
+       record quotes signoff's own table of each run with its exit status.
+     - ``make sim``; ``make crossings``
+   * - L4
+     - Printed numbers were read three ways in ``tcl/measure.tcl``, and the
+       table reader let ``inf`` through.
+     - minor
+     - One reader, ``measure::number``, behind tables, printed values, the
+       trim search and the frequency sweeps, refusing nan and inf (an
+       overflow such as 1e999 too).
+     - ``tests/measure.test``: ``number-*``, ``readTable-inf``,
+       ``printedValues-inf``
+   * - L5
+     - The start-up test records in ``tests/cases/`` were computed but had
+       no generator and did not say they were generated.
+     - minor
+     - ``tests/cases/startup_cases.tcl`` writes them, each with a first
+       line naming it; the table reader skips lines starting with ``#``.
+       The rewritten records hold the same rows.
+     - ``tests/post.test``: ``post-startup*``; ``readTable-comment``
+   * - L6
+     - The datasheet's DAC row said "extracted" while the DAC is simulated
+       from its schematic, and the curves' footers named another commit
+       than the table.
+     - minor
+     - The table, the curves and the records were made again from one
+       commit, 7b1de61, and each names its view.
+     - ``make records`` and ``make datasheet`` on 7b1de61
