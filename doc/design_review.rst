@@ -283,8 +283,8 @@ datasheet against the records.
        DAC run at tt, with the transfer error within 0.0003 %FS and DNL and
        INL within 0.0001 LSB (``doc/notes/bench-convergence.md``). The trim
        search keeps its operating points.
-     - the ``.ci/run`` elapsed time; the before-and-after table of the
-       note
+     - the ``.ci/run`` on a clean clone of cf40deb, 1,003 s; the
+       before-and-after table of the note
    * - L2
      - ``make``, the README's first command, exited 2 on a fresh clone: its
        ``sim`` target did not build the layouts and the model that
@@ -327,3 +327,12 @@ datasheet against the records.
      - The table, the curves and the records were made again from one
        commit, 7b1de61, and each names its view.
      - ``make records`` and ``make datasheet`` on 7b1de61
+   * - L7
+     - ``division_mismatch`` named its three attempts in words under
+       ``out_of_reach``, where signoff expects the path of each attempt's
+       record, so the entry was refused ("there is no file") and the row
+       was only open through ``signoff/pending``.
+     - minor
+     - One record a file in ``doc/attempts/division_mismatch/``.
+     - the row's note in ``signoff run``, "unmet and recorded as out of
+       reach"

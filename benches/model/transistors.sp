@@ -19,10 +19,10 @@ xdut vdd 0 vref d0 d1 d2 d3 d4 d5 t0 t1 t2 t3 t4 t5 out vreg rudiv
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out)
 foreach c 8 63
   alterparam code = $c
   reset
+  save v(out)
   tran $&in_hold $&in_stop
   linearize v(out)
   let in = $c*1e-6*time/in_stop

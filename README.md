@@ -240,7 +240,7 @@ corner (it reports the whole window after the ramp).
 Two commands do everything on a fresh machine:
 
     make        # runs every bench at the typical corner and prints every figure
-    make test   # what CI runs
+    make test   # what CI runs (1,003 s on 8 cores in the .ci/run on cf40deb)
 
 `make` first draws the layouts and compiles the model that
 `signoff/rudiv.toml` names, then runs `signoff sim` on every bench at tt,

@@ -55,3 +55,18 @@ Transfer errors in %FS. The dac bench has no run without mismatch in the sign-of
 | tt sample 2, before / after | 0.0975 / 0.0976 | 0.1079 / 0.1078 | 0.0925 / 0.0924 | 0.0820 / 0.0819 | 0.9940 / 0.9940 | 0.2516 / 0.2516 | 1.0074 / 1.0074 | 144 | 53 |
 
 The model bench at tt read 0.6168 and 0.3327 %FS at codes 8 and 63 before, and 0.6160 and 0.3335 after, in 112 and 26 s. Every change is within the tolerances set for this change (0.02 %FS for the transfer and model errors, 0.01 LSB for DNL and INL). The trimmed division is unchanged by construction, since the trim bench was not changed.
+
+## The whole run
+
+The `.ci/run` on a clean clone of cf40deb took 1,003 s on 8 cores, against 4,336 s on 8a70b6b, and ended as before: rudiv SIGNOFF OPEN (spec 16 of 17, with division_mismatch listed, faults 2 of 2), rudiv_core and rudiv_ivpair SIGNOFF PASS. The spec check took 940 s of it. CPU time by bench, from its run folders:
+
+| Bench | Runs | CPU time before | After | Longest run after |
+|---|---|---|---|---|
+| transfer | 126 | 21,276 s | 1,432 s | 17 s |
+| dac | 90 | 10,489 s | 4,053 s | 62 s |
+| trim | 20 | 632 s | 1,017 s | 65 s |
+| channel | 23 | 289 s | 422 s | 25 s |
+| model | 3 | 356 s | 124 s | 42 s |
+| the other seven | 21 | 231 s | 289 s | 90 s (thd) |
+
+The benches that were not changed took longer per run than before, because in the new run they shared the 8 cores with the DAC runs instead of waiting behind the transfer runs. Against the run on 8a70b6b (the README's results, made on 7b1de61 with the same cells), every row moved by less than the tolerances: transfer error 0.28393 to 0.28372 %FS worst, over mismatch 1.1735 to 1.1732 %FS, DNL 0.30158 to 0.30154 LSB, INL 0.17497 to 0.17500 LSB, model agreement 0.64184 to 0.64036 %FS, and the trimmed division unchanged at 1.3426 %.
