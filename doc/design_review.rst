@@ -336,3 +336,65 @@ datasheet against the records.
      - One record a file in ``doc/attempts/division_mismatch/``.
      - the row's note in ``signoff run``, "unmet and recorded as out of
        reach"
+
+Revision 3
+----------
+
+Revision 3 holds the core mirror's output drain P6 at its input's P5 with a
+folded-cascode amplifier on a fifth of M6C. One reviewer read it before it
+was built. The amplifier took the plan's form, so each finding maps onto it
+directly.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - At ss_cold, code 8, IN = ID, VBP is about 0.48 V while P5 and P6 sit
+       near 1.24 V. An NMOS-input stage's output stops near 0.6 V, so the
+       slice is nearly off and I6 - I5 is about -0.8 uA, 16 times the 50 nA
+       budget. A simple stage also rests about 5 mV off balance at tt.
+     - serious
+     - NMOS-input folded cascode whose folding cascodes sit on VBP and whose
+       output branch ends in a self-cascoded NMOS mirror, so HOLD reaches
+       below VBP. Its first output mirror (M27/M28 at 1/8 um) put HOLD's
+       floor above VBP at ss_cold near IN = ID; at 2/4 um HOLD stays 10 mV
+       below to 151 mV above VBP over the sweep at every corner, and the
+       error is 22.7 nA at worst
+       (``doc/notes/core-amplifier-output-floor.md``).
+     - ``drain_error`` at every corner; the ``drain`` bench at the
+       crossings
+   * - W2
+     - OUT within 1 % in 1 us after 2 x full scale at code 8 can't be met by
+       the core's own pole: linear settling takes 5.3 time constants,
+       1.03 us at tt.
+     - moderate
+     - The overload part is bounded: every saturated core device back in
+       saturation within 0.2 us (0.052 to 0.102 us), and OUT within 1 % by
+       0.2 us plus 5.5 time constants of the code-8 pole (0.73 to 0.74 of
+       that time).
+     - ``overrange_saturation`` and ``overrange_settle`` at every corner
+   * - W3
+     - A unity-gain target of three times the core's output pole is out of
+       reach at code 63 and aims at the wrong cost. What costs bandwidth is
+       capacitance on P5 and P6.
+     - moderate
+     - The amplifier adds about 86 fF to each of P5 and P6 (75 fF of input
+       gate and 10 to 12 fF of wiring). The larger cost turned out to be
+       the loop itself, whose doublet near its crossover takes about 10 % at
+       ss, 1.7 V and 85 C (``doc/notes/core-revision3-loops.md``). Both
+       bandwidth rows are met.
+     - ``bandwidth``, ``bandwidth_slow_hot``; ``hold_phase_margin``
+   * - W4
+     - The new loop had no break point, so its phase margin could be taken
+       only on an edited copy, never on the extracted cell.
+     - moderate
+     - HOLD (amplifier output) and HOLDIN (slice gate) are two ports and two
+       pins, joined at the top level as FB and FBIN are.
+     - ``hold_phase_margin`` (77.5 deg at worst) and ``core_peaking``
+       (0 dB) at every corner, codes 8 and 63, IN = 0, ID/2 and ID

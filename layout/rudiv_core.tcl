@@ -207,11 +207,11 @@ track NA [expr {$yB + 9.0}] {M}
 
 # M27/M28 in two rows, AB below BA
 set yK [expr {$yB + 12.2}]
-device K XM27M28_1 nfet_01v8 0.5 8 2 $xK $yK {NM VSS NO} NA
+device K XM27M28_1 nfet_01v8 1 4 2 $xK $yK {NM VSS NO} NA
 tracks [expr {$yK - 2.4}] {NM VSS NO} {K}
 track NA [expr {$yK + 1.5}] {K}
 set yK [expr {$yK + 4.7}]
-device L XM27M28_2 nfet_01v8 0.5 8 2 $xK $yK {NO VSS NM} NA
+device L XM27M28_2 nfet_01v8 1 4 2 $xK $yK {NO VSS NM} NA
 tracks [expr {$yK - 2.4}] {NO VSS NM} {L}
 track NA [expr {$yK + 1.5}] {L}
 

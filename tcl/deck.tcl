@@ -7,6 +7,13 @@ namespace eval ::deck {
     variable osdi [file join $root build model rudiv.osdi]
 }
 
+proc ::deck::readFile {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc ::deck::setting {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         error "$name is not set"

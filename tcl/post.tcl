@@ -72,6 +72,66 @@ proc ::post::dac {} {
     figure copy_spread_pct [measure::spreadPct $ratios]
 }
 
+# Drain-matching loop at IN = 0, ID/2 and ID, with the peaking and -3 dB
+# frequency of the response from IN to OUT at the same points. Middlebrook's
+# T = (Tv Ti - 1)/(Tv + Ti + 2) with Ti = -i2/(i2 + 1), written as in the
+# loop bench, from the voltage run's Tv and the current run's i2.
+proc ::post::coreloop {} {
+    set margins {}
+    set peakings {}
+    foreach point {0 1 2} name {0 half full} {
+        set voltage [table voltage_$point.txt]
+        set current [table current_$point.txt]
+        set freqs [measure::column $voltage frequency]
+        if {$freqs ne [measure::column $current frequency]} {
+            error "coreloop: the two injections at point $point have different frequencies"
+        }
+        set reals {}
+        set imags {}
+        foreach tr [measure::column $voltage tv_real] ti [measure::column $voltage tv_imag] \
+                ir [measure::column $current i2_real] ii [measure::column $current i2_imag] {
+            # numerator -Tv i2 - i2 - 1, denominator Tv (i2 + 1) + i2 + 2
+            set nr [expr {-($tr * $ir - $ti * $ii) - $ir - 1.0}]
+            set ni [expr {-($tr * $ii + $ti * $ir) - $ii}]
+            set dr [expr {$tr * ($ir + 1.0) - $ti * $ii + $ir + 2.0}]
+            set di [expr {$tr * $ii + $ti * ($ir + 1.0) + $ii}]
+            set scale [expr {$dr * $dr + $di * $di}]
+            lappend reals [expr {($nr * $dr + $ni * $di) / $scale}]
+            lappend imags [expr {($ni * $dr - $nr * $di) / $scale}]
+        }
+        set loop [measure::phaseMargin $freqs $reals $imags]
+        figure hold_margin_${name}_deg [dict get $loop phase_margin]
+        figure hold_unity_${name}_mhz [expr {1e-6 * [dict get $loop unity_hz]}]
+        lappend margins [dict get $loop phase_margin]
+
+        set response [table response_$point.txt]
+        set freqs [measure::column $response frequency]
+        set gains [measure::column $response out_db]
+        set low [lindex $gains 0]
+        set peaking [expr {[tcl::mathfunc::max {*}$gains] - $low}]
+        set corner {}
+        set previousFreq {}
+        foreach freq $freqs gain $gains {
+            if {$gain < $low - 3.0} {
+                # linear in log frequency from the point before
+                set fraction [expr {($previousGain - $low + 3.0) / ($previousGain - $gain)}]
+                set corner [expr {exp(log($previousFreq) + $fraction * (log($freq) - log($previousFreq)))}]
+                break
+            }
+            set previousFreq $freq
+            set previousGain $gain
+        }
+        if {$corner eq ""} {
+            error "coreloop: the response at point $point never falls 3 dB"
+        }
+        figure peaking_${name}_db $peaking
+        figure bw_${name}_mhz [expr {1e-6 * $corner}]
+        lappend peakings $peaking
+    }
+    figure hold_margin_deg [tcl::mathfunc::min {*}$margins]
+    figure peaking_db [tcl::mathfunc::max {*}$peakings]
+}
+
 # Bias current and OUT after the supply ramp
 # OUT below outFloor at the end never came up, and reports the whole window.
 proc ::post::startup {rampEnd floor {outFloor 0.01}} {

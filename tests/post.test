@@ -128,3 +128,64 @@ test post-startup-no-out {a record without OUT fails the post and prints no figu
 test post-unknown {an unknown bench name is refused} -body {
     lindex [runPost {} nosuchbench] 0
 } -result 1
+
+# Core loop records: i2 = -1 makes the combined loop gain equal to Tv, here
+# 100 with one pole at 10 kHz (unity near 1 MHz, 90.6 deg of margin), and a
+# response with one pole at 1 MHz and no peaking.
+proc coreloopFiles {{shape flat}} {
+    set folder [makeDirectory coreloop_$shape]
+    set files {}
+    foreach point {0 1 2} {
+        set voltage " frequency tv_real tv_imag\n"
+        set current " frequency i2_real i2_imag\n"
+        set response " frequency out_db\n"
+        for {set k 0} {$k <= 160} {incr k} {
+            set freq [expr {10.0 * 10 ** ($k / 20.0)}]
+            set x [expr {$freq / 1e4}]
+            set scale [expr {100.0 / (1.0 + $x * $x)}]
+            append voltage [format " %.10e %.10e %.10e\n" $freq $scale [expr {-$scale * $x}]]
+            append current [format " %.10e -1 0\n" $freq]
+        }
+        for {set k 0} {$k <= 240} {incr k} {
+            set freq [expr {1e3 * 10 ** ($k / 40.0)}]
+            set x [expr {$freq / 1e6}]
+            set gain [expr {80.0 - 10.0 * log10(1.0 + $x * $x)}]
+            if {$shape eq "peaked" && $point == 2} {
+                set gain [expr {$gain + 2.0 * exp(-((log10($freq) - 4.0) ** 2) / 0.02)}]
+            }
+            append response [format " %.10e %.10e\n" $freq $gain]
+        }
+        foreach {name text} [list voltage $voltage current $current response $response] {
+            set path [file join $folder ${name}_$point.txt]
+            set channel [open $path w]
+            puts -nonewline $channel $text
+            close $channel
+            lappend files ${name}_$point.txt $path
+        }
+    }
+    return $files
+}
+
+test post-coreloop {a one-pole loop of 100 at 10 kHz and a one-pole response at 1 MHz} -body {
+    lassign [runPost [coreloopFiles] coreloop] code output
+    list $code [near [figureOf $output hold_margin_deg] 90.57 0.05] \
+        [near [figureOf $output hold_unity_full_mhz] 1.0 0.01] \
+        [figureOf $output peaking_db] [near [figureOf $output bw_half_mhz] 1.0 0.01]
+} -cleanup {
+    removeDirectory coreloop_flat
+} -result {0 1 1 0 1}
+
+test post-coreloop-peaked {a 2 dB bump in one response is its peaking} -body {
+    lassign [runPost [coreloopFiles peaked] coreloop] code output
+    list $code [near [figureOf $output peaking_full_db] 2.0 0.05] \
+        [near [figureOf $output peaking_db] 2.0 0.05] [figureOf $output peaking_0_db]
+} -cleanup {
+    removeDirectory coreloop_peaked
+} -result {0 1 1 0}
+
+test post-coreloop-missing {a missing run fails the post} -body {
+    set files [coreloopFiles]
+    lindex [runPost [lrange $files 0 end-2] coreloop] 0
+} -cleanup {
+    removeDirectory coreloop_flat
+} -result 1

@@ -215,6 +215,9 @@ the supply current (`vreg_v`, `idd_ua`), so a bias stuck at zero shows.
 | trim | command bench (`tcl/trim.tcl`): for each mismatch sample, a successive-approximation search of T5..T0 by operating points at codes 8 and 63 (IN = ID/2), then the spread over codes 8, 16, 32 and 63 with the code found | `trim_code`, `division_pct`, `residual_mv` |
 | loop | regulator loop gain by double injection between FB and FBIN, codes 8 and 63 | `phase_margin_deg` |
 | startup | VDD and VREF ramped from 0 in 10 us, ammeter on the bias current, OUT recorded to 200 us | `settle_us` (bias within 5 %), `out_settle_us` (OUT within 1 %), both from the end of the ramp |
+| coreloop | at codes 8 and 63 and IN = 0, ID/2 and ID: the drain-matching loop gain by double injection between HOLD and HOLDIN, and the response from IN to OUT | `hold_margin_deg` (least of the three), `peaking_db` (largest), and at each point `hold_margin_*_deg`, `hold_unity_*_mhz`, `peaking_*_db` and `bw_*_mhz` (the -3 dB frequency from IN to OUT, since the follower and mirror loop has no break point) |
+| drain | command bench (`tcl/drain.tcl`): IN on the transfer staircase at codes 8 and 63, with the currents of M1, M4, M5 and M6 and M1's output conductance g1 read from their fingers, which `tcl/devices.tcl` finds by their nets in the simulated netlist | `error_na` (largest of I6 - I5 + g1 (V(D1) - V(OUT)) over the sweep and both codes), and for each code `error_*_na`, `mirror_*_na` (I6 - I5), `follower_path_*_na` (the same sum with I4 - I1) and the range of HOLD - VBP (`hold_vbp_low_*_mv`, `hold_vbp_high_*_mv`) |
+| overrange | command bench (`tcl/overrange.tcl`): code 8, IN at twice full scale, then falling to ID/2 in 10 ns, with Vds and Vdsat of every finger of the core's saturated devices (all but M1, M2, M14 and the start-up devices XMSR and XMSU); an ac run at the end point gives the code-8 pole | `saturation_us` (every finger back in saturation), `settle_us` (OUT within 1 %), `settle_limit_us` (0.2 us plus 5.5 time constants of the pole), `settle_ratio`, `hold_settle_us` (HOLD within 2 mV), `pole_mhz` |
 | core | the core alone on VREG = 1.5 V and MID = 0.75 V, XP and XN held at the channel's code-8 values at tt (0.7762 and 0.7253 V), 2 uA of keep-alive, IN stepped 0 to 8 uA on the transfer bench's staircase (core configuration) | `error_pct`, `offset_mv`, `ivreg_ua` |
 | ivpair | one square-law pair on VREG = 1.5 V, ID swept 0 to 63 uA into X (pair configuration) | `error_pct` |
 | model | command bench (`tcl/model.tcl`, decks in `benches/model/`): the channel at codes 8, 32 and 63 gives the LSB, copy and keep-alive ratios and the regulator's gain, one square-law pair gives K7 and VT7, the core with its follower gate held at VSS gives Kn of the triode pair, and the core alone gives the pole. The transistors (on the transfer bench's staircase) and the model card (by .dc) then step IN in 64 steps at codes 8 and 63 | `error_pct` (largest gap in % of the transistors' OUT at IN = ID), `error_8_pct`, `error_63_pct`, the card's values |

@@ -10,19 +10,20 @@ rudiv is signed off at three corners. The typical one is tt at 1.8 V and 27 C, a
 | Regulator | `rudiv_ldo` | loop, codes 8 and 63 | `phase_margin_deg`, `unity_mhz` |
 | DAC | `rudiv_dac` | dac | `dnl_lsb`, `inl_lsb`, `lsb_ua`, `ika_ratio` |
 | Square-law pairs and core | `rudiv_ivpair`, `rudiv_core` | transfer, codes 8 and 63 | `error_pct`, `offset_mv` |
+| Core drain matching | `rudiv_core` | drain, codes 8 and 63 | `error_na`, `hold_vbp_low_*_mv`, `hold_vbp_high_*_mv` |
 | Whole channel | `rudiv` | channel | `fullscale_v`, `division_pct` |
 
 ## Cases
 
 | Run | Process | VDD | Temperature | Res and cap | Benches | signoff sim arguments |
 |---|---|---|---|---|---|---|
-| ss_1v7_85 | ss | 1.7 V | 85 C | high | the five, and ac | `--corner ss_cold --at temp=85` |
-| ff_1v9_m20 | ff | 1.9 V | -20 C | low | the five | `--corner ff_hot --at temp=-20` |
-| ff_1v7_85 | ff | 1.7 V | 85 C | low | the five | `--corner ff_hot --at vdd=1.7` |
-| tt_rc_high | tt | 1.8 V | 27 C | high | the five | `--corner tt_rc_high` |
-| tt_rc_low | tt | 1.8 V | 27 C | low | the five | `--corner tt_rc_low` |
-| ss_cold_rc_low | ss | 1.7 V | -20 C | low | the five | `--corner ss_cold_rc_low` |
-| ff_hot_rc_high | ff | 1.9 V | 85 C | high | the five | `--corner ff_hot_rc_high` |
+| ss_1v7_85 | ss | 1.7 V | 85 C | high | the six, and ac | `--corner ss_cold --at temp=85` |
+| ff_1v9_m20 | ff | 1.9 V | -20 C | low | the six | `--corner ff_hot --at temp=-20` |
+| ff_1v7_85 | ff | 1.7 V | 85 C | low | the six | `--corner ff_hot --at vdd=1.7` |
+| tt_rc_high | tt | 1.8 V | 27 C | high | the six | `--corner tt_rc_high` |
+| tt_rc_low | tt | 1.8 V | 27 C | low | the six | `--corner tt_rc_low` |
+| ss_cold_rc_low | ss | 1.7 V | -20 C | low | the six | `--corner ss_cold_rc_low` |
+| ff_hot_rc_high | ff | 1.9 V | 85 C | high | the six | `--corner ff_hot_rc_high` |
 | ss_cold_rc_low_trim | ss | 1.7 V | -20 C | low | dac and transfer at code 63, trim = +31 | `--corner ss_cold_rc_low --at code=63 --at trim=31` |
 
 The ac bench runs at ss, 1.7 V and 85 C because the output resistance, and with it the load of the equaliser loop on OUT, is largest there. The trim case puts XP at its highest. With res low at ss the LSB is about 15 % high, and the full positive trim adds about 8 uA into XP, so the DAC's compliance and the upper device of the XP pair are at their limits together.
