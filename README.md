@@ -125,8 +125,9 @@ ramp ended.
 
 The crossings (slow and hot, fast and cold, fast and hot at 1.7 V, and the
 three CI corners with res and cap swapped) are recorded in
-`doc/crossings.md` for the Revision 2 cells. They have not been run on the
-Revision 3 core yet, which `signoff/pending` lists.
+`doc/crossings.md`, made by `make crossings` on ac3e67f. Every row that binds
+at every corner holds at every crossing, the core's drain error included
+(22.7 nA at most), and only `fullscale`, a typical-corner row, misses there.
 
 ## Layout
 
