@@ -82,46 +82,53 @@ The datasheet is `doc/datasheet.md`, with its typical curves in
 ## Results
 
 Every figure below comes from one run, `.ci/run` on a clean clone of
-commit 7b1de61 (2026-12-24), whose `signoff run signoff/rudiv.toml` held
+commit 78e9021 (2026-12-25), whose `signoff run signoff/rudiv.toml` held
 the channel at tt, ss_cold and ff_hot and over the fixed-seed mismatch
 samples that the rows name. The core and the two square-law pairs were
 simulated from their extracted netlists (Magic, C only), and the bias, the
 regulator and the DAC from their SPICE schematics, with junction areas and
 estimated wire loads. signoff labels such a mixed netlist "schematic" in its
-own table. The Worst column is the worst corner or sample.
+own table. The Worst column is the worst corner or sample. The run took
+829 s on 8 cores.
 
 The run ended in SIGNOFF OPEN. The one row that misses is the untrimmed
-division over mismatch (18.8 % worst, 6 of 20 samples over 10 %), which
+division over mismatch (18.9 % worst, 9 of 20 samples over 10 %), which
 carries its three recorded attempts as out of reach and stays in
-`signoff/pending`. After the offset trim the same samples spread by 1.34 %
-at most. The last four rows are the project's own: the untrimmed and
-trimmed division over mismatch, OUT's settling after power-up, and the
-bandwidth at the slow, hot, low-supply crossing. A start-up time of 0 means
-that the bias current was within 5 % of its final value before the supply
-ramp ended.
+`signoff/pending`. After the offset trim the same samples spread by 1.56 %
+at most. The last nine rows are the project's own: the untrimmed and
+trimmed division over mismatch, the core's drain-matching loop and its
+peaking, its drain error, its recovery from overrange, OUT's settling after
+power-up, and the bandwidth at the slow, hot, low-supply crossing. A
+start-up time of 0 means that the bias current was within 5 % of its final
+value before the supply ramp ended.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Extracted |
 |---|---|---|---|---|---|---|---|---|
-| transfer error from the best-fit line, IN swept 0 to ID, gain and offset free, before trim | at most 1.5 | 0.28393 | %FS | ss_cold code=63 | 0.2031 | 0.28393 | met | core, pairs |
-| transfer error as above, over the fixed-seed mismatch run | at most 1.5 | 1.1735 | %FS | ss_cold code=8 sample 4 | 0.025295 | 1.1735 | met | core, pairs |
-| untrimmed output offset at IN = 0, reported and not bound | no limit | 49.438 | mV | tt code=8 | 39.648 | 61.29 | measured (stretch) | core, pairs |
-| DAC differential nonlinearity over the fixed-seed mismatch run | at most 0.5 | 0.30158 | LSB | ss_cold sample 30 | 0.07454 | 0.30158 | met | core, pairs |
-| DAC integral nonlinearity over the fixed-seed mismatch run | at most 1 | 0.17497 | LSB | ss_cold sample 20 | 0.049565 | 0.17497 | met | core, pairs |
-| input-referred current noise at 100 kHz, ID = 32 uA, IN = 10 uA, DAC included, by .noise | at most 10 | 8.1092 | pA/rtHz | ss_cold | 7.9673 | 8.1092 | met | core, pairs |
-| input-referred current noise at 100 kHz, stretch | at most 5 | 8.1092 | pA/rtHz | ss_cold | 7.9673 | 8.1092 | missed (stretch) | core, pairs |
-| -3 dB bandwidth from IN to OUT, ID = 32 uA, IN = 10 uA | at least 2 | 2.4508 | MHz | ff_hot | 2.4508 | 2.5163 | met | core, pairs |
-| supply ripple rejection from VDD to OUT at 100 kHz, ID = 32 uA, IN = 10 uA | at least 34 | 45.014 | dB | ss_cold | 45.014 | 50.541 | met | core, pairs |
-| power from VDD at code 63 and IN = 63 uA | at most 2.2 | 1.0008 | mW | tt | 1.0008 | 1.0008 | met | core, pairs |
-| THD at 100 kHz, 1 uA tone on 10 uA, ID = 32 uA, stretch | at most 0.25 | 0.068874 | % | tt | 0.068874 | 0.068874 | met (stretch) | core, pairs |
-| OUT at code 32 and IN = ID, whole channel from power-up | at least 0.225, at most 0.275 | 0.25329 | V | tt | 0.25329 | 0.25329 | met | core, pairs |
-| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, whole channel from power-up | at most 10 | 1.187 | % | ff_hot | 0.23445 | 1.187 | met | core, pairs |
-| phase margin of the regulator loop, light and heavy load | at least 45 | 68.41 | deg | ff_hot code=8 | 68.41 | 94.835 | met | core, pairs |
+| transfer error from the best-fit line, IN swept 0 to ID, gain and offset free, before trim | at most 1.5 | 0.28363 | %FS | ss_cold code=63 | 0.20348 | 0.28363 | met | core, pairs |
+| transfer error as above, over the fixed-seed mismatch run | at most 1.5 | 1.3618 | %FS | ss_cold code=8 sample 4 | 0.029431 | 1.3618 | met | core, pairs |
+| untrimmed output offset at IN = 0, reported and not bound | no limit | 49.511 | mV | tt code=8 | 39.659 | 61.344 | measured (stretch) | core, pairs |
+| DAC differential nonlinearity over the fixed-seed mismatch run | at most 0.5 | 0.30153 | LSB | ss_cold sample 30 | 0.074598 | 0.30153 | met | core, pairs |
+| DAC integral nonlinearity over the fixed-seed mismatch run | at most 1 | 0.17503 | LSB | ss_cold sample 20 | 0.049462 | 0.17503 | met | core, pairs |
+| input-referred current noise at 100 kHz, ID = 32 uA, IN = 10 uA, DAC included, by .noise | at most 10 | 8.2956 | pA/rtHz | ss_cold | 8.0547 | 8.2956 | met | core, pairs |
+| input-referred current noise at 100 kHz, stretch | at most 5 | 8.2956 | pA/rtHz | ss_cold | 8.0547 | 8.2956 | missed (stretch) | core, pairs |
+| -3 dB bandwidth from IN to OUT, ID = 32 uA, IN = 10 uA | at least 2 | 2.4487 | MHz | ff_hot | 2.4487 | 2.5669 | met | core, pairs |
+| supply ripple rejection from VDD to OUT at 100 kHz, ID = 32 uA, IN = 10 uA | at least 34 | 45.009 | dB | ss_cold | 45.009 | 50.538 | met | core, pairs |
+| power from VDD at code 63 and IN = 63 uA | at most 2.2 | 1.0009 | mW | tt | 1.0009 | 1.0009 | met | core, pairs |
+| THD at 100 kHz, 1 uA tone on 10 uA, ID = 32 uA, stretch | at most 0.25 | 0.06673 | % | tt | 0.06673 | 0.06673 | met (stretch) | core, pairs |
+| OUT at code 32 and IN = ID, whole channel from power-up | at least 0.225, at most 0.275 | 0.25333 | V | tt | 0.25333 | 0.25333 | met | core, pairs |
+| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, whole channel from power-up | at most 10 | 1.2348 | % | ff_hot | 0.26378 | 1.2348 | met | core, pairs |
+| phase margin of the regulator loop, light and heavy load | at least 45 | 68.419 | deg | ff_hot code=8 | 68.419 | 94.866 | met | core, pairs |
 | time from the end of the supply ramp until the bias current is within 5% of its final value | at most 50 | 0 | us | tt | 0 | 0 | met | core, pairs |
-| Verilog-A model against the transistors on the transfer sweep, codes 8 and 63 | at most 2 | 0.64184 | %FS | ff_hot | 0.35532 | 0.64184 | met | core, pairs |
-| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, over the fixed-seed mismatch run | at most 10 | 18.821 | % | tt sample 11 | 0.43415 | 18.821 | missed | core, pairs |
-| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63 after the offset trim, over the fixed-seed mismatch run | at most 10 | 1.3426 | % | tt sample 14 | 0.35872 | 1.3426 | met | core, pairs |
-| time from the end of the supply ramp until OUT is within 1% of its final value | at most 50 | 3.8613 | us | ss_cold | 2.35 | 3.8613 | met | core, pairs |
-| -3 dB bandwidth from IN to OUT, ID = 32 uA, IN = 10 uA, slow transistors at 1.7 V and 85 C | at least 2 | 2.126 | MHz | ss_cold temp=85 | 2.126 | 2.126 | met | core, pairs |
+| Verilog-A model against the transistors on the transfer sweep, codes 8 and 63 | at most 2 | 0.6915 | %FS | tt | 0.47787 | 0.6915 | met | core, pairs |
+| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, over the fixed-seed mismatch run | at most 10 | 18.897 | % | tt sample 4 | 0.59222 | 18.897 | missed | core, pairs |
+| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63 after the offset trim, over the fixed-seed mismatch run | at most 10 | 1.5644 | % | tt sample 14 | 0.31165 | 1.5644 | met | core, pairs |
+| phase margin of the core's drain-matching loop, probe between HOLD and HOLDIN, IN = 0, ID/2 and ID | at least 60 | 77.482 | deg | ss_cold code=8 | 77.482 | 81.576 | met | core, pairs |
+| peaking of the response from IN to OUT, the follower and mirror loop, IN = 0, ID/2 and ID | at most 1 | 0 | dB | tt code=8 | 0 | 0 | met | core, pairs |
+| core error current I6 - I5 + g1 (V(D1) - V(OUT)), largest over IN = 0 to ID at codes 8 and 63 | at most 50 | 22.749 | nA | ff_hot | 10.204 | 22.749 | met | core, pairs |
+| time from IN falling from twice full scale to ID/2 at code 8 until every saturated core device is back in saturation | at most 0.2 | 0.102 | us | ss_cold | 0.052 | 0.102 | met | core, pairs |
+| time from the same fall until OUT is within 1 % of its final value, over 0.2 us plus 5.5 time constants of the code-8 pole | at most 1 | 0.74308 | x | tt | 0.73481 | 0.74308 | met | core, pairs |
+| time from the end of the supply ramp until OUT is within 1% of its final value | at most 50 | 3.8859 | us | ss_cold | 2.35 | 3.8859 | met | core, pairs |
+| -3 dB bandwidth from IN to OUT, ID = 32 uA, IN = 10 uA, slow transistors at 1.7 V and 85 C | at least 2 | 2.1369 | MHz | ss_cold temp=85 | 2.1369 | 2.1369 | met | core, pairs |
 
 The crossings (slow and hot, fast and cold, fast and hot at 1.7 V, and the
 three CI corners with res and cap swapped) are recorded in
@@ -172,7 +179,7 @@ sits in the substrate beside it, with its ring on VSS.
 
 | Cell | Area | Wiring capacitance | Own row, tt / ss_cold / ff_hot | Verdict of its own configuration |
 |---|---|---|---|---|
-| `rudiv_core` | 13,026 um2 | 1,816 fF | transfer error with the gates held as at code 8: 0.243 / 0.238 / 0.263 %FS (limit 1.5) | SIGNOFF PASS |
+| `rudiv_core` | 13,026 um2 | 1,812 fF | transfer error with the gates held as at code 8: 0.245 / 0.238 / 0.267 %FS (limit 1.5) | SIGNOFF PASS |
 | `rudiv_ivpair` | 2,928 um2 | 383 fF | linearity of X - VREG/2 against ID from 0 to 63 uA: 0.095 / 0.065 / 0.126 %FS (limit 0.5) | SIGNOFF PASS |
 
 The wiring capacitance is the sum that Magic extracts (C only). In the
@@ -187,7 +194,7 @@ pair it is mostly the deep n-well on VREG, against the p-well on X
 The planted fault `tests/faults/misrouted_follower.patch` draws the
 sources of the follower M3 on OUT instead of D1, and LVS in the core's own
 configuration must refuse it. The figures in the table come from `signoff
-run` of each block's own configuration in the same `.ci/run` on 7b1de61.
+run` of each block's own configuration in the same `.ci/run` on 78e9021.
 
 ## Benches
 
@@ -230,8 +237,8 @@ brought out, so they follow the top level.
 
 The planted fault `tests/faults/unequal_core_mirror.patch` gives the
 mirror's M6 a 6 um finger more than M5, drawn and netlisted alike, and the
-model row must then fail. In the `.ci/run` on 7b1de61 it read 29.9 to
-34.8 %FS over the three corners, against 0.64 %FS at most without it. The
+model row must then fail. In the `.ci/run` on 78e9021 it read 29.9 to
+35.2 %FS over the three corners, against 0.69 %FS at most without it. The
 drain-matching amplifier holds M6's drain voltage, not its width, so it
 leaves this error in place.
 

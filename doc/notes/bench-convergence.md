@@ -70,3 +70,5 @@ The `.ci/run` on a clean clone of cf40deb took 1,003 s on 8 cores, against 4,336
 | the other seven | 21 | 231 s | 289 s | 90 s (thd) |
 
 The benches that were not changed took longer per run than before, because in the new run they shared the 8 cores with the DAC runs instead of waiting behind the transfer runs. Against the run on 8a70b6b (the README's results, made on 7b1de61 with the same cells), every row moved by less than the tolerances: transfer error 0.28393 to 0.28372 %FS worst, over mismatch 1.1735 to 1.1732 %FS, DNL 0.30158 to 0.30154 LSB, INL 0.17497 to 0.17500 LSB, model agreement 0.64184 to 0.64036 %FS, and the trimmed division unchanged at 1.3426 %.
+
+The `.ci/run` on 78e9021, with the core's three new benches (coreloop, drain and overrange, 154 s of CPU time together in 12 runs) and nothing else on the machine, took 829 s. The DAC bench was 3,531 s of CPU time in 90 runs (52 s at most), the transfer bench 1,239 s in 126 (19 s at most) and the trim bench 638 s in 20.

@@ -17,3 +17,5 @@ With the core and the square-law pairs extracted (`signoff run` on cf8d22c) the 
 Attempt 3 halves the mirror's share but leaves the threshold offsets, so four samples still miss, and its 18 pF on PG takes the bandwidth to 1.19 MHz at tt against the 2 MHz of the `bandwidth` row. It was dropped. Sizing alone cannot bring the untrimmed spread under 10 %, because about 2 mV of gate-difference offset already moves the code-8 gain by 4 %, and the pairs' threshold offsets alone are of that size (see the note on mismatch of the core).
 
 With the Revision 3 core (drain-matching amplifier) and the pairs extracted, the `.ci/run` on 7b1de61 reads 18.8 % worst untrimmed, with 6 of 20 samples over 10 %, and 1.34 % at most after the trim. The row now carries its three attempts as `out_of_reach`, one record a file in `doc/attempts/division_mismatch/`, so it is printed as unmet and stays in `signoff/pending`. The first form of that entry named the attempts in words instead of files, and signoff refused it in the `.ci/run` on 8a70b6b ("there is no file"), which the run's spec lines showed and which was read only in the run on cf40deb.
+
+With M27/M28 of the drain-matching amplifier at 2/4 um (see the note on the amplifier's output floor), the `.ci/run` on 78e9021 reads 18.9 % worst untrimmed, with 9 of 20 samples over 10 %, and 1.56 % at most after the trim.
