@@ -51,4 +51,12 @@ The rest is the loop itself. In the `ac` bench at ss, 1.7 V and 85 C, with the e
 
 ## Saturation margins
 
-Every core device that works in saturation stays there from IN = 0 to ID at codes 8 and 63 at the three corners on the extracted core, but the amplifier's M23/M24 (M5 at I/25) keep only 25.6 mV at ss_cold, code 8, IN = 0, and 34 to 50 mV at tt. Design rule 3 of rudiv architecture asks 50 mV for every core device. The schematic, with one 8 um device each, gives them 55 mV at ss_cold. The layout draws each as two 4 um fingers, and where the 30 mV go between the two was not traced. Their drain sits at VBP plus M25's source-gate voltage, so a wider or shorter M25/M26 should give the margin back, at some cost in the amplifier's offset. It is listed in `signoff/pending`. The native diode M4C keeps 40 to 45 mV at ff_hot and IN = 0, as before (see the note on its margin).
+Every core device that works in saturation stays there from IN = 0 to ID at codes 8 and 63 at the three corners on the extracted core, but the amplifier's M23/M24 (M5 at I/25) keep only 25.6 mV at ss_cold, code 8, IN = 0, and 34 to 50 mV at tt. Design rule 3 of rudiv architecture asks 50 mV for every core device. The schematic, with one 8 um device each, gives them 55 mV at ss_cold. The layout draws each as two 4 um fingers, and where the 30 mV go between the two was not traced. Their drain sits at VBP plus M25's source-gate voltage, so a wider or shorter M25/M26 gives the margin back, at some cost in the amplifier's offset. Two tries, on the extracted netlist of 78e9021 with only M25/M26 edited (operating points at codes 8 and 63, IN = 0 and ID):
+
+| M25/M26 | M23/M24 margin, least | Other |
+|---|---|---|
+| 12/2 um, as built | 25.6 mV (ss_cold) | `transfer_error_mismatch` 1.36 %FS (the `.ci/run` on 78e9021) |
+| 24/2 um | 44.6 mV (ss_cold) | not run further |
+| 12/1 um, redrawn | 59.6 mV (ss_cold), every device but the native M4C at least 59 mV | `transfer_error_mismatch` 2.53 %FS at ss_cold, code 8, sample 9, 2 of 120 over its 1.5 %FS |
+
+The 12/1 um cascodes were drawn and run (`signoff sim signoff/rudiv.toml coreloop drain overrange model transfer` on the edited tree) and broke the transfer row over mismatch, because the shorter folding cascodes add their own offset to the amplifier. They were taken back. The margin stays listed in `signoff/pending`. The native diode M4C keeps 40 to 45 mV at ff_hot and IN = 0, as before (see the note on its margin).
