@@ -19,4 +19,4 @@ M27 and M28 are now 2/4 um, eight times the W/L, so their overdrive is about a t
 
 On the extracted core at the three corners (`signoff sim signoff/rudiv.toml coreloop drain overrange` on the working tree before the change was committed) the devices are back in saturation 0.052 to 0.102 us after the fall, and the drain error is 10.2, 17.8 and 22.7 nA at tt, ss_cold and ff_hot (it was 11.2, 32.8 and 21.4 nA). The drain-matching loop's phase margin rose from 73.3 to 77.5 deg at worst.
 
-The channel's rows in the `.ci/run` on 78e9021, against the run on 1388f1e before the change: transfer error over mismatch 1.36 against 1.17 %FS worst (limit 1.5), untrimmed division over mismatch 18.9 % with 9 of 20 samples over 10 % against 18.8 % with 6, trimmed division 1.56 against 1.34 %, noise 8.30 against 8.11 pA/rtHz, model agreement 0.69 against 0.64 %FS. The mismatch rows moved most. That was not traced further; M27/M28 at a quarter of their former gate area match less well, which is the likely cause. Every binding row is still met.
+The channel's rows in the `.ci/run` on 78e9021, against the run on 1388f1e before the change: transfer error over mismatch 1.36 against 1.17 %FS worst (limit 1.5), untrimmed division over mismatch 18.9 % with 9 of 20 samples over 10 % against 18.8 % with 6, trimmed division 1.56 against 1.34 %, noise 8.30 against 8.11 pA/rtHz, model agreement 0.69 against 0.64 %FS. The mismatch rows moved most. That was not traced further; M27/M28 keep their gate area but run at about a third of their former overdrive, so the same threshold mismatch gives them about three times the current mismatch, which is the likely cause. Every binding row is still met.
