@@ -49,31 +49,36 @@ Two square-law NMOS pairs turn ID into the gate difference 2v of the triode pair
 
 ## Electrical characteristics
 
-The figures come from one run, `.ci/run` on a clean clone of commit 7b1de61, whose `signoff run signoff/rudiv.toml` held the channel at tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, res and cap high) and ff_hot (1.9 V, 85 C, res and cap low). In that run the core and the square-law pairs were extracted (Magic, C only), and the bias, the regulator and the DAC were simulated from their schematics. The From column says which netlist each figure rests on. The model row compares the Verilog-A model, with its card from block runs at the same corner, against the same netlists. The photodiode is the kit's pd2nw junction (2 pF at 1.2 V reverse) with 1 pF on OUT.
+The figures come from one run, `.ci/run` on a clean clone of commit 147573a, whose `signoff run signoff/rudiv.toml` held the channel at tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, res and cap high) and ff_hot (1.9 V, 85 C, res and cap low). In that run the core and the square-law pairs were extracted (Magic, C only), and the bias, the regulator and the DAC were simulated from their schematics. The From column says which netlist each figure rests on. The model row compares the Verilog-A model, with its card from block runs at the same corner, against the same netlists. The photodiode is the kit's pd2nw junction (2 pF at 1.2 V reverse) with 1 pF on OUT.
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | From |
 |---|---|---|---|---|---|---|
 | Full scale, OUT at IN = ID | code 32, tt | 0.225 | 0.253 | 0.275 | V | core and pairs extracted |
-| Transfer error from the best-fit line | codes 8 and 63, every corner | | 0.25 | 0.28 (limit 1.5) | %FS | core and pairs extracted |
-| Transfer error over mismatch | 20 samples | | | 1.17 (limit 1.5) | %FS | core and pairs extracted |
+| Transfer error from the best-fit line | codes 8 and 63, every corner | | 0.24 | 0.28 (limit 1.5) | %FS | core and pairs extracted |
+| Transfer error over mismatch | 20 samples | | | 1.36 (limit 1.5) | %FS | core and pairs extracted |
 | Untrimmed offset at IN = 0 | codes 8 and 63 | 40 | 49 | 61 | mV | core and pairs extracted |
-| Spread of OUT at IN = ID/2, codes 8 to 63 | every corner | | 0.50 | 1.19 (limit 10) | % | core and pairs extracted |
-| Same after trim | 20 samples, tt | | | 1.34 (limit 10) | % | core and pairs extracted |
-| Same before trim | 20 samples, tt | | | 18.8 (limit 10, not met) | % | core and pairs extracted |
-| DAC DNL / INL | 30 samples | | | 0.30 / 0.17 | LSB | DAC schematic |
-| Input-referred noise at 100 kHz | code 32, IN = 10 uA | | 7.98 | 8.11 (limit 10) | pA/rtHz | core and pairs extracted |
-| Bandwidth, IN to OUT | code 32, IN = 10 uA | 2.45 (limit 2) | 2.45 | | MHz | core and pairs extracted |
-| Same, ss at 1.7 V and 85 C | | 2.13 (limit 2) | | | MHz | core and pairs extracted |
+| Spread of OUT at IN = ID/2, codes 8 to 63 | every corner | | 0.56 | 1.23 (limit 10) | % | core and pairs extracted |
+| Same after trim | 20 samples, tt | | | 1.56 (limit 10) | % | core and pairs extracted |
+| Same before trim | 20 samples, tt | | | 18.9 (limit 10, not met) | % | core and pairs extracted |
+| DAC DNL / INL | 30 samples | | | 0.30 / 0.18 | LSB | DAC schematic |
+| Input-referred noise at 100 kHz | code 32, IN = 10 uA | | 8.10 | 8.30 (limit 10) | pA/rtHz | core and pairs extracted |
+| Bandwidth, IN to OUT | code 32, IN = 10 uA | 2.45 (limit 2) | 2.47 | | MHz | core and pairs extracted |
+| Same, ss at 1.7 V and 85 C | | 2.14 (limit 2) | | | MHz | core and pairs extracted |
 | Supply rejection at 100 kHz | code 32, IN = 10 uA | 45.0 (limit 34) | 47.7 | | dB | core and pairs extracted |
 | Power | code 63, IN = 63 uA, tt | | 1.00 | 2.2 | mW | core and pairs extracted |
-| THD at 100 kHz | 1 uA on 10 uA, code 32, tt | | 0.069 | 0.25 (stretch) | % | core and pairs extracted |
+| THD at 100 kHz | 1 uA on 10 uA, code 32, tt | | 0.067 | 0.25 (stretch) | % | core and pairs extracted |
 | OUT settling after power-up | to 1 % | | 3.1 | 3.9 (limit 50) | us | core and pairs extracted |
 | Regulator phase margin | light and heavy load | 68.4 (limit 45) | 75.3 | | deg | regulator schematic |
-| Model against transistors | codes 8 and 63 | | 0.62 | 0.64 at ff_hot (limit 2) | %FS | model against core and pairs extracted |
+| Drain-matching loop phase margin | codes 8 and 63, IN = 0 to ID | 77.5 (limit 60) | 77.6 | | deg | core extracted |
+| Peaking from IN to OUT | codes 8 and 63, IN = 0 to ID | | 0 | 0 (limit 1) | dB | core extracted |
+| Core drain error | codes 8 and 63, IN = 0 to ID | | 10.2 | 22.7 (limit 50) | nA | core extracted |
+| Overrange recovery, back in saturation | code 8, 2 x full scale to ID/2 | | 0.052 | 0.102 (limit 0.2) | us | core extracted |
+| Same, OUT within 1 % | against 0.2 us + 5.5 tau | | 0.74 | 0.75 (limit 1) | x | core extracted |
+| Model against transistors | codes 8 and 63 | | 0.69 | 0.69 at tt (limit 2) | %FS | model against core and pairs extracted |
 
 ## Typical curves
 
-Drawn by `make datasheet` at tt, 1.8 V and 27 C with the core and pairs extracted, on the cells of 7b1de61, which each plot names in its footer. The transresistance curve is drawn by `make records` from the model card of the same corner.
+Drawn by `make datasheet` at tt, 1.8 V and 27 C with the core and pairs extracted, on the cells of e3e374f (the same cells as 147573a), which each plot names in its footer. The transresistance curve is drawn by `make records` from the model card of the same corner.
 
 ![Transfer](datasheet/transfer.png)
 
@@ -87,13 +92,13 @@ Drawn by `make datasheet` at tt, 1.8 V and 27 C with the core and pairs extracte
 
 ![Power-up](datasheet/powerup.png)
 
-At tt the -3 dB bandwidth is 0.70 MHz at code 8 and 5.8 MHz at code 63 (IN = ID/2), because the core's pole scales with the gate difference. Noise is 8.0 pA/rtHz at 100 kHz and rises to 24 pA/rtHz at 1 kHz. Supply rejection is 60 dB at 100 Hz, 48 dB at 100 kHz and 29 dB at 1 MHz. OUT settles within 1 % 3.1 us after the supply ramp ends. These figures are read off the curves by `make datasheet` on 7b1de61.
+At tt the -3 dB bandwidth is 0.71 MHz at code 8 and 5.7 MHz at code 63 (IN = ID/2), because the core's pole scales with the gate difference. Noise is 8.1 pA/rtHz at 100 kHz and rises to 25 pA/rtHz at 1 kHz. Supply rejection is 60 dB at 100 Hz, 48 dB at 100 kHz and 29 dB at 1 MHz. OUT settles within 1 % 3.1 us after the supply ramp ends. These figures are read off the curves by `make datasheet` on e3e374f.
 
 ## Layout
 
 | Cell | Area | Wiring capacitance |
 |---|---|---|
-| `rudiv_core` | 13,026 um2 | 1,816 fF |
+| `rudiv_core` | 13,026 um2 | 1,812 fF |
 | `rudiv_ivpair` (two in the channel) | 2,928 um2 | 383 fF |
 
 ![rudiv_core](layout/rudiv_core.png)
@@ -114,4 +119,4 @@ The bias, the regulator and the DAC are not drawn yet.
 
 ## Model
 
-`model/rudiv.va` is compiled by `make model` with OpenVAF into `build/model/rudiv.osdi`. It reads the pins with a smooth threshold at VDD/2 and writes the equations above with the square-law pairs' law, one output capacitance that sets the pole, and the trim as a current into XP or XN. The model bench writes a card for each corner into its run folder (`model_card.spice`), and `make records` uses these cards for the transfer at every code and THD over amplitude, recorded in `doc/records.md`. The model follows the transistors within 0.62 %FS at tt, 0.36 %FS at ss_cold and 0.64 %FS at ff_hot over codes 8 and 63 (`make records` on 7b1de61, core and pairs extracted), against the 2 %FS of the model row.
+`model/rudiv.va` is compiled by `make model` with OpenVAF into `build/model/rudiv.osdi`. It reads the pins with a smooth threshold at VDD/2 and writes the equations above with the square-law pairs' law, one output capacitance that sets the pole, and the trim as a current into XP or XN. The model bench writes a card for each corner into its run folder (`model_card.spice`), and `make records` uses these cards for the transfer at every code and THD over amplitude, recorded in `doc/records.md`. The model follows the transistors within 0.69 %FS at tt, 0.48 %FS at ss_cold and 0.69 %FS at ff_hot over codes 8 and 63 (`make records` on e3e374f, core and pairs extracted), against the 2 %FS of the model row.

@@ -16,7 +16,7 @@ Operating points of the core alone at tt's code-8 gate voltages (XP 0.7762 V, XN
 | ss_cold | 1.6 nA | -5.9 nA | -12.2 nA | 112, 22, -80 nA |
 | ff_hot | 13.7 nA | 5.5 nA | -1.6 nA | 275, 249, 148 nA |
 
-The rest is the amplifier's built-in offset, -0.15 to 0.19 mV of P5 - P6. It comes from the folding nodes, whose voltages follow the two output branches. The first cut of the amplifier (folding cascodes at 8/1.25 um, a regular-VT self-cascode at 4/1 um over 1/8 um) left up to 0.34 mV and 24 nA at ss_cold, and it had M27/M28 at the edge of triode (down to -70 mV of margin at ff_hot, IN = ID). Folding cascodes at 12/2 um and an lvt self-cascode at 16/2 um, whose lower threshold lifts NM by about 0.15 V, give the figures above and keep every amplifier device at least 54 mV into saturation at the three corners (M23/M24 at ss_cold, IN = ID, which sit at M5's own margin).
+The rest is the amplifier's built-in offset, -0.15 to 0.19 mV of P5 - P6. It comes from the folding nodes, whose voltages follow the two output branches. The first cut of the amplifier (folding cascodes at 8/1.25 um, a regular-VT self-cascode at 4/1 um over 1/8 um) left up to 0.34 mV and 24 nA at ss_cold, and it had M27/M28 at the edge of triode (down to -70 mV of margin at ff_hot, IN = ID). Folding cascodes at 12/2 um and an lvt self-cascode at 16/2 um, whose lower threshold lifts NM by about 0.15 V, give the figures above and keep every amplifier device at least 54 mV into saturation at the three corners (M23/M24 at ss_cold, IN = ID, which sit at M5's own margin). These figures are for the schematic with M27/M28 at 1/8 um. The drawn core left M30 in triode at ss_cold near IN = ID, and M27/M28 are now 2/4 um (see the note on the amplifier's output floor).
 
 At ff_hot and IN = 0 the slice's gate rests about 0.10 V above VBP, and at ss_cold and IN = ID about 6 mV below it. The amplifier's output reaches from about 0.3 V to 1.1 V, so both sit well inside its range.
 
