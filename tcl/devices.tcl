@@ -5,7 +5,10 @@
 # fingers by model, gate and channel nets, which the layout labels. Drain
 # and source may come swapped in a finger, so the channel nets are a set.
 
-namespace eval ::devices {}
+namespace eval ::devices {
+    # triode by design (M1/M2, M14) or off in operation (start-up)
+    variable unsaturated {xm1 xm2 xm14 xmsr xmsu}
+}
 
 # Element lines of one subcircuit, continuation lines joined, comments and
 # trailing $ remarks left out
@@ -124,4 +127,37 @@ proc ::devices::model {schematicText cell name} {
         }
     }
     error "devices: no device $name in $cell"
+}
+
+# Schematic devices with the gate on a channel net (diode-connected)
+proc ::devices::diodes {schematicText cell} {
+    set result {}
+    foreach device [transistors $schematicText $cell] {
+        if {[dict get $device gate] in [dict get $device channel]} {
+            lappend result [dict get $device name]
+        }
+    }
+    return $result
+}
+
+# Saturation margin |Vds| - |Vdsat| of every finger of the devices not in
+# skip: three items a finger, the column name, the two vectors to save and
+# the expression
+proc ::devices::margins {schematicText cell fingers path skip} {
+    set result {}
+    dict for {device list} $fingers {
+        if {$device in $skip} {
+            continue
+        }
+        set model [model $schematicText $cell $device]
+        foreach finger $list {
+            set vds [vector $path $finger $model vds]
+            set vdsat [vector $path $finger $model vdsat]
+            lappend result margin_${device}_$finger [list $vds $vdsat] "abs($vds) - abs($vdsat)"
+        }
+    }
+    if {[llength $result] == 0} {
+        error "devices: no saturated finger left in $cell"
+    }
+    return $result
 }

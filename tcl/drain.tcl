@@ -5,7 +5,9 @@
 # The error is I6 - I5 + g1 (V(D1) - V(OUT)): what the mirror and the
 # follower offset add to IN + IKA. Currents come from the fingers of M5, M6
 # and M1 (and M4 and M1 for the same sum by the other path), found by their
-# nets in the netlist that signoff simulates.
+# nets in the netlist that signoff simulates. The same sweep gives the least
+# |Vds| - |Vdsat| over the fingers of the saturated devices that are not
+# diode-connected, and stderr names the finger that sets it.
 
 source [file join [file dirname [file normalize [info script]]] deck.tcl]
 source [file join [file dirname [file normalize [info script]]] devices.tcl]
@@ -25,11 +27,17 @@ proc ::drain::sum {fingers model device parameter} {
     return [join $terms " + "]
 }
 
-proc ::drain::control {fingers models} {
+proc ::drain::control {fingers models margins} {
     variable core
     variable codes
     set saves {}
     set sums {}
+    set names {}
+    foreach {name vectors expression} $margins {
+        lappend saves {*}$vectors
+        lappend sums "let $name = $expression"
+        lappend names $name
+    }
     foreach {name device parameter} {i1 xm1 id i4 xm4 id i5 xm5 id i6 xm6 id g1 xm1 gds} {
         set model [dict get $models $device]
         foreach finger [dict get $fingers $device] {
@@ -53,7 +61,7 @@ proc ::drain::control {fingers models} {
         "  let follower = v($core.d1) - v(out)" \
         "  let hold_vbp = v(xdut.hold) - v($core.vbp)" \
         "  setscale in" \
-        "  wrdata drain_{\$c}.txt i1 i4 i5 i6 g1 follower hold_vbp" \
+        "  wrdata drain_{\$c}.txt i1 i4 i5 i6 g1 follower hold_vbp [join $names { }]" \
         "  destroy all" \
         "end" .endc .end
     return [join $lines \n]
@@ -61,18 +69,22 @@ proc ::drain::control {fingers models} {
 
 proc ::drain::main {} {
     variable codes
+    variable core
     set folder [deck::setting SIGNOFF_DIR]
     set schematic [deck::readFile [file join $deck::root cells rudiv_core.spice]]
     set fingers [devices::fingers $schematic [deck::readFile [deck::setting SIGNOFF_NETLIST]] rudiv_core]
     foreach device {xm1 xm4 xm5 xm6} {
         dict set models $device [devices::model $schematic rudiv_core $device]
     }
+    set skip [concat $devices::unsaturated [devices::diodes $schematic rudiv_core]]
+    set margins [devices::margins $schematic rudiv_core $fingers $core $skip]
     foreach code $codes {
         file delete [file join $folder drain_$code.txt]
     }
-    deck::run $folder drain "[deck::compose benches/drain.sp]\n[control $fingers $models]"
+    deck::run $folder drain "[deck::compose benches/drain.sp]\n[control $fingers $models $margins]"
 
     set worst {}
+    set least {}
     foreach code $codes {
         set table [measure::readTable [file join $folder drain_$code.txt]]
         set mirror 0.0
@@ -98,8 +110,16 @@ proc ::drain::main {} {
         puts [format "hold_vbp_low_%d_mv = %.6g" $code [expr {1e3 * $low}]]
         puts [format "hold_vbp_high_%d_mv = %.6g" $code [expr {1e3 * $high}]]
         lappend worst [expr {abs($error)}]
+
+        # least saturation margin over the sweep, and where
+        lassign [measure::leastMargin $table in] value name in
+        puts [format "margin_%d_mv = %.6g" $code [expr {1e3 * $value}]]
+        puts stderr [format "drain: code %d, least margin %.1f mV in %s at IN = %.3g uA" \
+            $code [expr {1e3 * $value}] [string range $name 7 end] [expr {1e6 * $in}]]
+        lappend least $value
     }
     puts [format "error_na = %.6g" [expr {1e9 * [tcl::mathfunc::max {*}$worst]}]]
+    puts [format "margin_mv = %.6g" [expr {1e3 * [tcl::mathfunc::min {*}$least]}]]
 }
 
 if {[catch {::drain::main} message]} {

@@ -6,7 +6,7 @@ package provide rudiv::measure 1.0
 namespace eval ::measure {
     namespace export number readTable column lineFit transferError dacLinearity \
         settleTime phaseMargin spreadPct simulatorErrors printedValues trimSearch \
-        slopeThroughZero pairLaw modelError
+        slopeThroughZero pairLaw modelError leastMargins leastMargin
 }
 
 # A number that the simulator printed or wrote, as a double. Anything else,
@@ -426,4 +426,53 @@ proc ::measure::modelError {ins transistors modelIns model} {
         set worst [expr {max($worst, abs($value - $reference))}]
     }
     return [expr {100.0 * $worst / $fullScale}]
+}
+
+# Least of a table's margin_* columns at each row, as pairs of the value and
+# the column that holds it
+proc ::measure::leastMargins {table} {
+    set columns [lsearch -all -inline -glob [dict keys $table] margin_*]
+    if {[llength $columns] == 0} {
+        error "no margin columns (have [dict keys $table])"
+    }
+    set rows [llength [dict get $table [lindex $columns 0]]]
+    if {$rows == 0} {
+        error "margin columns hold no rows"
+    }
+    foreach column $columns {
+        if {[llength [dict get $table $column]] != $rows} {
+            error "column $column has [llength [dict get $table $column]] rows, expected $rows"
+        }
+    }
+    set result {}
+    for {set index 0} {$index < $rows} {incr index} {
+        set least Inf
+        set name {}
+        foreach column $columns {
+            set margin [number [lindex [dict get $table $column] $index] "$column row [expr {$index + 1}]"]
+            if {$margin < $least} {
+                set least $margin
+                set name $column
+            }
+        }
+        lappend result [list $least $name]
+    }
+    return $result
+}
+
+# Least margin of a whole table: the value, its column and the scale value
+# of its row
+proc ::measure::leastMargin {table scale} {
+    set rows [leastMargins $table]
+    set scales [column $table $scale]
+    if {[llength $scales] != [llength $rows]} {
+        error "column $scale has [llength $scales] rows, expected [llength $rows]"
+    }
+    set least [list Inf {} {}]
+    foreach pair $rows at $scales {
+        if {[lindex $pair 0] < [lindex $least 0]} {
+            set least [list {*}$pair $at]
+        }
+    }
+    return $least
 }

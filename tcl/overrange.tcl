@@ -13,30 +13,19 @@ source [file join [file dirname [file normalize [info script]]] devices.tcl]
 
 namespace eval ::overrange {
     variable core xdut.xwired.xcore
-    variable unsaturated {xm1 xm2 xm14 xmsr xmsu}
     variable after 5e-6
 }
 
 proc ::overrange::control {fingers schematic} {
     variable core
-    variable unsaturated
     variable after
     set saves {}
     set margins {}
     set names {}
-    dict for {device list} $fingers {
-        if {$device in $unsaturated} {
-            continue
-        }
-        set model [devices::model $schematic rudiv_core $device]
-        foreach finger $list {
-            set vds [devices::vector $core $finger $model vds]
-            set vdsat [devices::vector $core $finger $model vdsat]
-            lappend saves $vds $vdsat
-            set name margin_${device}_$finger
-            lappend margins "let $name = abs($vds) - abs($vdsat)"
-            lappend names $name
-        }
+    foreach {name vectors expression} [devices::margins $schematic rudiv_core $fingers $core $devices::unsaturated] {
+        lappend saves {*}$vectors
+        lappend margins "let $name = $expression"
+        lappend names $name
     }
     set lines [list .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "save v(out) v(xdut.hold) [join $saves { }]" \
@@ -85,21 +74,9 @@ proc ::overrange::main {} {
     # worst margin at each time, and the device that sets it
     set worst {}
     set culprit {}
-    set columns [lmap name [dict keys $table] {expr {[string match margin_* $name] ? $name : [continue]}}]
-    if {[llength $columns] == 0} {
-        error "no saturation margins in overrange.txt"
-    }
-    for {set index 0} {$index < [llength $times]} {incr index} {
-        set least Inf
-        set name {}
-        foreach column $columns {
-            set margin [lindex [dict get $table $column] $index]
-            if {$margin < $least} {
-                set least $margin
-                set name $column
-            }
-        }
-        lappend worst $least
+    foreach pair [measure::leastMargins $table] {
+        lassign $pair margin name
+        lappend worst $margin
         lappend culprit $name
     }
 

@@ -47,3 +47,42 @@ test devices-no-cell {a netlist without the cell fails} -body {
 test devices-vector {the model instance under a subcircuit path} -body {
     devices::vector xdut.xcore x4 sky130_fd_pr__pfet_01v8_lvt id
 } -result {@m.xdut.xcore.x4.msky130_fd_pr__pfet_01v8_lvt[id]}
+
+# saturation margins and diode-connected devices
+
+set biased {
+.subckt amp VDD VSS IN OUT BIAS
+XM1 BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=1 as=1 pd=5 ps=5
+XM2 OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1 as=1 pd=5 ps=5
+XM3 VDD OUT OUT VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1 as=1 pd=5 ps=5
+XM4 OUT BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1 as=1 pd=5 ps=5
+.ends amp
+}
+
+test devices-diodes {gate on drain, either way round, is diode-connected} -body {
+    devices::diodes $biased amp
+} -result {xm1 xm3}
+
+test devices-diodes-none {a cell without diodes gives none} -body {
+    devices::diodes $schematic cell
+} -result {}
+
+test devices-margins {|Vds| - |Vdsat| of each finger left, in that order} -body {
+    devices::margins $schematic cell [devices::fingers $schematic $extracted cell] xdut {xm1}
+} -result [concat {*}[lmap finger {x0 x2} {
+    set vds "@m.xdut.$finger.msky130_fd_pr__pfet_01v8\[vds\]"
+    set vdsat "@m.xdut.$finger.msky130_fd_pr__pfet_01v8\[vdsat\]"
+    list margin_xm2_$finger [list $vds $vdsat] "abs($vds) - abs($vdsat)"
+}]]
+
+test devices-margins-model {each finger takes its own device's model} -body {
+    lindex [devices::margins $schematic cell [devices::fingers $schematic $extracted cell] xdut {xm2}] 1
+} -result [list {@m.xdut.x1.msky130_fd_pr__nfet_01v8[vds]} {@m.xdut.x1.msky130_fd_pr__nfet_01v8[vdsat]}]
+
+test devices-margins-empty {leaving out every device fails} -body {
+    devices::margins $schematic cell [devices::fingers $schematic $extracted cell] xdut {xm1 xm2}
+} -returnCodes error -match glob -result {*no saturated finger left*}
+
+test devices-margins-unknown {a finger list naming no schematic device fails} -body {
+    devices::margins $schematic cell {xm9 x0} xdut {}
+} -returnCodes error -match glob -result {*no device xm9*}

@@ -456,3 +456,49 @@ test modelError-steps {sweeps that step IN differently are refused} -body {
 test modelError-short {a model sweep with fewer points is refused} -body {
     measure::modelError {0 1 2} {0.05 0.15 0.25} {0 1} {0.05 0.15}
 } -returnCodes error -match glob -result {*3 transistor points against 2*}
+
+# least saturation margin, by row and over a table
+
+test leastMargins-known {the least margin of each row and its column} -body {
+    measure::leastMargins [dict create time {0 1 2} margin_a {0.1 0.05 0.2} margin_b {0.08 0.06 -0.01}]
+} -result {{0.08 margin_b} {0.05 margin_a} {-0.01 margin_b}}
+
+test leastMargins-order {the same least whichever column comes first} -body {
+    measure::leastMargins [dict create margin_b {0.08 0.06 -0.01} margin_a {0.1 0.05 0.2} time {0 1 2}]
+} -result {{0.08 margin_b} {0.05 margin_a} {-0.01 margin_b}}
+
+test leastMargins-none {a table without margin columns is refused} -body {
+    measure::leastMargins [dict create time {0 1} out {0.1 0.2}]
+} -returnCodes error -match glob -result {*no margin columns*}
+
+test leastMargins-ragged {a short margin column is refused} -body {
+    measure::leastMargins [dict create margin_a {0.1 0.05} margin_b {0.08}]
+} -returnCodes error -match glob -result {*margin_b has 1 rows, expected 2*}
+
+test leastMargins-garbled {a value that is not a number is refused} -body {
+    measure::leastMargins [dict create margin_a {0.1 0.05} margin_b {0.08 nan}]
+} -returnCodes error -match glob -result {*margin_b row 2*not a number*}
+
+test leastMargin-known {least over the table, with its column and IN} -body {
+    measure::leastMargin [dict create in {0 4e-6 8e-6} margin_a {0.1 0.05 0.2} margin_b {0.08 0.06 0.03}] in
+} -result {0.03 margin_b 8e-6}
+
+test leastMargin-early {a least in the first row is found as well} -body {
+    measure::leastMargin [dict create in {0 4e-6 8e-6} margin_a {0.02 0.05 0.2} margin_b {0.08 0.06 0.03}] in
+} -result {0.02 margin_a 0}
+
+test leastMargin-negative {a device out of saturation gives a negative least} -body {
+    measure::leastMargin [dict create in {0 1} margin_a {0.05 -0.04} margin_b {-0.02 0.06}] in
+} -result {-0.04 margin_a 1}
+
+test leastMargin-no-scale {a missing scale column is refused} -body {
+    measure::leastMargin [dict create margin_a {0.1 0.05}] in
+} -returnCodes error -match glob -result {*no column 'in'*}
+
+test leastMargin-short-scale {a scale column of another length is refused} -body {
+    measure::leastMargin [dict create in {0} margin_a {0.1 0.05}] in
+} -returnCodes error -match glob -result {*column in has 1 rows, expected 2*}
+
+test leastMargin-file {margins read from a drain table} -body {
+    measure::leastMargin [measure::readTable [caseFile drain_margins.txt]] in
+} -result {0.0256 margin_xm23_x34 0.0}
