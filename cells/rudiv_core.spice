@@ -50,13 +50,15 @@ XM15 VBP VBP RTOP VREG sky130_fd_pr__pfet_01v8_lvt w=50 l=1.25 ad=14.5 as=14.5 p
 * output branch swings between a PMOS cascode and a self-cascoded NMOS mirror.
 * Every bias is a scaled copy of the running mirror, so the amplifier is dead
 * until the mirror carries current and cannot hold it off.
+* M23 to M26 carry nf so that they are simulated on their drawn finger width,
+* because the kit's PMOS |VT| is about 40 mV lower on 4 um fingers than on 8 um.
 XM20 TAIL NCOPY VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of M12, I/20
 XM21 FA P5 TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ area for offset and flicker
 XM22 FB P6 TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to M21
-XM23 FA PG VREG VREG sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ M5 at I/25
-XM24 FB PG VREG VREG sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to M23
-XM25 NA VBP FA VREG sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ folding cascode on the mirror's own VBP
-XM26 HOLD VBP FB VREG sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to M25
+XM23 FA PG VREG VREG sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ M5 at I/25 by W, nearer I/20 on 4 um fingers
+XM24 FB PG VREG VREG sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to M23
+XM25 NA VBP FA VREG sky130_fd_pr__pfet_01v8_lvt w=18 l=2 nf=4 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ folding cascode on the mirror's own VBP, narrow fingers so that FA leaves M23 50 mV
+XM26 HOLD VBP FB VREG sky130_fd_pr__pfet_01v8_lvt w=18 l=2 nf=4 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ matched to M25
 XM27 NM NA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Vov near 0.25 V, so that NA and the lowest HOLD sit low at ss_cold
 XM28 NO NA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to M27
 XM29 NA NA NM VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ self-cascode of M27

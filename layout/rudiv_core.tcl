@@ -257,12 +257,19 @@ row Q pfet_01v8_lvt 4 2 $xQ $yQ 0.6 [list $dummy $m2324 $dummy]
 tracks [expr {$yQ + 0.6}] {FA VREG FB} {Q}
 tracks [expr {$yQ + 5.0}] {PG VREG} {Q}
 
-set yQ [expr {$ywell + 14.0}]
+# M25/M26 in two rows, ABBA below BAAB
+# The 4.5 um fingers are deliberate: the kit gives narrow PMOS fingers a
+# lower |VT|, which keeps FA low enough for the Vds margin of M23/M24. Wider
+# fingers cost that margin at ss_cold and narrower ones cost M26's at ff_hot.
+set yR [expr {$ywell + 14.0}]
 set m25 {XM25 1 {FA NA} VBP}
 set m26 {XM26 1 {FB HOLD} VBP}
-row R pfet_01v8_lvt 6 2 $xQ $yQ 0.6 [list $m25 $m26 $m26 $m25]
-tracks [expr {$yQ + 0.6}] {FA NA FB HOLD} {R}
-track VBP [expr {$yQ + 7.0}] {R}
+foreach group {R1 R2} order [list [list $m25 $m26 $m26 $m25] [list $m26 $m25 $m25 $m26]] {
+    row $group pfet_01v8_lvt 4.5 2 $xQ $yR 0.6 $order
+    tracks [expr {$yR + 0.6}] {FA NA FB HOLD} $group
+    track VBP [expr {$yR + 5.5}] $group
+    set yR [expr {$yR + 6.5}]
+}
 
 # mirror M5/M6 as one multi-finger device, drains ABBAABBA, dummy at each end
 set yD [expr {$y + 6.6}]
