@@ -29,9 +29,12 @@ XM6 P6 PG VREG VREG sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=58 as=58 pd=400.58 
 * wide for low Vdsat, since the stack has only Vsg5 at ff_hot
 * L=1.25 for gain against the PG to G difference, which sets the systematic ratio error
 XM5C PG VBP P5 VREG sky130_fd_pr__pfet_01v8_lvt w=500 l=1.25 ad=145 as=145 pd=1000.58 ps=1000.58
-XM6C G VBP P6 VREG sky130_fd_pr__pfet_01v8_lvt w=400 l=1.25 ad=116 as=116 pd=800.58 ps=800.58
-* slice of M6C on the drain-matching loop, a fifth so that the loop trims P6 without owning it
-XM6S G HOLDIN P6 VREG sky130_fd_pr__pfet_01v8_lvt w=100 l=1.25 ad=29 as=29 pd=200.58 ps=200.58
+XM6C G VBP P6 VREG sky130_fd_pr__pfet_01v8_lvt w=200 l=1.25 ad=58 as=58 pd=400.58 ps=400.58
+* slice of M6C on the drain-matching loop
+* Three fifths, so that turning it off lifts P6 by more than the worst
+* systematic drop (10.7 mV at ff_hot, code 63, IN = 0) plus 4.5 sigma of the
+* amplifier's offset, with HOLD inside VBP - 50 mV to VBP + 100 mV.
+XM6S G HOLDIN P6 VREG sky130_fd_pr__pfet_01v8_lvt w=300 l=1.25 ad=87 as=87 pd=600.58 ps=600.58
 
 * cascode gate bias
 * A tenth of the mirror current is turned by M12/M13 into a replica of the
@@ -50,19 +53,25 @@ XM15 VBP VBP RTOP VREG sky130_fd_pr__pfet_01v8_lvt w=50 l=1.25 ad=14.5 as=14.5 p
 * output branch swings between a PMOS cascode and a self-cascoded NMOS mirror.
 * Every bias is a scaled copy of the running mirror, so the amplifier is dead
 * until the mirror carries current and cannot hold it off.
-* M23 to M26 carry nf so that they are simulated on their drawn finger width,
+* M21 to M26 carry nf so that they are simulated on their drawn finger width,
 * because the kit's PMOS |VT| is about 40 mV lower on 4 um fingers than on 8 um.
 XM20 TAIL NCOPY VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of M12, I/20
-XM21 FA P5 TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ area for offset and flicker
-XM22 FB P6 TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to M21
-XM23 FA PG VREG VREG sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ M5 at I/25 by W, nearer I/20 on 4 um fingers
-XM24 FB PG VREG VREG sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to M23
+XM21 FA P5 TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ area for offset and flicker, 1.2 mV sigma
+XM22 FB P6 TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to M21
+XM23 FA PG VREG VREG sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ M5 at I/25, 8 um fingers clear of the narrow-width |VT|, area because its offset reaches the input almost 1:1
+XM24 FB PG VREG VREG sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to M23
 XM25 NA VBP FA VREG sky130_fd_pr__pfet_01v8_lvt w=18 l=2 nf=4 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ folding cascode on the mirror's own VBP, narrow fingers so that FA leaves M23 50 mV
 XM26 HOLD VBP FB VREG sky130_fd_pr__pfet_01v8_lvt w=18 l=2 nf=4 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ matched to M25
 XM27 NM NA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Vov near 0.25 V, so that NA and the lowest HOLD sit low at ss_cold
 XM28 NO NA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to M27
 XM29 NA NA NM VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ self-cascode of M27
 XM30 HOLD NA NO VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to M29
+
+* HOLD follows VBP above the loop's crossover
+* Without it the slice's gate stays put while VBP moves with the signal
+* current, the slice stops tracking M6C and the drop in transresistance above
+* the crossover costs about 10 % of bandwidth at ss, 1.7 V and 85 C.
+XCHV HOLD VBP sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * start-up
 * The loop also rests with no current, G near VSS and OUT carried by M2 alone.
