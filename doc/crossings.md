@@ -30,7 +30,7 @@ The ac bench runs at ss, 1.7 V and 85 C because the output resistance, and with 
 
 ## Running
 
-`make crossings` runs every case with `signoff sim` with no mismatch and two jobs (`make crossings JOBS=N` for more), on the netlists that the sign-off configuration names (the core and the pairs extracted, the other blocks from their schematics). Temperature and supply are set by `--at` on a CI corner. The swapped corners are in `crossings/rudiv.toml`, which includes the sign-off configuration and adds them. It is kept outside `signoff/` because CI runs every configuration there. Each case writes `build/crossings/RUN.log`, its arguments, its exit status and a copy of signoff's own table of the run (`spec/table.md`), and `crossings/record.tcl` quotes them, table by table, in `build/crossings/record.md`, headed by the commit that was run.
+`make crossings` runs every case with `signoff sim` with no mismatch and two jobs (`make crossings JOBS=N` for more), on the netlists that the sign-off configuration names (the core and the pairs extracted, the other blocks from their schematics). Temperature and supply are set by `--at` on a CI corner. The swapped corners are in `crossings/rudiv.toml`, which includes the sign-off configuration and adds them. It is kept outside `signoff/` because CI runs every configuration there. Each case writes `build/crossings/RUN.log`, its arguments, its exit status and a copy of signoff's own table of the run (`spec/table.md`), and `tcl/record.tcl` quotes them, with the row lines of each log, table by table, in `build/crossings/record.md`, headed by the commit that was run.
 
 Every case is run even after a failure. Which rows are met, missed or not measured is signoff's to say, in its table. The target fails only when a case left no table or no exit status, or signoff sim stopped with an exit status above 1; a missed row (exit status 1) is shown in the table and does not fail it. The rows are those of the specification, so a row bound at tt alone is still judged. For example, `fullscale` is held only at tt because full scale moves with the threshold voltages, and it shows as missed at most crossings.
 
@@ -44,7 +44,7 @@ The DAC rows are drawn over mismatch samples only, so signoff's tables below hav
 
 The bandwidth at ss, 1.7 V and 85 C is 2.14 MHz, 7 % above the 2 MHz of the `bandwidth` row. It was 2.34 MHz on the Revision 2 cells, and the row of our own, `bandwidth_slow_hot`, holds this case at every run of CI. The note on the Revision 3 core's loops has where the 9 % went.
 
-The tables below are `build/crossings/record.md` as `crossings/record.tcl` wrote it.
+The tables below are `build/crossings/record.md` as the record writer wrote it.
 
 Run on commit ac3e67f.
 
