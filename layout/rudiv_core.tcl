@@ -126,6 +126,12 @@ proc column {net x} {
     foreach rail $rails {
         lassign $rail name y kind x1
         if {$name ne $net} continue
+        if {$kind eq "plate"} {
+            rect m4 [expr {min($x - 0.3, $x1)}] [expr {$y - 0.3}] [expr {max($x + 0.3, $x1)}] [expr {$y + 0.3}]
+            square via3 $x $y 0.16
+            lappend ys $y
+            continue
+        }
         if {$kind eq "tap"} {
             square m1 $x $y 0.2
             square mcon $x $y 0.085
@@ -142,6 +148,12 @@ proc column {net x} {
     return [lindex $ys end]
 }
 
+# metal4 rail from a capacitor plate at x to the net's column
+proc plate {net y x} {
+    global rails
+    lappend rails [list $net $y plate $x]
+}
+
 proc pin {net index x y} {
     box [um [expr {$x - 0.25}]] [um [expr {$y - 0.25}]] [um [expr {$x + 0.25}]] [um [expr {$y + 0.25}]]
     label $net center metal3
@@ -153,7 +165,7 @@ set columns {G -1 PG -2 D1 -3 OUT -4 F3 -5 F4 -6 P5 -7 P6 -8 VBP -9 NCOPY -10
     SENSE -11 XN -12 XP -13 MID -14 VREG -15 VSS -16 HOLDIN -17
     TAIL 55.2 FA 56.0 FB 56.8 NA 57.6 NM 58.4 NO 59.2 HOLD 60.0}
 set left -17.6
-set right 62.0
+set right 68.0
 
 # triode pair on one diffusion and one gate pitch, M1 M2 M2 M1 in
 # two-finger units with a dummy at each end, and the small NMOS beside it
@@ -215,11 +227,12 @@ device L XM27M28_2 nfet_01v8 1 4 2 $xK $yK {NO VSS NM} NA
 tracks [expr {$yK - 2.4}] {NO VSS NM} {L}
 track NA [expr {$yK + 1.5}] {L}
 
-# input pair just under the n-well edge, so that its gates reach the
-# P5/P6 tracks of the cascode row above on short stubs
-set yK [expr {$yC + 20.0}]
+# input pair level with the top of the M3C/M4C row, just under the n-well
+# edge, so that its gates reach the P5/P6 tracks of the cascode row above on
+# short stubs
+set yK [expr {$yC + 15.0}]
 set x [expr {[device P XM20 nfet_01v8 2 2 1 $xK $yK {VSS TAIL} NCOPY] + 1.0}]
-device P XM21M22 nfet_01v8_lvt 5 1 10 $x $yK \
+device P XM21M22 nfet_01v8_lvt 10 1 10 $x $yK \
     {TAIL TAIL FA TAIL FB TAIL FB TAIL FA TAIL TAIL} \
     {TAIL P5 P5 P6 P6 P6 P6 P5 P5 TAIL}
 tracks [expr {$yK + 0.6}] {VSS TAIL FA FB NCOPY} {P}
@@ -231,8 +244,8 @@ set ywell [expr {$y + 2.0}]
 tap n [expr {$y + 3.0}] $left $right {}
 set dummy {XDE 1 {VREG VREG} VREG}
 set m5c {XM5C 5 {P5 PG P5 PG P5 PG} VBP}
-# the middle finger of every M6C unit is the slice M6S
-set m6c {XM6C 5 {P6 G P6 G P6 G} {VBP VBP HOLDIN VBP VBP}}
+# fingers 1, 3 and 5 of every M6C unit are the slice M6S
+set m6c {XM6C 5 {P6 G P6 G P6 G} {HOLDIN VBP HOLDIN VBP HOLDIN}}
 set yE [expr {$y + 4.0}]
 foreach group {E1 E2} order [list [list $m5c $m6c $m6c $m5c] [list $m6c $m5c $m5c $m6c]] {
     row $group pfet_01v8_lvt 25 1.25 0 $yE 0.6 [concat [list $dummy] $order [list $dummy]]
@@ -249,19 +262,23 @@ track P5 [expr {$ywell + 2.6}] {P}
 track P6 [expr {$ywell + 3.4}] {P}
 
 # amplifier PMOS beside the lower cascode row, M23/M24 with dummies
+# The row runs on under the amplifier's columns, which pass over it on
+# metal3. Its lower VREG track lines up with the cascode row's, to keep
+# the metal2 spacing where they meet.
 set xQ 39.4
-set yQ [expr {$ywell + 7.0}]
+set yQ [expr {$ywell + 4.4}]
 set dummy {XDQ 1 {VREG VREG} VREG}
 set m2324 {XM23M24 4 {FA VREG FB VREG FA} PG}
-row Q pfet_01v8_lvt 4 2 $xQ $yQ 0.6 [list $dummy $m2324 $dummy]
+row Q pfet_01v8_lvt 8 4 $xQ $yQ 0.6 [list $dummy $m2324 $dummy]
 tracks [expr {$yQ + 0.6}] {FA VREG FB} {Q}
-tracks [expr {$yQ + 5.0}] {PG VREG} {Q}
+tracks [expr {$yQ + 9.0}] {PG VREG} {Q}
 
 # M25/M26 in two rows, ABBA below BAAB
 # The 4.5 um fingers are deliberate: the kit gives narrow PMOS fingers a
 # lower |VT|, which keeps FA low enough for the Vds margin of M23/M24. Wider
 # fingers cost that margin at ss_cold and narrower ones cost M26's at ff_hot.
-set yR [expr {$ywell + 14.0}]
+# R2's VBP track lines up with that of the lower cascode row.
+set yR [expr {$ywell + 16.0}]
 set m25 {XM25 1 {FA NA} VBP}
 set m26 {XM26 1 {FB HOLD} VBP}
 foreach group {R1 R2} order [list [list $m25 $m26 $m26 $m25] [list $m26 $m25 $m25 $m26]] {
@@ -270,6 +287,21 @@ foreach group {R1 R2} order [list [list $m25 $m26 $m26 $m25] [list $m26 $m25 $m2
     track VBP [expr {$yR + 5.5}] $group
     set yR [expr {$yR + 6.5}]
 }
+
+# HOLD to VBP capacitor over the cascode rows, VBP on the bottom plate
+# The generator clips w and l at 30 um unless wmax and lmax are raised.
+# Flipped, it puts the bottom plate's contact 1.4 um left of capm, whose
+# lower-left corner is xcap ycap, facing the VBP column. capm must keep
+# 1.34 um from unrelated metal3 such as the columns. The plate rails meet
+# the columns between the vias of the M25/M26 rows.
+set xcap 3.3
+set ycap [expr {$ywell + 14.8}]
+box [um [expr {$xcap - 1.66}]] [um [expr {$ycap - 0.2}]] [um [expr {$xcap - 1.66}]] [um [expr {$ycap - 0.2}]]
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCHV w 32 l 32 wmax 32 lmax 32
+select cell XCHV
+sideways
+plate VBP [expr {$ycap + 8.5}] [expr {$xcap - 1.4}]
+plate HOLD [expr {$ycap + 8.5}] [expr {$xcap + 31.5}]
 
 # mirror M5/M6 as one multi-finger device, drains ABBAABBA, dummy at each end
 set yD [expr {$y + 6.6}]

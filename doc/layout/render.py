@@ -5,8 +5,8 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-# wells, diffusion, poly, local interconnect and the first three metals
-SHOWN = {"64/20", "92/44", "65/20", "66/20", "67/20", "68/20", "69/20", "70/20", "64/18"}
+# wells, diffusion, poly, local interconnect, the first three metals and the MIM outline
+SHOWN = {"64/20", "92/44", "65/20", "66/20", "67/20", "68/20", "69/20", "70/20", "64/18", "89/44"}
 NOTES = (250, 0)
 TEXT_UM = 4.0
 

@@ -156,17 +156,23 @@ cascodes M3C/M4C are two-finger units in ABBA order with a dummy unit at
 each end. The mirror M5/M6 is one 18-finger PMOS with its drains in
 ABBAABBA order and a dummy finger at each end, and the mirror cascodes
 M5C/M6C fill two rows, ABBA below BAAB, so they are common-centroid in
-both directions. The slice of M6C on HOLDIN is the middle finger of every
-M6C unit, so it shares that centroid. The drain-matching amplifier sits
-right of the follower and cascode rows: the input pair M21/M22 as one
-diffusion in AABBBBAA order with dummies on TAIL, just under the n-well so
-that its gates reach the P5 and P6 tracks on short stubs, M23/M24 and
-M25/M26 in ABBA order beside the lower cascode row, M29/M30 in ABBA order
-beside the followers and M27/M28 in two rows, AB below BA. Each row carries its nets on metal2 tracks over the
-devices, and metal3 columns join the rows and end in the ports (the
-amplifier's own nets on columns at its right edge). Substrate taps run between the NMOS rows and n-well taps between
-the PMOS rows, close enough that no p-diffusion is more than 15 um from
-an n-tap.
+both directions. The slice M6S on HOLDIN is the first, third and fifth
+finger of every M6C unit, so it shares that centroid. The drain-matching
+amplifier sits right of the follower and cascode rows: the input pair
+M21/M22 as one diffusion of 10 um fingers in AABBBBAA order with dummies
+on TAIL, level with the top of the M3C/M4C row just under the n-well so
+that its gates reach the P5 and P6 tracks on short stubs, M23/M24 (8 um
+fingers at L = 4 um) and M25/M26 in ABBA order beside the lower cascode
+row, M29/M30 in ABBA order beside the followers and M27/M28 in two rows,
+AB below BA. The M23/M24 row is wider than the room beside the cascodes
+and runs on under the amplifier's columns. The capacitor XCHV is a 32 um
+by 32 um MIM over the cascode rows, clear of the columns, with VBP on its
+metal3 bottom plate, and metal4 joins its plates to the VBP and HOLD
+columns. Each row carries its nets on metal2 tracks over the devices, and
+metal3 columns join the rows and end in the ports (the amplifier's own
+nets on columns at its right). Substrate taps run between the NMOS rows
+and n-well taps between the PMOS rows, close enough that no p-diffusion
+is more than 15 um from an n-tap.
 
 ![rudiv_ivpair](doc/layout/rudiv_ivpair.png)
 
@@ -179,22 +185,27 @@ sits in the substrate beside it, with its ring on VSS.
 
 | Cell | Area | Wiring capacitance | Own row, tt / ss_cold / ff_hot | Verdict of its own configuration |
 |---|---|---|---|---|
-| `rudiv_core` | 13,026 um2 | 1,812 fF | transfer error with the gates held as at code 8: 0.245 / 0.238 / 0.267 %FS (limit 1.5) | SIGNOFF PASS |
+| `rudiv_core` | 13,865 um2 | 2,067 fF | transfer error with the gates held as at code 8: 0.232 / 0.221 / 0.242 %FS (limit 1.5) | SIGNOFF PASS |
 | `rudiv_ivpair` | 2,928 um2 | 383 fF | linearity of X - VREG/2 against ID from 0 to 63 uA: 0.095 / 0.065 / 0.126 %FS (limit 0.5) | SIGNOFF PASS |
 
 The wiring capacitance is the sum that Magic extracts (C only). In the
-core 862 fF of it lies between VREG and VSS, mostly the n-well, and the
-inner nodes G and PG carry 195 and 223 fF in all against the 20 fF each
+core 927 fF of it lies between VREG and VSS, mostly the n-well, and the
+inner nodes G and PG carry 203 and 241 fF in all against the 20 fF each
 that the schematic once assumed, small beside their gate capacitance. The
-mirror drains P5 and P6, which the amplifier senses, carry 141 and 145 fF,
-and HOLD and HOLDIN 19 and 34 fF. In the
-pair it is mostly the deep n-well on VREG, against the p-well on X
+mirror drains P5 and P6, which the amplifier senses, carry 152 and 157 fF,
+about 8 fF each of it under the capacitor's bottom plate. VBP carries
+352 fF, HOLDIN 74 fF and HOLD 123 fF. Of HOLD's, 93 fF lies against VBP
+and is the capacitor's metal4 over its metal3 plate, which Magic counts
+as wiring beside the MIM device although the capm plate lies between
+them, so the extracted core carries about 4 % more of XCHV than there is.
+In the pair it is mostly the deep n-well on VREG, against the p-well on X
 (180 fF) and against the substrate (197 fF).
 
 The planted fault `tests/faults/misrouted_follower.patch` draws the
 sources of the follower M3 on OUT instead of D1, and LVS in the core's own
-configuration must refuse it. The figures in the table come from `signoff
-run` of each block's own configuration in the same `.ci/run` on 78e9021.
+configuration must refuse it. The core's figures in the table come from
+`signoff run signoff/rudiv_core.toml` on the layout with XCHV, and the
+pair's from the `.ci/run` on 78e9021.
 
 ## Benches
 

@@ -98,7 +98,7 @@ At tt the -3 dB bandwidth is 0.71 MHz at code 8 and 5.7 MHz at code 63 (IN = ID/
 
 | Cell | Area | Wiring capacitance |
 |---|---|---|
-| `rudiv_core` | 13,026 um2 | 1,812 fF |
+| `rudiv_core` | 13,865 um2 | 2,067 fF |
 | `rudiv_ivpair` (two in the channel) | 2,928 um2 | 383 fF |
 
 ![rudiv_core](layout/rudiv_core.png)
