@@ -341,7 +341,7 @@ Revision 3
 ----------
 
 Revision 3 holds the core mirror's output drain P6 at its input's P5 with a
-folded-cascode amplifier on a fifth of M6C. One reviewer read it before it
+folded-cascode amplifier on a slice of M6C. One reviewer read it before it
 was built. The amplifier took the plan's form, so each finding maps onto it
 directly.
 
@@ -398,3 +398,20 @@ directly.
        pins, joined at the top level as FB and FBIN are.
      - ``hold_phase_margin`` (77.5 deg at worst) and ``core_peaking``
        (0 dB) at every corner, codes 8 and 63, IN = 0, ID/2 and ID
+   * - W5
+     - Found after the build, by a 60-sample run of the transfer bench:
+       sample 55 reads 2.28 %FS at ss_cold, code 8, while the row's 20
+       samples pass. Its amplifier rails (HOLD 590 mV above VBP), the slice
+       turns off and P6 stays 4 mV above P5. The slice at a fifth of M6C
+       could not lift P6 past P5 at ff_hot, code 63, IN = 0 at all, and the
+       amplifier's offset was 3 mV (one sigma), not the 2 mV budgeted.
+     - serious
+     - The slice is three fifths of M6C, a 2 pF MIM ties HOLD to VBP above
+       the loop's crossover so that the bandwidth holds, and M23/M24 and
+       M21/M22 have four and two times their area. HOLD - VBP at IN = 0,
+       code 8 spreads by 5.5 mV at worst, against 12 mV for 4.5 sigma inside
+       VBP - 50 mV to VBP + 100 mV
+       (``doc/notes/core-loop-range-mismatch.md``).
+     - ``hold_spread`` (one sigma over the 20 samples) at every corner;
+       ``make tail``, the transfer bench over 200 samples at code 8
+       (``doc/mismatch-tail.md``)

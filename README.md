@@ -25,11 +25,15 @@ OUT at IN = ID is 0.25 V at every code.
 
 The mirror's cascodes end on different nodes (M5C on PG, M6C on G), so
 M6's drain would sit a few mV below M5's and the core would add an error
-current to IN + ID/4 that moves with OUT. A fifth of M6C takes its gate
-from a folded-cascode amplifier that holds M6's drain P6 at M5's drain P5,
-which brings that error current under 20 nA at every corner. The
-amplifier's output HOLD and the slice's gate HOLDIN are separate ports of
-the core, joined at the top level, so a probe can open that loop.
+current to IN + ID/4 that moves with OUT. Three fifths of M6C (the slice
+M6S) take their gate from a folded-cascode amplifier that holds M6's drain
+P6 at M5's drain P5, which brings that error current under 15 nA at every
+corner. The slice is large enough that the loop holds in every mismatch
+sample, with the amplifier's offset at 4.5 sigma, and a 2 pF capacitor
+from HOLD to VBP lets the slice follow the rest of M6C above the loop's
+crossover, so the bandwidth holds. The amplifier's output HOLD and the
+slice's gate HOLDIN are separate ports of the core, joined at the top
+level, so a probe can open that loop.
 
 The remaining error of the gate difference (mirror ratio, threshold
 offsets of the pairs) is one offset on 2v, equal at every code. A 6-bit
@@ -235,7 +239,7 @@ the supply current (`vreg_v`, `idd_ua`), so a bias stuck at zero shows.
 | loop | regulator loop gain by double injection between FB and FBIN, codes 8 and 63 | `phase_margin_deg` |
 | startup | VDD and VREF ramped from 0 in 10 us, ammeter on the bias current, OUT recorded to 200 us | `settle_us` (bias within 5 %), `out_settle_us` (OUT within 1 %), both from the end of the ramp |
 | coreloop | at codes 8 and 63 and IN = 0, ID/2 and ID: the drain-matching loop gain by double injection between HOLD and HOLDIN, and the response from IN to OUT | `hold_margin_deg` (least of the three), `peaking_db` (largest), and at each point `hold_margin_*_deg`, `hold_unity_*_mhz`, `peaking_*_db` and `bw_*_mhz` (the -3 dB frequency from IN to OUT, since the follower and mirror loop has no break point) |
-| drain | command bench (`tcl/drain.tcl`): IN on the transfer staircase at codes 8 and 63, with the currents of M1, M4, M5 and M6 and M1's output conductance g1 read from their fingers, which `tcl/devices.tcl` finds by their nets in the simulated netlist | `error_na` (largest of I6 - I5 + g1 (V(D1) - V(OUT)) over the sweep and both codes), and for each code `error_*_na`, `mirror_*_na` (I6 - I5), `follower_path_*_na` (the same sum with I4 - I1) and the range of HOLD - VBP (`hold_vbp_low_*_mv`, `hold_vbp_high_*_mv`) |
+| drain | command bench (`tcl/drain.tcl`): IN on the transfer staircase at codes 8 and 63, with the currents of M1, M4, M5 and M6 and M1's output conductance g1 read from their fingers, which `tcl/devices.tcl` finds by their nets in the simulated netlist | `error_na` (largest of I6 - I5 + g1 (V(D1) - V(OUT)) over the sweep and both codes), and for each code `error_*_na`, `mirror_*_na` (I6 - I5), `follower_path_*_na` (the same sum with I4 - I1), the range of HOLD - VBP (`hold_vbp_low_*_mv`, `hold_vbp_high_*_mv`) and its values at IN = 0 and ID (`hold_vbp_zero_*_mv`, `hold_vbp_full_*_mv`); `hold_vbp_mv`, HOLD - VBP at IN = 0 and code 8, whose spread over the mismatch run the `hold_spread` row holds; `margin_mv` (and `margin_*_mv` for each code), the least Vds - Vdsat over the sweep of every finger of the core's saturated devices but M1, M2, M14, the start-up devices and the diode-connected ones, with the finger that sets it on stderr |
 | overrange | command bench (`tcl/overrange.tcl`): code 8, IN at twice full scale, then falling to ID/2 in 10 ns, with Vds and Vdsat of every finger of the core's saturated devices (all but M1, M2, M14 and the start-up devices XMSR and XMSU); an ac run at the end point gives the code-8 pole | `saturation_us` (every finger back in saturation), `settle_us` (OUT within 1 %), `settle_limit_us` (0.2 us plus 5.5 time constants of the pole), `settle_ratio`, `hold_settle_us` (HOLD within 2 mV), `pole_mhz` |
 | core | the core alone on VREG = 1.5 V and MID = 0.75 V, XP and XN held at the channel's code-8 values at tt (0.7762 and 0.7253 V), 2 uA of keep-alive, IN stepped 0 to 8 uA on the transfer bench's staircase (core configuration) | `error_pct`, `offset_mv`, `ivreg_ua` |
 | ivpair | one square-law pair on VREG = 1.5 V, ID swept 0 to 63 uA into X (pair configuration) | `error_pct` |
@@ -269,7 +273,11 @@ Two commands do everything on a fresh machine:
 and its exit status is signoff's: it fails when a simulation fails or a
 row at tt misses. `make crossings` (not run by CI) runs each block's
 shortest bench at the crossings and quotes signoff's table of each run in
-its record, `doc/crossings.md`. `make staircase` rewrites
+its record, `doc/crossings.md`. `make tail` (not run by CI, about 15
+minutes with `JOBS=8`) runs the transfer bench at code 8 over 200 mismatch
+samples at tt, ss_cold and ff_hot, the first 20 of them the CI's own, and
+quotes signoff's row lines and table of each run in `doc/mismatch-tail.md`,
+failures too. `make staircase` rewrites
 `benches/in_staircase.inc`, the generated photocurrent staircase, from
 `tcl/staircase.tcl`.
 `make test` runs the Tcl measurement tests (`tests/all.tcl`, ending in a line
@@ -307,10 +315,10 @@ signed off. SIGNOFF OPEN means that every failing item stands in
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the top level |
 | `benches/` | ngspice decks, one a bench, the stimulus they share, and the datasheet curves (`curves/`) |
-| `tcl/` | measurements (`measure.tcl`, `sweep.tcl`), the bench posts (`post.tcl`), the command benches' deck helpers (`deck.tcl`), the trim search and model bench drivers (`trim.tcl`, `model.tcl`), the records driver (`records.tcl`) and the datasheet curve driver (`curves.tcl`) |
+| `tcl/` | measurements (`measure.tcl`, `sweep.tcl`), the bench posts (`post.tcl`), the command benches' deck helpers (`deck.tcl`), the trim search and model bench drivers (`trim.tcl`, `model.tcl`), the records driver (`records.tcl`), the record writer of `make crossings` and `make tail` (`record.tcl`) and the datasheet curve driver (`curves.tcl`) |
 | `model/` | the Verilog-A model |
 | `layout/` | one Magic script a drawn block, which places the kit's devices and wires them |
 | `tests/` | tcltest cases, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the configurations of the channel and of each drawn block, and the pending list |
-| `crossings/` | the corners with res and cap swapped, kept out of `signoff/` so that CI does not run them, and the record writer |
+| `crossings/` | the corners with res and cap swapped, kept out of `signoff/` so that CI does not run them |
 | `doc/` | the review table (`design_review.rst`), the crossings record (`crossings.md`), design notes (`notes/`), the layout pictures with their generator (`layout/`) and the datasheet curves with their gnuplot scripts (`datasheet/`) |

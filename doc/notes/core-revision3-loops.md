@@ -60,3 +60,5 @@ Every core device that works in saturation stays there from IN = 0 to ID at code
 | 12/1 um, redrawn | 59.6 mV (ss_cold), every device but the native M4C at least 59 mV | `transfer_error_mismatch` 2.53 %FS at ss_cold, code 8, sample 9, 2 of 120 over its 1.5 %FS |
 
 The 12/1 um cascodes were drawn and run (`signoff sim signoff/rudiv.toml coreloop drain overrange model transfer` on the edited tree) and broke the transfer row over mismatch, because the shorter folding cascodes add their own offset to the amplifier. They were taken back. The margin stays listed in `signoff/pending`. The native diode M4C keeps 40 to 45 mV at ff_hot and IN = 0, as before (see the note on its margin).
+
+Later runs corrected two points here. The 30 mV of margin that M23/M24 lose in the layout come from the kit's narrow-width |VT| on their 4 um fingers (see the note on rule 3 and narrow fingers). And the 12/1 um cascodes did not add offset of their own: on the same mismatch draws, M25/M26 of 3 to 7 um width or of 1 or 2 um length leave the transfer error unchanged. The redraw changed Magic's instance count and order, which reshuffles the fixed-seed draws, and sample 9 of the new set railed the drain-matching amplifier (see the note on the loop's range over mismatch).
