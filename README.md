@@ -86,59 +86,75 @@ The datasheet is `doc/datasheet.md`, with its typical curves in
 ## Results
 
 Every figure below comes from one run, `.ci/run` on a clean clone of
-commit 78e9021 (2026-12-25), whose `signoff run signoff/rudiv.toml` held
+commit 174a107 (2026-12-25), whose `signoff run signoff/rudiv.toml` held
 the channel at tt, ss_cold and ff_hot and over the fixed-seed mismatch
 samples that the rows name. The core and the two square-law pairs were
 simulated from their extracted netlists (Magic, C only), and the bias, the
 regulator and the DAC from their SPICE schematics, with junction areas and
 estimated wire loads. signoff labels such a mixed netlist "schematic" in its
 own table. The Worst column is the worst corner or sample. The run took
-829 s on 8 cores.
+804 s on 8 cores.
 
 The run ended in SIGNOFF OPEN. The one row that misses is the untrimmed
-division over mismatch (18.9 % worst, 9 of 20 samples over 10 %), which
+division over mismatch (20.5 % worst, 10 of 20 samples over 10 %), which
 carries its three recorded attempts as out of reach and stays in
-`signoff/pending`. After the offset trim the same samples spread by 1.56 %
-at most. The last nine rows are the project's own: the untrimmed and
-trimmed division over mismatch, the core's drain-matching loop and its
-peaking, its drain error, its recovery from overrange, OUT's settling after
-power-up, and the bandwidth at the slow, hot, low-supply crossing. A
+`signoff/pending`. After the offset trim the same samples spread by 1.18 %
+at most. The last eight rows are the project's own: the untrimmed and
+trimmed division over mismatch, the core's drain error, the spread of the
+drain-matching amplifier's output over mismatch, design rule 3's
+saturation margin, the recovery from overrange (two rows), and the bandwidth at the
+slow, hot, low-supply crossing. The stability of the core's two loops and
+OUT's settling after power-up are held by the specification's own rows. A
 start-up time of 0 means that the bias current was within 5 % of its final
 value before the supply ramp ended.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Extracted |
 |---|---|---|---|---|---|---|---|---|
-| transfer error from the best-fit line, IN swept 0 to ID, gain and offset free, before trim | at most 1.5 | 0.28363 | %FS | ss_cold code=63 | 0.20348 | 0.28363 | met | core, pairs |
-| transfer error as above, over the fixed-seed mismatch run | at most 1.5 | 1.3618 | %FS | ss_cold code=8 sample 4 | 0.029431 | 1.3618 | met | core, pairs |
-| untrimmed output offset at IN = 0, reported and not bound | no limit | 49.511 | mV | tt code=8 | 39.659 | 61.344 | measured (stretch) | core, pairs |
-| DAC differential nonlinearity over the fixed-seed mismatch run | at most 0.5 | 0.30153 | LSB | ss_cold sample 30 | 0.074598 | 0.30153 | met | core, pairs |
-| DAC integral nonlinearity over the fixed-seed mismatch run | at most 1 | 0.17503 | LSB | ss_cold sample 20 | 0.049462 | 0.17503 | met | core, pairs |
-| input-referred current noise at 100 kHz, ID = 32 uA, IN = 10 uA, DAC included, by .noise | at most 10 | 8.2956 | pA/rtHz | ss_cold | 8.0547 | 8.2956 | met | core, pairs |
-| input-referred current noise at 100 kHz, stretch | at most 5 | 8.2956 | pA/rtHz | ss_cold | 8.0547 | 8.2956 | missed (stretch) | core, pairs |
-| -3 dB bandwidth from IN to OUT, ID = 32 uA, IN = 10 uA | at least 2 | 2.4487 | MHz | ff_hot | 2.4487 | 2.5669 | met | core, pairs |
-| supply ripple rejection from VDD to OUT at 100 kHz, ID = 32 uA, IN = 10 uA | at least 34 | 45.009 | dB | ss_cold | 45.009 | 50.538 | met | core, pairs |
-| power from VDD at code 63 and IN = 63 uA | at most 2.2 | 1.0009 | mW | tt | 1.0009 | 1.0009 | met | core, pairs |
-| THD at 100 kHz, 1 uA tone on 10 uA, ID = 32 uA, stretch | at most 0.25 | 0.06673 | % | tt | 0.06673 | 0.06673 | met (stretch) | core, pairs |
-| OUT at code 32 and IN = ID, whole channel from power-up | at least 0.225, at most 0.275 | 0.25333 | V | tt | 0.25333 | 0.25333 | met | core, pairs |
-| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, whole channel from power-up | at most 10 | 1.2348 | % | ff_hot | 0.26378 | 1.2348 | met | core, pairs |
-| phase margin of the regulator loop, light and heavy load | at least 45 | 68.419 | deg | ff_hot code=8 | 68.419 | 94.866 | met | core, pairs |
+| transfer error from the best-fit line, IN swept 0 to ID, gain and offset free, before trim | at most 1.5 | 0.28275 | %FS | ss_cold code=63 | 0.18542 | 0.28275 | met | core, pairs |
+| transfer error as above, over the fixed-seed mismatch run | at most 1.5 | 1.2275 | %FS | ss_cold code=8 sample 4 | 0.031033 | 1.2275 | met | core, pairs |
+| untrimmed output offset at IN = 0, reported and not bound | no limit | 49.433 | mV | tt code=8 | 39.66 | 61.154 | measured (stretch) | core, pairs |
+| DAC differential nonlinearity over the fixed-seed mismatch run | at most 0.5 | 0.30153 | LSB | ss_cold sample 30 | 0.074581 | 0.30153 | met | core, pairs |
+| DAC integral nonlinearity over the fixed-seed mismatch run | at most 1 | 0.17502 | LSB | ss_cold sample 20 | 0.050268 | 0.17502 | met | core, pairs |
+| input-referred current noise at 100 kHz, ID = 32 uA, IN = 10 uA, DAC included, by .noise | at most 10 | 8.1424 | pA/rtHz | ss_cold | 7.9788 | 8.1424 | met | core, pairs |
+| input-referred current noise at 100 kHz, stretch | at most 5 | 8.1424 | pA/rtHz | ss_cold | 7.9788 | 8.1424 | missed (stretch) | core, pairs |
+| -3 dB bandwidth from IN to OUT, ID = 32 uA, IN = 10 uA | at least 2 | 2.3129 | MHz | ff_hot | 2.3129 | 2.538 | met | core, pairs |
+| supply ripple rejection from VDD to OUT at 100 kHz, ID = 32 uA, IN = 10 uA | at least 34 | 45.019 | dB | ss_cold | 45.019 | 50.551 | met | core, pairs |
+| power from VDD at code 63 and IN = 63 uA | at most 2.2 | 0.99974 | mW | tt | 0.99974 | 0.99974 | met | core, pairs |
+| THD at 100 kHz, 1 uA tone on 10 uA, ID = 32 uA, stretch | at most 0.25 | 0.080102 | % | tt | 0.080102 | 0.080102 | met (stretch) | core, pairs |
+| OUT at code 32 and IN = ID, whole channel from power-up | at least 0.225, at most 0.275 | 0.25334 | V | tt | 0.25334 | 0.25334 | met | core, pairs |
+| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, whole channel from power-up | at most 10 | 1.1906 | % | ff_hot | 0.30219 | 1.1906 | met | core, pairs |
+| phase margin of the regulator loop, light and heavy load | at least 45 | 68.161 | deg | ff_hot code=8 | 68.161 | 94.868 | met | core, pairs |
 | time from the end of the supply ramp until the bias current is within 5% of its final value | at most 50 | 0 | us | tt | 0 | 0 | met | core, pairs |
-| Verilog-A model against the transistors on the transfer sweep, codes 8 and 63 | at most 2 | 0.6915 | %FS | tt | 0.47787 | 0.6915 | met | core, pairs |
-| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, over the fixed-seed mismatch run | at most 10 | 18.897 | % | tt sample 4 | 0.59222 | 18.897 | missed | core, pairs |
-| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63 after the offset trim, over the fixed-seed mismatch run | at most 10 | 1.5644 | % | tt sample 14 | 0.31165 | 1.5644 | met | core, pairs |
-| phase margin of the core's drain-matching loop, probe between HOLD and HOLDIN, IN = 0, ID/2 and ID | at least 60 | 77.482 | deg | ss_cold code=8 | 77.482 | 81.576 | met | core, pairs |
+| time from the end of the supply ramp until OUT is within 1% of its final value | at most 50 | 3.8489 | us | ss_cold | 2.35 | 3.8489 | met | core, pairs |
+| phase margin of the core's drain-matching loop, probe between HOLD and HOLDIN, IN = 0, ID/2 and ID | at least 60 | 81.956 | deg | ff_hot code=63 | 81.956 | 94.207 | met | core, pairs |
 | peaking of the response from IN to OUT, the follower and mirror loop, IN = 0, ID/2 and ID | at most 1 | 0 | dB | tt code=8 | 0 | 0 | met | core, pairs |
-| core error current I6 - I5 + g1 (V(D1) - V(OUT)), largest over IN = 0 to ID at codes 8 and 63 | at most 50 | 22.749 | nA | ff_hot | 10.204 | 22.749 | met | core, pairs |
-| time from IN falling from twice full scale to ID/2 at code 8 until every saturated core device is back in saturation | at most 0.2 | 0.102 | us | ss_cold | 0.052 | 0.102 | met | core, pairs |
-| time from the same fall until OUT is within 1 % of its final value, over 0.2 us plus 5.5 time constants of the code-8 pole | at most 1 | 0.74308 | x | tt | 0.73481 | 0.74308 | met | core, pairs |
-| time from the end of the supply ramp until OUT is within 1% of its final value | at most 50 | 3.8859 | us | ss_cold | 2.35 | 3.8859 | met | core, pairs |
-| -3 dB bandwidth from IN to OUT, ID = 32 uA, IN = 10 uA, slow transistors at 1.7 V and 85 C | at least 2 | 2.1369 | MHz | ss_cold temp=85 | 2.1369 | 2.1369 | met | core, pairs |
+| Verilog-A model against the transistors on the transfer sweep, codes 8 and 63 | at most 2 | 0.7147 | %FS | tt | 0.56058 | 0.7147 | met | core, pairs |
+| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, over the fixed-seed mismatch run | at most 10 | 20.474 | % | tt sample 3 | 0.33328 | 20.474 | missed | core, pairs |
+| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63 after the offset trim, over the fixed-seed mismatch run | at most 10 | 1.1836 | % | tt sample 14 | 0.33312 | 1.1836 | met | core, pairs |
+| core error current I6 - I5 + g1 (V(D1) - V(OUT)), largest over IN = 0 to ID at codes 8 and 63 | at most 50 | 11.952 | nA | ff_hot | 5.9497 | 11.952 | met | core, pairs |
+| spread (one sigma) of HOLD - VBP at IN = 0 and code 8 over the fixed-seed mismatch run, at most a 4.5th of the drain-matching amplifier's output range about its nominal point | at most 12 | 5.5172 | mV | ss_cold, sigma of 20 samples | 5.1612 | 5.5172 | met | core, pairs |
+| least Vds - Vdsat over IN = 0 to ID at codes 8 and 63 of every core device that works in saturation and is not diode-connected | at least 50 | 58.505 | mV | ss_cold | 58.505 | 64.861 | met | core, pairs |
+| time from IN falling from twice full scale to ID/2 at code 8 until every saturated core device is back in saturation | at most 0.2 | 0.112 | us | ss_cold | 0.052 | 0.112 | met | core, pairs |
+| time from the same fall until OUT is within 1 % of its final value, over 0.2 us plus 5.5 time constants of the code-8 pole | at most 1 | 0.77509 | x | ff_hot | 0.76396 | 0.77509 | met | core, pairs |
+| -3 dB bandwidth from IN to OUT, ID = 32 uA, IN = 10 uA, slow transistors at 1.7 V and 85 C | at least 2 | 2.0768 | MHz | ss_cold temp=85 | 2.0768 | 2.0768 | met | core, pairs |
+
+The `hold_spread` row holds the drain-matching loop's range over mismatch.
+Its sigma is that of HOLD - VBP at IN = 0 and code 8, where HOLD spreads
+most, and its limit is a 4.5th of the 56 mV between the nominal point and
+the nearer edge of the amplifier's output range (VBP - 50 mV to
+VBP + 100 mV) at ss_cold. `make tail` runs the transfer bench at code 8 over
+200 samples (`doc/mismatch-tail.md`, made on 7dabee9, the same cells): every
+sample is within 1.5 %FS at every corner, the worst being 1.50 %FS at
+ss_cold (sample 76), 1.03 %FS at tt and 0.74 %FS at ff_hot. That sample's
+loop holds, and its error comes from the follower pair's offset against the
+keep-alive current (`doc/notes/core-loop-range-mismatch.md`).
 
 The crossings (slow and hot, fast and cold, fast and hot at 1.7 V, and the
 three CI corners with res and cap swapped) are recorded in
-`doc/crossings.md`, made by `make crossings` on ac3e67f. Every row that binds
-at every corner holds at every crossing, the core's drain error included
-(22.7 nA at most), and only `fullscale`, a typical-corner row, misses there.
+`doc/crossings.md`, made by `make crossings` on f35a50e (the same cells).
+Every row that binds at every corner holds at every crossing, the core's
+drain error (12.0 nA at most) and rule 3's margin (61.6 mV at least)
+included, and only `fullscale`, a typical-corner row, misses there.
 
 ## Layout
 
@@ -207,9 +223,8 @@ In the pair it is mostly the deep n-well on VREG, against the p-well on X
 
 The planted fault `tests/faults/misrouted_follower.patch` draws the
 sources of the follower M3 on OUT instead of D1, and LVS in the core's own
-configuration must refuse it. The core's figures in the table come from
-`signoff run signoff/rudiv_core.toml` on the layout with XCHV, and the
-pair's from the `.ci/run` on 78e9021.
+configuration must refuse it. The figures in the table come from `signoff
+run` of each block's own configuration in the `.ci/run` on 174a107.
 
 ## Benches
 
@@ -252,8 +267,8 @@ brought out, so they follow the top level.
 
 The planted fault `tests/faults/unequal_core_mirror.patch` gives the
 mirror's M6 a 6 um finger more than M5, drawn and netlisted alike, and the
-model row must then fail. In the `.ci/run` on 78e9021 it read 29.9 to
-35.2 %FS over the three corners, against 0.69 %FS at most without it. The
+model row must then fail. In the `.ci/run` on 174a107 it read 29.9 to
+35.3 %FS over the three corners, against 0.71 %FS at most without it. The
 drain-matching amplifier holds M6's drain voltage, not its width, so it
 leaves this error in place.
 
@@ -266,7 +281,7 @@ corner (it reports the whole window after the ramp).
 Two commands do everything on a fresh machine:
 
     make        # runs every bench at the typical corner and prints every figure
-    make test   # what CI runs (1,003 s on 8 cores in the .ci/run on cf40deb)
+    make test   # what CI runs (804 s on 8 cores in the .ci/run on 174a107)
 
 `make` first draws the layouts and compiles the model that
 `signoff/rudiv.toml` names, then runs `signoff sim` on every bench at tt,

@@ -12,7 +12,7 @@ The code therefore sets the transresistance, from 25 kohm at code 8 to 3.2 kohm 
 - Full scale 0.25 V at IN = ID at every code
 - 1.5 V internal rail from a 1.2 V reference, supply 1.7 to 1.9 V, -20 to 85 C
 - 6-bit offset trim of the divider's gate difference, set once at test
-- Input-referred noise 8 pA/rtHz at 100 kHz, bandwidth 2.5 MHz at code 32
+- Input-referred noise 8 pA/rtHz at 100 kHz, bandwidth 2.4 MHz at code 32
 - Power under 1 mW at code 63 and IN = 63 uA
 - Verilog-A model (OpenVAF) with its card taken from block runs at each corner
 
@@ -33,7 +33,7 @@ The code therefore sets the transresistance, from 25 kohm at code 8 to 3.2 kohm 
                                               OUT <─────────────────┘
 ```
 
-Two square-law NMOS pairs turn ID into the gate difference 2v of the triode pair M1/M2, a follower pair holds their drain voltages equal, and a cascoded PMOS mirror copies M1's current into M2's branch. The difference current then carries IN + ID/4, and OUT = (IN + ID/4) / (Kn 2v). A small folded-cascode amplifier holds the drains of the mirror's two sides at the same voltage through a slice of the output cascode, so the mirror adds no error current that moves with OUT.
+Two square-law NMOS pairs turn ID into the gate difference 2v of the triode pair M1/M2, a follower pair holds their drain voltages equal, and a cascoded PMOS mirror copies M1's current into M2's branch. The difference current then carries IN + ID/4, and OUT = (IN + ID/4) / (Kn 2v). A small folded-cascode amplifier holds the drains of the mirror's two sides at the same voltage through a slice of the output cascode (three fifths of it), so the mirror adds no error current that moves with OUT, and the slice has the range to do so in every mismatch sample.
 
 ## Pins
 
@@ -49,36 +49,38 @@ Two square-law NMOS pairs turn ID into the gate difference 2v of the triode pair
 
 ## Electrical characteristics
 
-The figures come from one run, `.ci/run` on a clean clone of commit 147573a, whose `signoff run signoff/rudiv.toml` held the channel at tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, res and cap high) and ff_hot (1.9 V, 85 C, res and cap low). In that run the core and the square-law pairs were extracted (Magic, C only), and the bias, the regulator and the DAC were simulated from their schematics. The From column says which netlist each figure rests on. The model row compares the Verilog-A model, with its card from block runs at the same corner, against the same netlists. The photodiode is the kit's pd2nw junction (2 pF at 1.2 V reverse) with 1 pF on OUT.
+The figures come from one run, `.ci/run` on a clean clone of commit 174a107, whose `signoff run signoff/rudiv.toml` held the channel at tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, res and cap high) and ff_hot (1.9 V, 85 C, res and cap low). In that run the core and the square-law pairs were extracted (Magic, C only), and the bias, the regulator and the DAC were simulated from their schematics. The From column says which netlist each figure rests on. The model row compares the Verilog-A model, with its card from block runs at the same corner, against the same netlists. The photodiode is the kit's pd2nw junction (2 pF at 1.2 V reverse) with 1 pF on OUT.
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | From |
 |---|---|---|---|---|---|---|
 | Full scale, OUT at IN = ID | code 32, tt | 0.225 | 0.253 | 0.275 | V | core and pairs extracted |
-| Transfer error from the best-fit line | codes 8 and 63, every corner | | 0.24 | 0.28 (limit 1.5) | %FS | core and pairs extracted |
-| Transfer error over mismatch | 20 samples | | | 1.36 (limit 1.5) | %FS | core and pairs extracted |
+| Transfer error from the best-fit line | codes 8 and 63, every corner | | 0.25 | 0.28 (limit 1.5) | %FS | core and pairs extracted |
+| Transfer error over mismatch | 20 samples | | | 1.23 (limit 1.5) | %FS | core and pairs extracted |
 | Untrimmed offset at IN = 0 | codes 8 and 63 | 40 | 49 | 61 | mV | core and pairs extracted |
-| Spread of OUT at IN = ID/2, codes 8 to 63 | every corner | | 0.56 | 1.23 (limit 10) | % | core and pairs extracted |
-| Same after trim | 20 samples, tt | | | 1.56 (limit 10) | % | core and pairs extracted |
-| Same before trim | 20 samples, tt | | | 18.9 (limit 10, not met) | % | core and pairs extracted |
+| Spread of OUT at IN = ID/2, codes 8 to 63 | every corner | | 0.57 | 1.19 (limit 10) | % | core and pairs extracted |
+| Same after trim | 20 samples, tt | | | 1.18 (limit 10) | % | core and pairs extracted |
+| Same before trim | 20 samples, tt | | | 20.5 (limit 10, not met) | % | core and pairs extracted |
 | DAC DNL / INL | 30 samples | | | 0.30 / 0.18 | LSB | DAC schematic |
-| Input-referred noise at 100 kHz | code 32, IN = 10 uA | | 8.10 | 8.30 (limit 10) | pA/rtHz | core and pairs extracted |
-| Bandwidth, IN to OUT | code 32, IN = 10 uA | 2.45 (limit 2) | 2.47 | | MHz | core and pairs extracted |
-| Same, ss at 1.7 V and 85 C | | 2.14 (limit 2) | | | MHz | core and pairs extracted |
+| Input-referred noise at 100 kHz | code 32, IN = 10 uA | | 8.00 | 8.14 (limit 10) | pA/rtHz | core and pairs extracted |
+| Bandwidth, IN to OUT | code 32, IN = 10 uA | 2.31 (limit 2) | 2.39 | | MHz | core and pairs extracted |
+| Same, ss at 1.7 V and 85 C | | 2.08 (limit 2) | | | MHz | core and pairs extracted |
 | Supply rejection at 100 kHz | code 32, IN = 10 uA | 45.0 (limit 34) | 47.7 | | dB | core and pairs extracted |
 | Power | code 63, IN = 63 uA, tt | | 1.00 | 2.2 | mW | core and pairs extracted |
-| THD at 100 kHz | 1 uA on 10 uA, code 32, tt | | 0.067 | 0.25 (stretch) | % | core and pairs extracted |
-| OUT settling after power-up | to 1 % | | 3.1 | 3.9 (limit 50) | us | core and pairs extracted |
-| Regulator phase margin | light and heavy load | 68.4 (limit 45) | 75.3 | | deg | regulator schematic |
-| Drain-matching loop phase margin | codes 8 and 63, IN = 0 to ID | 77.5 (limit 60) | 77.6 | | deg | core extracted |
+| THD at 100 kHz | 1 uA on 10 uA, code 32, tt | | 0.080 | 0.25 (stretch) | % | core and pairs extracted |
+| OUT settling after power-up | to 1 % | | 3.2 | 3.8 (limit 50) | us | core and pairs extracted |
+| Regulator phase margin | light and heavy load | 68.2 (limit 45) | 75.1 | | deg | regulator schematic |
+| Drain-matching loop phase margin | codes 8 and 63, IN = 0 to ID | 82.0 (limit 60) | 82.2 | | deg | core extracted |
 | Peaking from IN to OUT | codes 8 and 63, IN = 0 to ID | | 0 | 0 (limit 1) | dB | core extracted |
-| Core drain error | codes 8 and 63, IN = 0 to ID | | 10.2 | 22.7 (limit 50) | nA | core extracted |
-| Overrange recovery, back in saturation | code 8, 2 x full scale to ID/2 | | 0.052 | 0.102 (limit 0.2) | us | core extracted |
-| Same, OUT within 1 % | against 0.2 us + 5.5 tau | | 0.74 | 0.75 (limit 1) | x | core extracted |
-| Model against transistors | codes 8 and 63 | | 0.69 | 0.69 at tt (limit 2) | %FS | model against core and pairs extracted |
+| Core drain error | codes 8 and 63, IN = 0 to ID | | 5.9 | 12.0 (limit 50) | nA | core extracted |
+| Spread of the drain-matching amplifier's output, HOLD - VBP | IN = 0, code 8, one sigma over 20 samples | | 5.2 | 5.5 (limit 12) | mV | core extracted |
+| Least saturation margin of the core's devices | codes 8 and 63, IN = 0 to ID | 58.5 (limit 50) | 64.9 | | mV | core extracted |
+| Overrange recovery, back in saturation | code 8, 2 x full scale to ID/2 | | 0.062 | 0.112 (limit 0.2) | us | core extracted |
+| Same, OUT within 1 % | against 0.2 us + 5.5 tau | | 0.77 | 0.78 (limit 1) | x | core extracted |
+| Model against transistors | codes 8 and 63 | | 0.71 | 0.71 at tt (limit 2) | %FS | model against core and pairs extracted |
 
 ## Typical curves
 
-Drawn by `make datasheet` at tt, 1.8 V and 27 C with the core and pairs extracted, on the cells of e3e374f (the same cells as 147573a), which each plot names in its footer. The transresistance curve is drawn by `make records` from the model card of the same corner.
+Drawn by `make datasheet` at tt, 1.8 V and 27 C with the core and pairs extracted, on the cells of 2400ab6 (the same cells as 174a107), which each plot names in its footer. The transresistance curve is drawn by `make records` from the model card of the same corner.
 
 ![Transfer](datasheet/transfer.png)
 
@@ -92,7 +94,7 @@ Drawn by `make datasheet` at tt, 1.8 V and 27 C with the core and pairs extracte
 
 ![Power-up](datasheet/powerup.png)
 
-At tt the -3 dB bandwidth is 0.71 MHz at code 8 and 5.7 MHz at code 63 (IN = ID/2), because the core's pole scales with the gate difference. Noise is 8.1 pA/rtHz at 100 kHz and rises to 25 pA/rtHz at 1 kHz. Supply rejection is 60 dB at 100 Hz, 48 dB at 100 kHz and 29 dB at 1 MHz. OUT settles within 1 % 3.1 us after the supply ramp ends. These figures are read off the curves by `make datasheet` on e3e374f.
+At tt the -3 dB bandwidth is 0.63 MHz at code 8 and 5.5 MHz at code 63 (IN = ID/2), because the core's pole scales with the gate difference. Noise is 8.0 pA/rtHz at 100 kHz and rises to 24 pA/rtHz at 1 kHz. Supply rejection is 60 dB at 100 Hz, 48 dB at 100 kHz and 29 dB at 1 MHz. OUT settles within 1 % 3.2 us after the supply ramp ends. These figures are read off the curves by `make datasheet` on 2400ab6.
 
 ## Layout
 
@@ -111,12 +113,12 @@ The bias, the regulator and the DAC are not drawn yet.
 
 **Setting the code.** The code on D0..D5 sets ID = code x 1 uA and the transresistance k / ID, about 200 kohm uA divided by the code. Pick the lowest code whose full scale (IN = ID) covers the largest photocurrent expected. Codes below 8 are not guaranteed.
 
-**Changing range.** The code may change while the channel runs. OUT moves to its new value with the core's pole, about 0.7 MHz at code 8 at tt, and nothing switches in the signal path, so there is no glitch beyond that settling. The DAC's gate line is filtered near 23 kHz, but only ID's steering moves at a code change.
+**Changing range.** The code may change while the channel runs. OUT moves to its new value with the core's pole, about 0.6 MHz at code 8 at tt, and nothing switches in the signal path, so there is no glitch beyond that settling. The DAC's gate line is filtered near 23 kHz, but only ID's steering moves at a code change.
 
-**Trimming.** The untrimmed spread of OUT between codes over mismatch reaches 19 %, and it is one offset on the gate difference. At test, at the typical corner, set IN = ID/2 and search T5..T0 for the trim that makes OUT equal at codes 8 and 63 (a successive-approximation search of six steps does it), then store the trim code. One step moves the gate difference by about 0.8 mV and the range is about +-25 mV. After trim the spread is 1.34 % worst over the 20 samples.
+**Trimming.** The untrimmed spread of OUT between codes over mismatch reaches 20 %, and it is one offset on the gate difference. At test, at the typical corner, set IN = ID/2 and search T5..T0 for the trim that makes OUT equal at codes 8 and 63 (a successive-approximation search of six steps does it), then store the trim code. One step moves the gate difference by about 0.8 mV and the range is about +-25 mV. After trim the spread is 1.18 % worst over the 20 samples.
 
 **Power-up.** Apply VDD and VREF together. The bias starts by itself and VREG settles within 2 us of the end of a 10 us ramp. OUT is within 1 % of its final value after 4 us, and the DAC's gate line and MID keep drifting slowly for tens of microseconds, so read precision figures after about 150 us.
 
 ## Model
 
-`model/rudiv.va` is compiled by `make model` with OpenVAF into `build/model/rudiv.osdi`. It reads the pins with a smooth threshold at VDD/2 and writes the equations above with the square-law pairs' law, one output capacitance that sets the pole, and the trim as a current into XP or XN. The model bench writes a card for each corner into its run folder (`model_card.spice`), and `make records` uses these cards for the transfer at every code and THD over amplitude, recorded in `doc/records.md`. The model follows the transistors within 0.69 %FS at tt, 0.48 %FS at ss_cold and 0.69 %FS at ff_hot over codes 8 and 63 (`make records` on e3e374f, core and pairs extracted), against the 2 %FS of the model row.
+`model/rudiv.va` is compiled by `make model` with OpenVAF into `build/model/rudiv.osdi`. It reads the pins with a smooth threshold at VDD/2 and writes the equations above with the square-law pairs' law, one output capacitance that sets the pole, and the trim as a current into XP or XN. The model bench writes a card for each corner into its run folder (`model_card.spice`), and `make records` uses these cards for the transfer at every code and THD over amplitude, recorded in `doc/records.md`. The model follows the transistors within 0.71 %FS at tt, 0.56 %FS at ss_cold and 0.67 %FS at ff_hot over codes 8 and 63 (`make records` on 2400ab6, core and pairs extracted), against the 2 %FS of the model row.

@@ -41,7 +41,7 @@ With the offset fix the chosen core reads 2.14 MHz on the schematic.
 
 ## Result
 
-The `signoff run signoff/rudiv.toml` on a77507b (core and pairs extracted) meets every row that was met before, and the new rows:
+The `.ci/run` on 174a107 (core and pairs extracted) meets every row that was met before, and the new rows:
 
 | Figure | Before (.ci/run on 78e9021) | Now |
 |---|---|---|
@@ -54,6 +54,10 @@ The `signoff run signoff/rudiv.toml` on a77507b (core and pairs extracted) meets
 | bandwidth at ss, 1.7 V, 85 C | 2.14 MHz | 2.08 MHz |
 | noise at 100 kHz, worst corner | 8.30 pA/rtHz | 8.14 pA/rtHz |
 
-The limit of `hold_spread` comes from the plan's output range for the amplifier, VBP - 50 mV to VBP + 100 mV. The nominal HOLD - VBP at IN = 0 and code 8 is 11.8, 6.1 and 22.0 mV at tt, ss_cold and ff_hot, so the nearest edge is 56 mV away (ss_cold), and a 4.5th of that is 12.4 mV. The row holds the sigma at 12 mV. Over that range every amplifier device stays saturated: the least Vds - Vdsat over the sweep is 188 mV for M30 (ss_cold) and 161 mV for M26 (ff_hot). At IN = ID HOLD spreads less (3.5 to 3.8 mV) and its nominal sits 46 mV from the lower edge at ss_cold.
+The limit of `hold_spread` comes from the plan's output range for the amplifier, VBP - 50 mV to VBP + 100 mV. The nominal HOLD - VBP at IN = 0 and code 8 is 11.8, 6.1 and 22.0 mV at tt, ss_cold and ff_hot (drain bench, read from the run folders of `signoff run` on a77507b, the same cells and table as the CI run), so the nearest edge is 56 mV away (ss_cold), and a 4.5th of that is 12.4 mV. The row holds the sigma at 12 mV. Over that range every amplifier device stays saturated: the least Vds - Vdsat over the sweep is 188 mV for M30 (ss_cold) and 161 mV for M26 (ff_hot). At IN = ID HOLD spreads less (3.5 to 3.8 mV) and its nominal sits 46 mV from the lower edge at ss_cold.
 
 The slower bandwidth margin at ss, 1.7 V and 85 C (4 %, was 7 %) is the price of the larger slice and of M23/M24 on PG. A 3 pF capacitor would buy about 0.75 % more.
+
+## The remaining tail
+
+`make tail` on 7dabee9 (the same cells) ran the transfer bench at code 8 over 200 samples at each corner (`doc/mismatch-tail.md`). No sample passes 1.5 %FS. The worst are 1.03 %FS at tt, 1.50 %FS at ss_cold (sample 76) and 0.74 %FS at ff_hot. In sample 76 the loop holds, with HOLD 24 mV above VBP at IN = 0 (the 76 samples at ss_cold spread by 5.7 mV about 6.3 mV). Its follower pair is 1.7 mV off (2.8 sigma of the 0.61 mV spread), so g1 times that offset and I6 - I5 take 1.24 uA at IN = 0 of the 2 uA of keep-alive at code 8, and OUT near IN = 0 bends. That is the keep-alive margin of design rule 4 and the review's R3, which this change leaves as it was. It was read from the study copy of the drain bench (P6 - P5 and the follower offset saved) over samples 1 to 76 at ss_cold on the extracted core.

@@ -33,4 +33,4 @@ Before the slice and the amplifier were resized, M25/M26 alone were tried on the
 
 With the old slice, M23 at ss_cold and M26 at ff_hot pulled the folding cascodes' Vsg in opposite directions and shared about 108 mV, so no size of M25/M26 alone left both much over 50 mV.
 
-In the `signoff run` on a77507b the least margin is 64.9, 58.5 and 63.8 mV at tt, ss_cold and ff_hot, set by M5, M3C and M5. M23/M24 keep 78 mV or more.
+In the `.ci/run` on 174a107 the least margin is 64.9, 58.5 and 63.8 mV at tt, ss_cold and ff_hot, set by M5, M3C and M5 (the drain bench's stderr). M23/M24 keep 78 mV or more (`signoff run` on a77507b, the same cells, each finger's margin read from its run folders).
