@@ -143,7 +143,7 @@ Its sigma is that of HOLD - VBP at IN = 0 and code 8, where HOLD spreads
 most, and its limit is a 4.5th of the 56 mV between the nominal point and
 the nearer edge of the amplifier's output range (VBP - 50 mV to
 VBP + 100 mV) at ss_cold. `make tail` runs the transfer bench at code 8 over
-200 samples (`doc/mismatch-tail.md`, made on 7dabee9, the same cells): every
+200 samples (`doc/mismatch-tail.md`, made on 81cb7da, the same cells): every
 sample is within 1.5 %FS at every corner, the worst being 1.50 %FS at
 ss_cold (sample 76), 1.03 %FS at tt and 0.74 %FS at ff_hot. That sample's
 loop holds, and its error comes from the follower pair's offset against the

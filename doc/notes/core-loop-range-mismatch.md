@@ -60,4 +60,4 @@ The slower bandwidth margin at ss, 1.7 V and 85 C (4 %, was 7 %) is the price of
 
 ## The remaining tail
 
-`make tail` on 7dabee9 (the same cells) ran the transfer bench at code 8 over 200 samples at each corner (`doc/mismatch-tail.md`). No sample passes 1.5 %FS. The worst are 1.03 %FS at tt, 1.50 %FS at ss_cold (sample 76) and 0.74 %FS at ff_hot. In sample 76 the loop holds, with HOLD 24 mV above VBP at IN = 0 (the 76 samples at ss_cold spread by 5.7 mV about 6.3 mV). Its follower pair is 1.7 mV off (2.8 sigma of the 0.61 mV spread), so g1 times that offset and I6 - I5 take 1.24 uA at IN = 0 of the 2 uA of keep-alive at code 8, and OUT near IN = 0 bends. That is the keep-alive margin of design rule 4 and the review's R3, which this change leaves as it was. It was read from the study copy of the drain bench (P6 - P5 and the follower offset saved) over samples 1 to 76 at ss_cold on the extracted core.
+`make tail` on 81cb7da (the same cells) ran the transfer bench at code 8 over 200 samples at each corner (`doc/mismatch-tail.md`). No sample passes 1.5 %FS. The worst are 1.03 %FS at tt, 1.50 %FS at ss_cold (sample 76) and 0.74 %FS at ff_hot. In sample 76 the loop holds, with HOLD 24 mV above VBP at IN = 0 (the 76 samples at ss_cold spread by 5.7 mV about 6.3 mV). Its follower pair is 1.7 mV off (2.8 sigma of the 0.61 mV spread), so g1 times that offset and I6 - I5 take 1.24 uA at IN = 0 of the 2 uA of keep-alive at code 8, and OUT near IN = 0 bends. That is the keep-alive margin of design rule 4 and the review's R3, which this change leaves as it was. It was read from the study copy of the drain bench (P6 - P5 and the follower offset saved) over samples 1 to 76 at ss_cold on the extracted core.
