@@ -85,7 +85,7 @@ proc ::drain::main {} {
 
     set worst {}
     set least {}
-    set ends {}
+    set zero {}
     foreach code $codes {
         set table [measure::readTable [file join $folder drain_$code.txt]]
         set mirror 0.0
@@ -111,7 +111,7 @@ proc ::drain::main {} {
         puts [format "hold_vbp_low_%d_mv = %.6g" $code [expr {1e3 * $low}]]
         puts [format "hold_vbp_high_%d_mv = %.6g" $code [expr {1e3 * $high}]]
         set holds [measure::column $table hold_vbp]
-        dict set ends $code [list [lindex $holds 0] [lindex $holds end]]
+        dict set zero $code [lindex $holds 0]
         puts [format "hold_vbp_zero_%d_mv = %.6g" $code [expr {1e3 * [lindex $holds 0]}]]
         puts [format "hold_vbp_full_%d_mv = %.6g" $code [expr {1e3 * [lindex $holds end]}]]
         lappend worst [expr {abs($error)}]
@@ -128,7 +128,7 @@ proc ::drain::main {} {
 
     # The loop's range over mismatch is judged at IN = 0 and code 8, where
     # HOLD spreads most from sample to sample.
-    puts [format "hold_vbp_mv = %.6g" [expr {1e3 * [lindex [dict get $ends 8] 0]}]]
+    puts [format "hold_vbp_mv = %.6g" [expr {1e3 * [dict get $zero 8]}]]
 }
 
 if {[catch {::drain::main} message]} {
