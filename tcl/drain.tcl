@@ -38,7 +38,8 @@ proc ::drain::control {fingers models margins} {
         lappend sums "let $name = $expression"
         lappend names $name
     }
-    foreach {name device parameter} {i1 xm1 id i4 xm4 id i5 xm5 id i6 xm6 id g1 xm1 gds} {
+    foreach {name device parameter} {i1 xm1 id i2 xm2 id i4 xm4 id i5 xm5 id i6 xm6 id
+            g1 xm1 gds g6 xm6 gds} {
         set model [dict get $models $device]
         foreach finger [dict get $fingers $device] {
             lappend saves [devices::vector $core $finger $model $parameter]
@@ -50,7 +51,7 @@ proc ::drain::control {fingers models margins} {
         "foreach c [join $codes { }]" \
         "  alterparam code = \$c" \
         "  reset" \
-        "  save v(out) v($core.d1) v(xdut.hold) v($core.vbp) [join $saves { }]" \
+        "  save v(out) v($core.d1) v($core.p5) v($core.p6) v(xdut.hold) v($core.vbp) [join $saves { }]" \
         "  tran \$&in_hold \$&in_stop" \
         "  linearize"]
     foreach line $sums {
@@ -60,8 +61,9 @@ proc ::drain::control {fingers models margins} {
         "  let in = \$c*1e-6*time/in_stop" \
         "  let follower = v($core.d1) - v(out)" \
         "  let hold_vbp = v(xdut.hold) - v($core.vbp)" \
+        "  let drains = v($core.p6) - v($core.p5)" \
         "  setscale in" \
-        "  wrdata drain_{\$c}.txt i1 i4 i5 i6 g1 follower hold_vbp [join $names { }]" \
+        "  wrdata drain_{\$c}.txt i1 i2 i4 i5 i6 g1 g6 follower hold_vbp drains [join $names { }]" \
         "  destroy all" \
         "end" .endc .end
     return [join $lines \n]
@@ -73,7 +75,7 @@ proc ::drain::main {} {
     set folder [deck::setting SIGNOFF_DIR]
     set schematic [deck::readFile [file join $deck::root cells rudiv_core.spice]]
     set fingers [devices::fingers $schematic [deck::readFile [deck::setting SIGNOFF_NETLIST]] rudiv_core]
-    foreach device {xm1 xm4 xm5 xm6} {
+    foreach device {xm1 xm2 xm4 xm5 xm6} {
         dict set models $device [devices::model $schematic rudiv_core $device]
     }
     set skip [concat $devices::unsaturated [devices::diodes $schematic rudiv_core]]
@@ -129,6 +131,21 @@ proc ::drain::main {} {
     # The loop's range over mismatch is judged at IN = 0 and code 8, where
     # HOLD spreads most from sample to sample.
     puts [format "hold_vbp_mv = %.6g" [expr {1e3 * [dict get $zero 8]}]]
+
+    # terms of the error at IN = 0 and code 8, where the keep-alive is smallest
+    set table [measure::readTable [file join $folder drain_8.txt]]
+    set terms [measure::keepAlive $table]
+    set drains [lindex [measure::column $table drains] 0]
+    puts [format "keepalive_ua = %.6g" [expr {1e6 * [dict get $terms keepalive]}]]
+    puts [format "zero_mirror_na = %.6g" [expr {1e9 * [dict get $terms mirror]}]]
+    puts [format "zero_drains_mv = %.6g" [expr {1e3 * $drains}]]
+    puts [format "zero_drains_na = %.6g" \
+        [expr {1e9 * [lindex [measure::column $table g6] 0] * $drains}]]
+    puts [format "zero_follower_na = %.6g" [expr {1e9 * [dict get $terms follower]}]]
+    puts [format "zero_follower_mv = %.6g" \
+        [expr {1e3 * [lindex [measure::column $table follower] 0]}]]
+    puts [format "zero_error_na = %.6g" [expr {1e9 * [dict get $terms error]}]]
+    puts [format "keepalive_error_pct = %.6g" [expr {100 * [dict get $terms share]}]]
 }
 
 if {[catch {::drain::main} message]} {

@@ -6,7 +6,7 @@ package provide rudiv::measure 1.0
 namespace eval ::measure {
     namespace export number readTable column lineFit transferError dacLinearity \
         settleTime phaseMargin spreadPct simulatorErrors printedValues trimSearch \
-        slopeThroughZero pairLaw modelError leastMargins leastMargin
+        slopeThroughZero pairLaw modelError leastMargins leastMargin keepAlive
 }
 
 # A number that the simulator printed or wrote, as a double. Anything else,
@@ -475,4 +475,23 @@ proc ::measure::leastMargin {table scale} {
         }
     }
     return $least
+}
+
+# The core's error current at the first row of a drain table (IN = 0) and the
+# keep-alive it eats into. By KCL at OUT, I2 - I4 is IN + IKA, so at IN = 0
+# it is the keep-alive that arrives, leakage included. The error is the
+# mirror's I6 - I5 plus g1 times the follower offset V(D1) - V(OUT), and
+# share is its signed fraction of the keep-alive.
+proc ::measure::keepAlive {table} {
+    foreach name {i2 i4 i5 i6 g1 follower} {
+        set $name [number [lindex [column $table $name] 0] "$name at IN = 0"]
+    }
+    set keepAlive [expr {$i2 - $i4}]
+    if {$keepAlive <= 0} {
+        error "no keep-alive at IN = 0: I2 - I4 is $keepAlive A"
+    }
+    set mirror [expr {$i6 - $i5}]
+    set error [expr {$mirror + $g1 * $follower}]
+    dict create keepalive $keepAlive mirror $mirror follower [expr {$g1 * $follower}] \
+        error $error share [expr {$error / $keepAlive}]
 }

@@ -502,3 +502,38 @@ test leastMargin-short-scale {a scale column of another length is refused} -body
 test leastMargin-file {margins read from a drain table} -body {
     measure::leastMargin [measure::readTable [caseFile drain_margins.txt]] in
 } -result {0.0256 margin_xm23_x34 0.0}
+
+# keep-alive at IN = 0
+
+proc keepTable {args} {
+    set table [dict create in {0 1e-6} i2 {10e-6 20e-6} i4 {6e-6 15e-6} \
+        i5 {20e-6 40e-6} i6 {20.5e-6 40e-6} g1 {0.6e-3 0.5e-3} follower {-1e-3 0}]
+    dict for {name values} $args {
+        dict set table $name $values
+    }
+    return $table
+}
+
+test keepAlive-known {terms and share read from the first row} -body {
+    set terms [measure::keepAlive [keepTable]]
+    list [near [dict get $terms keepalive] 4e-6 1e-15] [near [dict get $terms mirror] 0.5e-6 1e-15] \
+        [near [dict get $terms follower] -0.6e-6 1e-15] [near [dict get $terms error] -0.1e-6 1e-15] \
+        [near [dict get $terms share] -0.025 1e-12]
+} -result {1 1 1 1 1}
+
+test keepAlive-mirror-sign {M5 above M6 turns the mirror term negative} -body {
+    set terms [measure::keepAlive [keepTable i5 {20.5e-6 40e-6} i6 {20e-6 40e-6}]]
+    list [near [dict get $terms mirror] -0.5e-6 1e-15] [near [dict get $terms share] -0.275 1e-12]
+} -result {1 1}
+
+test keepAlive-none {no current left for the keep-alive is refused} -body {
+    measure::keepAlive [keepTable i4 {10e-6 15e-6}]
+} -returnCodes error -match glob -result {*no keep-alive at IN = 0*}
+
+test keepAlive-missing {a missing column is refused} -body {
+    measure::keepAlive [dict remove [keepTable] follower]
+} -returnCodes error -match glob -result {*no column 'follower'*}
+
+test keepAlive-garbled {a value that is not a number is refused} -body {
+    measure::keepAlive [keepTable g1 {nan 0.5e-3}]
+} -returnCodes error -match glob -result {*g1 at IN = 0*not a number*}
