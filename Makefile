@@ -66,9 +66,9 @@ crossings: layout model
 
 # The transfer bench at code 8 over many more samples than the row's 20, at
 # the three CI corners, for the tail that a rare rail of the drain-matching
-# loop would leave. signoff's own row lines and table of each run go into
-# doc/mismatch-tail.md, failures too.
-TAIL_SAMPLES := 200
+# loop or a starved keep-alive would leave. signoff's own row lines and
+# table of each run go into doc/mismatch-tail.md, failures too.
+TAIL_SAMPLES := 300
 TAIL_CORNERS := tt ss_cold ff_hot
 
 tail: layout model

@@ -1,6 +1,6 @@
 rudiv core alone: IN stepped 0 to ID with the gates held as at code 8
 * XP and XN are the square-law pairs' nodes of the channel at code 8 and tt,
-* and IKA is the keep-alive ID/4 that the DAC feeds into OUT. IN is the
+* and IKA is the keep-alive ID/2 that the DAC feeds into OUT. IN is the
 * transient staircase of the transfer bench, read where each step has settled.
 .param id = 8e-6
 .param in_full = {id}
@@ -17,7 +17,7 @@ vmid mid 0 0.75
 vxp xp 0 0.7762
 vxn xn 0 0.7253
 xdut vreg 0 mid xp xn out hold hold rudiv_core
-ika vreg out dc {id/4}
+ika vreg out dc {id/2}
 
 .control
 set num_threads=1

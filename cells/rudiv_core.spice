@@ -3,23 +3,25 @@
 .subckt rudiv_core VREG VSS MID XP XN OUT HOLD HOLDIN
 
 * triode pair
-* native for Vov1 0.36 to 0.8 V, W for Kn = 0.78 mA/V^2 (full scale 0.25 V at tt with vg = 2v)
-XM1 D1 XN VSS VSS sky130_fd_pr__nfet_05v0_nvt w=27.5 l=4 ad=8 as=8 pd=56 ps=56
+* native for Vov1 0.36 to 0.8 V, W for Kn = 0.94 mA/V^2 (full scale 0.25 V at tt with vg = 2v and IKA = ID/2)
+XM1 D1 XN VSS VSS sky130_fd_pr__nfet_05v0_nvt w=33 l=4 ad=9.57 as=9.57 pd=67 ps=67
 * matched to M1
-XM2 OUT XP VSS VSS sky130_fd_pr__nfet_05v0_nvt w=27.5 l=4 ad=8 as=8 pd=56 ps=56
+XM2 OUT XP VSS VSS sky130_fd_pr__nfet_05v0_nvt w=33 l=4 ad=9.57 as=9.57 pd=67 ps=67
 
 * followers
-* L=1 keeps the G node fast at half the first cut's current, W for 0.5 mV offset sigma
-XM3 F3 G D1 VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
+* L=1 keeps the G node fast at half the first cut's current, W for offset and for Vgs
+* low enough that M3C keeps its margin at the largest current
+XM3 F3 G D1 VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58
 * matched to M3
-XM4 F4 G OUT VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
+XM4 F4 G OUT VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58
 
 * native self-cascodes
 * M4 takes its gate from the top of its stack, so M4C costs no headroom. Both
 * cascodes share the gate G, which holds the drains of M3 and M4 together.
-* W at the model's largest bin, low Vdsat so that PG clears F3 at ss_cold
-XM3C PG G F3 VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1.5 ad=29 as=29 pd=200.58 ps=200.58
-XM4C G G F4 VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=1.5 ad=29 as=29 pd=200.58 ps=200.58
+* wide, so that PG clears F3 at ss_cold and code 8, IN = ID, where the core
+* carries most current
+XM3C PG G F3 VSS sky130_fd_pr__nfet_05v0_nvt w=150 l=1.5 nf=6 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XM4C G G F4 VSS sky130_fd_pr__nfet_05v0_nvt w=150 l=1.5 nf=6 ad=43.5 as=43.5 pd=300.58 ps=300.58
 
 * cascoded mirror, input diode on PG
 * L=2 for flicker and matching, W/L sized against the PG pole and PG headroom at ss_cold

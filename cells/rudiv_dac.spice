@@ -234,7 +234,7 @@ XC1_0 VDD GATE CASC c1 rudiv_dac_unit
 XC1_1 VDD GATE CASC c1 rudiv_dac_unit
 XC0_0 VDD GATE CASC c0 rudiv_dac_unit
 
-* keep-alive units
+* keep-alive units, ID/2
 XK5_0 VDD GATE CASC k5 rudiv_dac_unit
 XK5_1 VDD GATE CASC k5 rudiv_dac_unit
 XK5_2 VDD GATE CASC k5 rudiv_dac_unit
@@ -243,15 +243,30 @@ XK5_4 VDD GATE CASC k5 rudiv_dac_unit
 XK5_5 VDD GATE CASC k5 rudiv_dac_unit
 XK5_6 VDD GATE CASC k5 rudiv_dac_unit
 XK5_7 VDD GATE CASC k5 rudiv_dac_unit
+XK5_8 VDD GATE CASC k5 rudiv_dac_unit
+XK5_9 VDD GATE CASC k5 rudiv_dac_unit
+XK5_10 VDD GATE CASC k5 rudiv_dac_unit
+XK5_11 VDD GATE CASC k5 rudiv_dac_unit
+XK5_12 VDD GATE CASC k5 rudiv_dac_unit
+XK5_13 VDD GATE CASC k5 rudiv_dac_unit
+XK5_14 VDD GATE CASC k5 rudiv_dac_unit
+XK5_15 VDD GATE CASC k5 rudiv_dac_unit
 XK4_0 VDD GATE CASC k4 rudiv_dac_unit
 XK4_1 VDD GATE CASC k4 rudiv_dac_unit
 XK4_2 VDD GATE CASC k4 rudiv_dac_unit
 XK4_3 VDD GATE CASC k4 rudiv_dac_unit
+XK4_4 VDD GATE CASC k4 rudiv_dac_unit
+XK4_5 VDD GATE CASC k4 rudiv_dac_unit
+XK4_6 VDD GATE CASC k4 rudiv_dac_unit
+XK4_7 VDD GATE CASC k4 rudiv_dac_unit
 XK3_0 VDD GATE CASC k3 rudiv_dac_unit
 XK3_1 VDD GATE CASC k3 rudiv_dac_unit
+XK3_2 VDD GATE CASC k3 rudiv_dac_unit
+XK3_3 VDD GATE CASC k3 rudiv_dac_unit
 XK2_0 VDD GATE CASC k2 rudiv_dac_unit
-XK1 VDD GATE CASC k1 rudiv_dac_half
-XK0 VDD GATE CASC k0 rudiv_dac_quarter
+XK2_1 VDD GATE CASC k2 rudiv_dac_unit
+XK1 VDD GATE CASC k1 rudiv_dac_unit
+XK0 VDD GATE CASC k0 rudiv_dac_half
 
 * steering to X, off side to VSS
 XMSX5 XP Dn5 x5 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.9 as=2.9 pd=21.4 ps=21.4 $ about 20 mV at the bit current

@@ -170,7 +170,7 @@ set right 68.0
 # triode pair on one diffusion and one gate pitch, M1 M2 M2 M1 in
 # two-finger units with a dummy at each end, and the small NMOS beside it
 set yA 3.8
-set wA 6.875
+set wA 8.25
 set x [device A XM1M2 nfet_05v0_nvt $wA 4 10 0 $yA \
     {VSS VSS D1 VSS OUT VSS OUT VSS D1 VSS VSS} \
     {VSS XN XN XP XP XP XP XN XN VSS}]
@@ -192,17 +192,18 @@ set yB [expr {$y + 4.7}]
 set dummy {XDB 2 {VSS VSS VSS} VSS}
 set m3 {XM3 2 {D1 F3 D1} G}
 set m4 {XM4 2 {OUT F4 OUT} G}
-row B nfet_01v8_lvt 20 1 0 $yB 0.6 [list $dummy $m3 $m4 $m4 $m3 $m3 $m4 $m4 $m3 $dummy]
+set wB 25
+row B nfet_01v8_lvt $wB 1 0 $yB 0.6 [list $dummy $m3 $m4 $m4 $m3 $m3 $m4 $m4 $m3 $dummy]
 tracks [expr {$yB + 0.6}] {VSS D1 OUT F3 F4} {B}
-set y [expr {$yB + 20 + 1.0}]
+set y [expr {$yB + $wB + 1.0}]
 track G $y {B}
 tap p [expr {$y + 0.8}] $left $right {B}
 
 # native self-cascodes M3C/M4C
 set yC [expr {$y + 2.3}]
 set dummy {XDC 2 {VSS VSS VSS} VSS}
-set m3c {XM3C 2 {F3 PG F3} G}
-set m4c {XM4C 2 {F4 G F4} G}
+set m3c {XM3C 3 {F3 PG F3 PG} G}
+set m4c {XM4C 3 {F4 G F4 G} G}
 row C nfet_05v0_nvt 25 1.5 0 $yC 0.6 [list $dummy $m3c $m4c $m4c $m3c $dummy]
 tracks [expr {$yC + 0.6}] {VSS F3 F4 PG G} {C}
 set y [expr {$yC + 25 + 1.0}]

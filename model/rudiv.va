@@ -1,4 +1,4 @@
-// rudiv: OUT = k (IN + ID/4) / ID + offset, with k = K7 (V - VT7) / Kn
+// rudiv: OUT = k (IN + ID/2) / ID + offset, with k = K7 (V - VT7) / Kn
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -10,7 +10,7 @@ module rudiv(VDD, VSS, VREF, D0, D1, D2, D3, D4, D5, T0, T1, T2, T3, T4, T5, OUT
     // DAC
     parameter real lsb = 1.0e-6 from (0:inf);
     parameter real copy = 1.0 from (0:inf);          // current out of XN over ID
-    parameter real keep = 0.25 from [0:inf);         // IKA over ID
+    parameter real keep = 0.5 from [0:inf);          // IKA over ID
     parameter real trim_step = 0.25 from [0:inf);    // trim step over the LSB
 
     // square-law pairs, I = K7/2 (Vgs - VT7)^2
@@ -18,7 +18,7 @@ module rudiv(VDD, VSS, VREF, D0, D1, D2, D3, D4, D5, T0, T1, T2, T3, T4, T5, OUT
     parameter real vt7 = 0.46;
 
     // triode pair, I2 - I1 = Kn vg Vds
-    parameter real kn = 7.8e-4 from (0:inf);
+    parameter real kn = 9.4e-4 from (0:inf);
 
     // output
     parameter real cout = 5.0e-12 from [0:inf);      // sets the pole Kn vg / (2 pi cout)
