@@ -1,4 +1,4 @@
-* rudiv_dac: six-bit cascoded PMOS current DAC with a 1 uA LSB, ID into XP, a copy of ID out of XN and ID/4 into IKA
+* rudiv_dac: six-bit cascoded PMOS current DAC with a 1 uA LSB, ID into XP, a copy of ID out of XN and ID/2 into IKA
 
 * unit source and cascode
 .subckt rudiv_dac_unit VDD GATE CASC OUT

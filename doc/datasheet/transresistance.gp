@@ -13,4 +13,4 @@ set grid
 set key top right
 
 plot data."/transresistance.txt" skip 1 using 1:2 with linespoints pointsize 0.5 linewidth 1.5 title "model", \
-    200.0/x with lines dashtype 2 title "0.2 V / ID"
+    1000.0/6.0/x with lines dashtype 2 title "0.167 V / ID"
