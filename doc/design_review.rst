@@ -415,3 +415,23 @@ directly.
      - ``hold_spread`` (one sigma over the 20 samples) at every corner;
        ``make tail``, the transfer bench over 200 samples at code 8
        (``doc/mismatch-tail.md``)
+   * - W6
+     - Found after W5 was mended, by the transfer bench at ss_cold, code 8,
+       over samples 201 to 300 (e2290e8): two samples read 2.77 and
+       1.75 %FS, while the 20 fixed samples read 1.23 %FS at worst. The
+       loop holds in both. At IN = 0 the core's error current takes most of
+       the 2 uA keep-alive, OUT sits at 10 to 12 mV against 40 mV and the
+       line bows. The plan put the error down to the amplifier's and the
+       followers' offsets. The drain bench shows the mirror's ratio error
+       as the larger term, which reaches the keep-alive scaled by Vov1/vg
+       and is not made smaller by a larger keep-alive.
+     - serious
+     - The keep-alive is ID/2 (k = 0.167 V, M1/M2 33/4 um), the followers
+       200/1 um and their cascodes 150/1.5 um. The core runs at twice the
+       current at IN = 0 and leaves deep weak inversion. No sample of 300
+       is over 1.5 %FS at any corner. The plan's line (a sigma of 11 % of
+       the keep-alive) is missed at 12.8 to 24.0 % and recorded as out of
+       reach (``doc/notes/core-keepalive-mismatch.md``).
+     - ``keepalive_spread`` (one sigma over the 20 samples, unmet);
+       ``make tail``, the transfer bench over 300 samples at code 8
+       (``doc/mismatch-tail.md``)

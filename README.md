@@ -6,7 +6,7 @@ denominator current ID from a 6-bit current DAC with a 1 uA LSB, so the DAC
 code sets the transresistance from code 8 to code 63 and the range moves
 smoothly with the code, with no switched resistor in the signal path.
 
-    OUT = k (IN + ID/4) / ID,    k = K7 (V - VT7) / Kn = 0.2 V
+    OUT = k (IN + ID/2) / ID,    k = K7 (V - VT7) / Kn = 0.167 V
 
 The divider is the triode-pair voltage-controlled resistor of the CMOS
 current-mode divider (W. Liu, S.-I. Liu and S.-K. Wei, "CMOS Current-Mode
@@ -19,13 +19,18 @@ first pair and a matched copy of ID is drawn out of the node XN of the
 second, so XP = VREG/2 + v and XN = VREG/2 - v. M2's gate sits on XP and
 M1's on XN, so the gate difference is 2v and M1's overdrive falls as the
 code rises, which keeps the current that the core carries per unit of
-signal low. The keep-alive current ID/4 keeps the followers conducting at
+signal low. The keep-alive current ID/2 keeps the followers conducting at
 IN = 0, and because it scales with ID its offset is the same at every code.
-OUT at IN = ID is 0.25 V at every code.
+OUT at IN = ID is 0.25 V at every code. The keep-alive is half of ID, not a
+quarter, because at IN = 0 the mirror's ratio error and the followers'
+offset take a share of it that varies from sample to sample, and with a
+quarter the core was left in deep weak inversion in about one sample in a
+hundred at ss_cold, where the code-8 line bows
+(`doc/notes/core-keepalive-mismatch.md`).
 
 The mirror's cascodes end on different nodes (M5C on PG, M6C on G), so
 M6's drain would sit a few mV below M5's and the core would add an error
-current to IN + ID/4 that moves with OUT. Three fifths of M6C (the slice
+current to IN + ID/2 that moves with OUT. Three fifths of M6C (the slice
 M6S) take their gate from a folded-cascode amplifier that holds M6's drain
 P6 at M5's drain P5, which brings that error current under 15 nA at every
 corner. The slice is large enough that the loop holds in every mismatch
@@ -58,7 +63,7 @@ The datasheet is `doc/datasheet.md`, with its typical curves in
   rudiv_dac ──ID──────────────────────────> XP        │             │
    D0..D5  ──copy of ID drawn out of──────────────── XN             │
    T0..T5  ──trim into XP or XN                                     │
-           └─IKA = ID/4 ─────────────> rudiv_core (M1 on XN, M2 on XP)
+           └─IKA = ID/2 ─────────────> rudiv_core (M1 on XN, M2 on XP)
                                               OUT <─────────────────┘
 ```
 
@@ -66,7 +71,7 @@ The datasheet is `doc/datasheet.md`, with its typical curves in
 |---|---|---|
 | `rudiv_bias` | VDD VSS VREG IB IREF | beta-multiplier bias with start-up; IREF sinks 8 uA made from VREG across res_high_po |
 | `rudiv_ldo` | VDD VSS VREF IB FB FBIN VREG MID | two-stage Miller regulator, VREG = VREF / 0.8, MID = VREG / 2 |
-| `rudiv_dac` | VDD VSS D0..D5 T0..T5 IREF XP XN IKA | cascoded PMOS current-steering DAC: ID into XP, a copy of ID out of XN, ID/4 into OUT, the offset trim |
+| `rudiv_dac` | VDD VSS D0..D5 T0..T5 IREF XP XN IKA | cascoded PMOS current-steering DAC: ID into XP, a copy of ID out of XN, ID/2 into OUT, the offset trim |
 | `rudiv_ivpair` | VREG VSS X | square-law pair, v = X - VREG/2 = ID / (2 K7 (V - VT7)); used twice, on XP and on XN |
 | `rudiv_core` | VREG VSS MID XP XN OUT HOLD HOLDIN | triode pair M1/M2, follower pair, cascoded mirror with its replica bias, the drain-matching amplifier (output HOLD, slice gate HOLDIN), start-up |
 | `rudiv` | VDD VSS VREF D0..D5 T0..T5 OUT VREG | top level, wiring only (`rudiv_probed` holds the wiring with the nets that benches probe brought out) |
@@ -80,7 +85,7 @@ The datasheet is `doc/datasheet.md`, with its typical curves in
 | D0..D5 | input | code of ID, 1 uA an LSB, guaranteed from 8 to 63 |
 | T0..T4 | input | trim magnitude, 0.25 uA a step |
 | T5 | input | trim sign: low into XP (raises the gate difference), high into XN |
-| OUT | output | photodiode anode, OUT = k (IN + ID/4) / ID |
+| OUT | output | photodiode anode, OUT = k (IN + ID/2) / ID |
 | VREG | output | 1.5 V rail, photodiode cathode |
 
 ## Results
@@ -168,31 +173,31 @@ from the GDS that `make layout` writes.
 
 ![rudiv_core](doc/layout/rudiv_core.png)
 
-In the core the triode pair M1/M2 is one native device of ten 6.875 um
+In the core the triode pair M1/M2 is one native device of ten 8.25 um
 fingers on one gate pitch (L = 4 um), in the order dummy, M1 M1, M2 M2 M2
 M2, M1 M1, dummy. Both devices then share a centroid and every active
-finger has the same neighbours. The followers M3/M4 and their native
-cascodes M3C/M4C are two-finger units in ABBA order with a dummy unit at
-each end. The mirror M5/M6 is one 18-finger PMOS with its drains in
-ABBAABBA order and a dummy finger at each end, and the mirror cascodes
-M5C/M6C fill two rows, ABBA below BAAB, so they are common-centroid in
-both directions. The slice M6S on HOLDIN is the first, third and fifth
-finger of every M6C unit, so it shares that centroid. The drain-matching
-amplifier sits right of the follower and cascode rows: the input pair
-M21/M22 as one diffusion of 10 um fingers in AABBBBAA order with dummies
-on TAIL, level with the top of the M3C/M4C row just under the n-well so
-that its gates reach the P5 and P6 tracks on short stubs, M23/M24 (8 um
-fingers at L = 4 um) and M25/M26 in ABBA order beside the lower cascode
-row, M29/M30 in ABBA order beside the followers and M27/M28 in two rows,
-AB below BA. The M23/M24 row is wider than the room beside the cascodes
-and runs on under the amplifier's columns. The capacitor XCHV is a 32 um
-by 32 um MIM over the cascode rows, clear of the columns, with VBP on its
-metal3 bottom plate, and metal4 joins its plates to the VBP and HOLD
-columns. Each row carries its nets on metal2 tracks over the devices, and
-metal3 columns join the rows and end in the ports (the amplifier's own
-nets on columns at its right). Substrate taps run between the NMOS rows
-and n-well taps between the PMOS rows, close enough that no p-diffusion
-is more than 15 um from an n-tap.
+finger has the same neighbours. The followers M3/M4 (two-finger units) and
+their native cascodes M3C/M4C (three-finger units) are 25 um fingers in
+ABBA order with a dummy unit at each end. The mirror M5/M6 is one
+18-finger PMOS with its drains in ABBAABBA order and a dummy finger at
+each end, and the mirror cascodes M5C/M6C fill two rows, ABBA below BAAB,
+so they are common-centroid in both directions. The slice M6S on HOLDIN is
+the first, third and fifth finger of every M6C unit, so it shares that
+centroid. The drain-matching amplifier sits right of the follower and
+cascode rows: the input pair M21/M22 as one diffusion of 10 um fingers in
+AABBBBAA order with dummies on TAIL, level with the top of the M3C/M4C row
+just under the n-well so that its gates reach the P5 and P6 tracks on
+short stubs, M23/M24 (8 um fingers at L = 4 um) and M25/M26 in ABBA order
+beside the lower cascode row, M29/M30 in ABBA order beside the followers
+and M27/M28 in two rows, AB below BA. The M23/M24 row is wider than the
+room beside the cascodes and runs on under the amplifier's columns. The
+capacitor XCHV is a 32 um by 32 um MIM over the cascode rows, clear of the
+columns, with VBP on its metal3 bottom plate, and metal4 joins its plates
+to the VBP and HOLD columns. Each row carries its nets on metal2 tracks
+over the devices, and metal3 columns join the rows and end in the ports
+(the amplifier's own nets on columns at its right). Substrate taps run
+between the NMOS rows and n-well taps between the PMOS rows, close enough
+that no p-diffusion is more than 15 um from an n-tap.
 
 ![rudiv_ivpair](doc/layout/rudiv_ivpair.png)
 
@@ -254,9 +259,9 @@ the supply current (`vreg_v`, `idd_ua`), so a bias stuck at zero shows.
 | loop | regulator loop gain by double injection between FB and FBIN, codes 8 and 63 | `phase_margin_deg` |
 | startup | VDD and VREF ramped from 0 in 10 us, ammeter on the bias current, OUT recorded to 200 us | `settle_us` (bias within 5 %), `out_settle_us` (OUT within 1 %), both from the end of the ramp |
 | coreloop | at codes 8 and 63 and IN = 0, ID/2 and ID: the drain-matching loop gain by double injection between HOLD and HOLDIN, and the response from IN to OUT | `hold_margin_deg` (least of the three), `peaking_db` (largest), and at each point `hold_margin_*_deg`, `hold_unity_*_mhz`, `peaking_*_db` and `bw_*_mhz` (the -3 dB frequency from IN to OUT, since the follower and mirror loop has no break point) |
-| drain | command bench (`tcl/drain.tcl`): IN on the transfer staircase at codes 8 and 63, with the currents of M1, M4, M5 and M6 and M1's output conductance g1 read from their fingers, which `tcl/devices.tcl` finds by their nets in the simulated netlist | `error_na` (largest of I6 - I5 + g1 (V(D1) - V(OUT)) over the sweep and both codes), and for each code `error_*_na`, `mirror_*_na` (I6 - I5), `follower_path_*_na` (the same sum with I4 - I1), the range of HOLD - VBP (`hold_vbp_low_*_mv`, `hold_vbp_high_*_mv`) and its values at IN = 0 and ID (`hold_vbp_zero_*_mv`, `hold_vbp_full_*_mv`); `hold_vbp_mv`, HOLD - VBP at IN = 0 and code 8, whose spread over the mismatch run the `hold_spread` row holds; `margin_mv` (and `margin_*_mv` for each code), the least Vds - Vdsat over the sweep of every finger of the core's saturated devices but M1, M2, M14, the start-up devices and the diode-connected ones, with the finger that sets it on stderr |
+| drain | command bench (`tcl/drain.tcl`): IN on the transfer staircase at codes 8 and 63, with the currents of M1, M2, M4, M5 and M6 and the output conductances of M1 (g1) and M6 read from their fingers, which `tcl/devices.tcl` finds by their nets in the simulated netlist | `error_na` (largest of I6 - I5 + g1 (V(D1) - V(OUT)) over the sweep and both codes), and for each code `error_*_na`, `mirror_*_na` (I6 - I5), `follower_path_*_na` (the same sum with I4 - I1), the range of HOLD - VBP (`hold_vbp_low_*_mv`, `hold_vbp_high_*_mv`) and its values at IN = 0 and ID (`hold_vbp_zero_*_mv`, `hold_vbp_full_*_mv`); `hold_vbp_mv`, HOLD - VBP at IN = 0 and code 8, whose spread over the mismatch run the `hold_spread` row holds; `margin_mv` (and `margin_*_mv` for each code), the least Vds - Vdsat over the sweep of every finger of the core's saturated devices but M1, M2, M14, the start-up devices and the diode-connected ones, with the finger that sets it on stderr; at IN = 0 and code 8, the keep-alive that arrives (`keepalive_ua`, I2 - I4), the error's terms (`zero_mirror_na`, `zero_follower_na` and their sum `zero_error_na`, with `zero_follower_mv`, P6 - P5 in `zero_drains_mv` and its current through M6 in `zero_drains_na`) and `keepalive_error_pct`, the error as a share of the keep-alive, whose spread over the mismatch run the `keepalive_spread` row holds |
 | overrange | command bench (`tcl/overrange.tcl`): code 8, IN at twice full scale, then falling to ID/2 in 10 ns, with Vds and Vdsat of every finger of the core's saturated devices (all but M1, M2, M14 and the start-up devices XMSR and XMSU); an ac run at the end point gives the code-8 pole | `saturation_us` (every finger back in saturation), `settle_us` (OUT within 1 %), `settle_limit_us` (0.2 us plus 5.5 time constants of the pole), `settle_ratio`, `hold_settle_us` (HOLD within 2 mV), `pole_mhz` |
-| core | the core alone on VREG = 1.5 V and MID = 0.75 V, XP and XN held at the channel's code-8 values at tt (0.7762 and 0.7253 V), 2 uA of keep-alive, IN stepped 0 to 8 uA on the transfer bench's staircase (core configuration) | `error_pct`, `offset_mv`, `ivreg_ua` |
+| core | the core alone on VREG = 1.5 V and MID = 0.75 V, XP and XN held at the channel's code-8 values at tt (0.7762 and 0.7253 V), 4 uA of keep-alive, IN stepped 0 to 8 uA on the transfer bench's staircase (core configuration) | `error_pct`, `offset_mv`, `ivreg_ua` |
 | ivpair | one square-law pair on VREG = 1.5 V, ID swept 0 to 63 uA into X (pair configuration) | `error_pct` |
 | model | command bench (`tcl/model.tcl`, decks in `benches/model/`): the channel at codes 8, 32 and 63 gives the LSB, copy and keep-alive ratios and the regulator's gain, one square-law pair gives K7 and VT7, the core with its follower gate held at VSS gives Kn of the triode pair, and the core alone gives the pole. The transistors (on the transfer bench's staircase) and the model card (by .dc) then step IN in 64 steps at codes 8 and 63 | `error_pct` (largest gap in % of the transistors' OUT at IN = ID), `error_8_pct`, `error_63_pct`, the card's values |
 
@@ -288,8 +293,8 @@ Two commands do everything on a fresh machine:
 and its exit status is signoff's: it fails when a simulation fails or a
 row at tt misses. `make crossings` (not run by CI) runs each block's
 shortest bench at the crossings and quotes signoff's table of each run in
-its record, `doc/crossings.md`. `make tail` (not run by CI, about 15
-minutes with `JOBS=8`) runs the transfer bench at code 8 over 200 mismatch
+its record, `doc/crossings.md`. `make tail` (not run by CI, about 25
+minutes with `JOBS=8`) runs the transfer bench at code 8 over 300 mismatch
 samples at tt, ss_cold and ff_hot, the first 20 of them the CI's own, and
 quotes signoff's row lines and table of each run in `doc/mismatch-tail.md`,
 failures too. `make staircase` rewrites

@@ -2,9 +2,9 @@
 
 rudiv is the photocurrent-to-voltage channel of an ambient-light and proximity sensor in SKY130. It divides the photodiode current IN by a denominator current ID from a 6-bit current DAC with a 1 uA LSB:
 
-    OUT = k (IN + ID/4) / ID,    k = K7 (V - VT7) / Kn = 0.2 V at tt
+    OUT = k (IN + ID/2) / ID,    k = K7 (V - VT7) / Kn = 0.167 V at tt
 
-The code therefore sets the transresistance, from 25 kohm at code 8 to 3.2 kohm at code 63, and the range moves smoothly with the code because no resistor is switched in the signal path. OUT at IN = ID is 0.25 V at every code. The divider is the triode-pair voltage-controlled resistor of the CMOS current-mode divider (W. Liu, S.-I. Liu and S.-K. Wei, "CMOS Current-Mode Divider and Its Applications", IEEE Transactions on Circuits and Systems II, section II).
+The code therefore sets the transresistance, from 21 kohm at code 8 to 2.6 kohm at code 63, and the range moves smoothly with the code because no resistor is switched in the signal path. OUT at IN = ID is 0.25 V at every code. The divider is the triode-pair voltage-controlled resistor of the CMOS current-mode divider (W. Liu, S.-I. Liu and S.-K. Wei, "CMOS Current-Mode Divider and Its Applications", IEEE Transactions on Circuits and Systems II, section II).
 
 ## Features
 
@@ -29,11 +29,11 @@ The code therefore sets the transresistance, from 25 kohm at code 8 to 3.2 kohm 
   rudiv_dac ──ID──────────────────────────> XP        │             │
    D0..D5  ──copy of ID drawn out of──────────────── XN             │
    T0..T5  ──trim into XP or XN                                     │
-           └─IKA = ID/4 ─────────────> rudiv_core (M1 on XN, M2 on XP)
+           └─IKA = ID/2 ─────────────> rudiv_core (M1 on XN, M2 on XP)
                                               OUT <─────────────────┘
 ```
 
-Two square-law NMOS pairs turn ID into the gate difference 2v of the triode pair M1/M2, a follower pair holds their drain voltages equal, and a cascoded PMOS mirror copies M1's current into M2's branch. The difference current then carries IN + ID/4, and OUT = (IN + ID/4) / (Kn 2v). A small folded-cascode amplifier holds the drains of the mirror's two sides at the same voltage through a slice of the output cascode (three fifths of it), so the mirror adds no error current that moves with OUT, and the slice has the range to do so in every mismatch sample.
+Two square-law NMOS pairs turn ID into the gate difference 2v of the triode pair M1/M2, a follower pair holds their drain voltages equal, and a cascoded PMOS mirror copies M1's current into M2's branch. The difference current then carries IN + ID/2, and OUT = (IN + ID/2) / (Kn 2v). The keep-alive ID/2 keeps the followers and the mirror out of deep weak inversion at IN = 0, where the mirror's ratio error and the followers' offset would otherwise take most of it in the mismatch tail. A small folded-cascode amplifier holds the drains of the mirror's two sides at the same voltage through a slice of the output cascode (three fifths of it), so the mirror adds no error current that moves with OUT, and the slice has the range to do so in every mismatch sample.
 
 ## Pins
 
@@ -44,7 +44,7 @@ Two square-law NMOS pairs turn ID into the gate difference 2v of the triode pair
 | D0..D5 | input | code of ID, 1 uA an LSB, guaranteed from 8 to 63 |
 | T0..T4 | input | trim magnitude, 0.25 uA a step into the selected node |
 | T5 | input | trim sign: low into XP (raises the gate difference), high into XN |
-| OUT | output | photodiode anode, OUT = k (IN + ID/4) / ID |
+| OUT | output | photodiode anode, OUT = k (IN + ID/2) / ID |
 | VREG | output | 1.5 V rail, photodiode cathode |
 
 ## Electrical characteristics
@@ -111,7 +111,7 @@ The bias, the regulator and the DAC are not drawn yet.
 
 ## Use
 
-**Setting the code.** The code on D0..D5 sets ID = code x 1 uA and the transresistance k / ID, about 200 kohm uA divided by the code. Pick the lowest code whose full scale (IN = ID) covers the largest photocurrent expected. Codes below 8 are not guaranteed.
+**Setting the code.** The code on D0..D5 sets ID = code x 1 uA and the transresistance k / ID, about 167 kohm uA divided by the code. Pick the lowest code whose full scale (IN = ID) covers the largest photocurrent expected. Codes below 8 are not guaranteed.
 
 **Changing range.** The code may change while the channel runs. OUT moves to its new value with the core's pole, about 0.6 MHz at code 8 at tt, and nothing switches in the signal path, so there is no glitch beyond that settling. The DAC's gate line is filtered near 23 kHz, but only ID's steering moves at a code change.
 
