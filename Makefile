@@ -123,8 +123,8 @@ build/model/rudiv.osdi: model/rudiv.va
 # Layout pictures for the README, from the GDS that make layout writes
 pictures: layout
 	$(PYTHON_EXE) doc/layout/render.py build/gds/rudiv_core.gds doc/layout/rudiv_core.png \
-		"M5/M6, bias, start-up@0,144" "M5C/M6C (BAAB)@0,113" "CHV over the cascodes@0,98" \
-		"M5C/M6C (ABBA)@0,82" "amplifier M20 to M30 (right)@0,67" "M3C/M4C@0,52" "M3/M4@0,26" \
+		"M5/M6, bias, start-up@0,150" "M5C/M6C (BAAB)@0,119" "CHV over the cascodes@0,104" \
+		"M5C/M6C (ABBA)@0,88" "amplifier M20 to M30 (right)@0,73" "M3C/M4C@0,58" "M3/M4@0,30" \
 		"M1/M2 (ABBA)@0,7"
 	$(PYTHON_EXE) doc/layout/render.py build/gds/rudiv_ivpair.gds doc/layout/rudiv_ivpair.png \
 		"M7 in deep n-well@0,21.4" "M8@0,0"
