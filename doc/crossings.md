@@ -36,17 +36,15 @@ Every case is run even after a failure. Which rows are met, missed or not measur
 
 ## Record
 
-The record below was made by `make crossings JOBS=8` on commit f35a50e, the cells with the larger slice of M6C and the capacitor from HOLD to VBP, with the core and the square-law pairs extracted and the other blocks from their schematics, no mismatch. It took 5.3 minutes (13 minutes of CPU time).
+The record below was made by `make crossings JOBS=8` on commit 8f48a82, the cells with the keep-alive at ID/2, with the core and the square-law pairs extracted and the other blocks from their schematics, no mismatch. It took 6.3 minutes (16 minutes of CPU time).
 
-No simulation failed, and no block stops working at a crossing. Every row that binds at every corner holds at every crossing: transfer error at most 0.28 %FS (tt with res and cap high), division at most 1.27 % (ss, 1.7 V, 85 C), regulator phase margin at least 67.2 deg (tt with res and cap low), the bias settled before the end of the ramp and OUT within 3.8 us of it, and the core's drain error at most 12.0 nA (ff, 1.9 V, 85 C with res and cap high) against the 50 nA of `drain_error`. Over the drain bench's sweeps HOLD stays between 2.1 mV below VBP (ss with res and cap low) and 24.7 mV above it (ff, 1.7 V, 85 C), and every saturated core device keeps at least 61.6 mV of Vds - Vdsat (ss with res and cap low), against the 50 mV of design rule 3. The only row that misses is `fullscale`, which the specification holds at the typical corner alone, because full scale follows the LSB and the threshold voltages: it reads 0.182 V (ss, res low) to 0.339 V (ff, res high) over the crossings.
+No simulation failed, and no block stops working at a crossing. Every row that binds at every corner holds at every crossing: transfer error at most 0.23 %FS (tt with res and cap high), division at most 1.25 % (ss, 1.7 V, 85 C), regulator phase margin at least 72.5 deg (tt with res and cap low), the bias settled before the end of the ramp and OUT within 3.7 us of it, and the core's drain error at most 10.5 nA (ff, 1.9 V, 85 C with res and cap high) against the 50 nA of `drain_error`. Over the drain bench's sweeps HOLD stays between 2.5 mV below VBP (ss with res and cap low) and 19.6 mV above it (ff, 1.7 V, 85 C), and every saturated core device keeps at least 58.0 mV of Vds - Vdsat (ff with res and cap high), against the 50 mV of design rule 3. The only row that misses is `fullscale`, which the specification holds at the typical corner alone, because full scale follows the LSB and the threshold voltages: it reads 0.185 V (ss, res low) to 0.334 V (ff, res high) over the crossings.
 
-The DAC rows are drawn over mismatch samples only, so signoff's tables below have no DAC row. The dac bench's own lines in the logs give DNL at most 0.0025 LSB and INL at most 0.017 LSB for ID and for its copy over the crossings (ff, 1.7 V, 85 C), and in the trim case DNL 0.0010 and INL 0.0093 LSB.
+The DAC rows are drawn over mismatch samples only, so signoff's tables below have no DAC row. The dac bench's own lines in the logs give DNL at most 0.0022 LSB and INL at most 0.013 LSB for ID and for its copy over the crossings (ff, 1.7 V, 85 C), and in the trim case DNL 0.0010 and INL 0.0084 LSB.
 
-The bandwidth at ss, 1.7 V and 85 C is 2.08 MHz, 4 % above the 2 MHz of the `bandwidth` row, and the row of our own, `bandwidth_slow_hot`, holds this case at every run of CI. It was 2.14 MHz with the slice at a fifth of M6C (commit ac3e67f). The note on the loop's range over mismatch has where the 3 % went.
+The bandwidth at ss, 1.7 V and 85 C is 2.43 MHz, 21 % above the 2 MHz of the `bandwidth` row, and the row of our own, `bandwidth_slow_hot`, holds this case at every run of CI. It was 2.08 MHz with the keep-alive at ID/4 (commit f35a50e). The higher Kn that the larger keep-alive needs lowers the output resistance, which is where the bandwidth came from.
 
-The tables below are `build/crossings/record.md` as the record writer wrote it.
-
-Run on commit f35a50e.
+Run on commit 8f48a82.
 
 ### ss_1v7_85
 
@@ -54,31 +52,31 @@ Run on commit f35a50e.
 
 Exit status 1.
 
-    row transfer_error, met on the schematic: 0.262025 %FS (at most 1.5) at ss_cold code=63 temp=85.0; 2 values from 0.23508 to 0.26203
-    row offset, measured on the schematic: 55.0247 mV (no limit) at ss_cold code=8 temp=85.0; 2 values from 54.102 to 55.025
-    row bandwidth, met on the schematic: 2.07681 MHz (at least 2) at ss_cold temp=85.0
-    row fullscale, missed on the schematic: 0.306543 V (at least 0.225, at most 0.275) at ss_cold temp=85.0
-    row division, met on the schematic: 1.27249 % (at most 10) at ss_cold temp=85.0
-    row regulator_phase_margin, met on the schematic: 78.5897 deg (at least 45) at ss_cold code=8 temp=85.0; 2 values from 78.59 to 91.718
+    row transfer_error, met on the schematic: 0.220719 %FS (at most 1.5) at ss_cold code=63 temp=85.0; 2 values from 0.1956 to 0.22072
+    row offset, measured on the schematic: 92.1164 mV (no limit) at ss_cold code=8 temp=85.0; 2 values from 90.806 to 92.116
+    row bandwidth, met on the schematic: 2.42882 MHz (at least 2) at ss_cold temp=85.0
+    row fullscale, missed on the schematic: 0.301682 V (at least 0.225, at most 0.275) at ss_cold temp=85.0
+    row division, met on the schematic: 1.24705 % (at most 10) at ss_cold temp=85.0
+    row regulator_phase_margin, met on the schematic: 83.6673 deg (at least 45) at ss_cold code=8 temp=85.0; 2 values from 83.667 to 93.006
     row startup, met on the schematic: 0 us (at most 50) at ss_cold temp=85.0
-    row out_settle, met on the schematic: 3.82233 us (at most 50) at ss_cold temp=85.0
-    row drain_error, met on the schematic: 6.75586 nA (at most 50) at ss_cold temp=85.0
-    row core_saturation_margin, met on the schematic: 65.4952 mV (at least 50) at ss_cold temp=85.0
-    row bandwidth_slow_hot, met on the schematic: 2.07681 MHz (at least 2) at ss_cold temp=85.0
+    row out_settle, met on the schematic: 3.74778 us (at most 50) at ss_cold temp=85.0
+    row drain_error, met on the schematic: 5.36054 nA (at most 50) at ss_cold temp=85.0
+    row core_saturation_margin, met on the schematic: 60.0076 mV (at least 50) at ss_cold temp=85.0
+    row bandwidth_slow_hot, met on the schematic: 2.42882 MHz (at least 2) at ss_cold temp=85.0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| transfer error from the best-fit line, IN swept 0 to ID, gain and offset free, before trim | at most 1.5 | 0.26203 | %FS | ss_cold code=63 temp=85.0 | 0.23508 | 0.26203 | met on the schematic |
-| untrimmed output offset at IN = 0, reported and not bound | no limit | 55.025 | mV | ss_cold code=8 temp=85.0 | 54.102 | 55.025 | measured on the schematic (stretch) |
-| -3 dB bandwidth from IN to OUT, ID = 32 uA, IN = 10 uA | at least 2 | 2.0768 | MHz | ss_cold temp=85.0 | 2.0768 | 2.0768 | met on the schematic |
-| OUT at code 32 and IN = ID, whole channel from power-up | at least 0.225, at most 0.275 | 0.30654 | V | ss_cold temp=85.0 | 0.30654 | 0.30654 | missed on the schematic |
-| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, whole channel from power-up | at most 10 | 1.2725 | % | ss_cold temp=85.0 | 1.2725 | 1.2725 | met on the schematic |
-| phase margin of the regulator loop, light and heavy load | at least 45 | 78.59 | deg | ss_cold code=8 temp=85.0 | 78.59 | 91.718 | met on the schematic |
+| transfer error from the best-fit line, IN swept 0 to ID, gain and offset free, before trim | at most 1.5 | 0.22072 | %FS | ss_cold code=63 temp=85.0 | 0.1956 | 0.22072 | met on the schematic |
+| untrimmed output offset at IN = 0, reported and not bound | no limit | 92.116 | mV | ss_cold code=8 temp=85.0 | 90.806 | 92.116 | measured on the schematic (stretch) |
+| -3 dB bandwidth from IN to OUT, ID = 32 uA, IN = 10 uA | at least 2 | 2.4288 | MHz | ss_cold temp=85.0 | 2.4288 | 2.4288 | met on the schematic |
+| OUT at code 32 and IN = ID, whole channel from power-up | at least 0.225, at most 0.275 | 0.30168 | V | ss_cold temp=85.0 | 0.30168 | 0.30168 | missed on the schematic |
+| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, whole channel from power-up | at most 10 | 1.247 | % | ss_cold temp=85.0 | 1.247 | 1.247 | met on the schematic |
+| phase margin of the regulator loop, light and heavy load | at least 45 | 83.667 | deg | ss_cold code=8 temp=85.0 | 83.667 | 93.006 | met on the schematic |
 | time from the end of the supply ramp until the bias current is within 5% of its final value | at most 50 | 0 | us | ss_cold temp=85.0 | 0 | 0 | met on the schematic |
-| time from the end of the supply ramp until OUT is within 1% of its final value | at most 50 | 3.8223 | us | ss_cold temp=85.0 | 3.8223 | 3.8223 | met on the schematic |
-| core error current I6 - I5 + g1 (V(D1) - V(OUT)), largest over IN = 0 to ID at codes 8 and 63 | at most 50 | 6.7559 | nA | ss_cold temp=85.0 | 6.7559 | 6.7559 | met on the schematic |
-| least Vds - Vdsat over IN = 0 to ID at codes 8 and 63 of every core device that works in saturation and is not diode-connected | at least 50 | 65.495 | mV | ss_cold temp=85.0 | 65.495 | 65.495 | met on the schematic |
-| -3 dB bandwidth from IN to OUT, ID = 32 uA, IN = 10 uA, slow transistors at 1.7 V and 85 C | at least 2 | 2.0768 | MHz | ss_cold temp=85.0 | 2.0768 | 2.0768 | met on the schematic |
+| time from the end of the supply ramp until OUT is within 1% of its final value | at most 50 | 3.7478 | us | ss_cold temp=85.0 | 3.7478 | 3.7478 | met on the schematic |
+| core error current I6 - I5 + g1 (V(D1) - V(OUT)), largest over IN = 0 to ID at codes 8 and 63 | at most 50 | 5.3605 | nA | ss_cold temp=85.0 | 5.3605 | 5.3605 | met on the schematic |
+| least Vds - Vdsat over IN = 0 to ID at codes 8 and 63 of every core device that works in saturation and is not diode-connected | at least 50 | 60.008 | mV | ss_cold temp=85.0 | 60.008 | 60.008 | met on the schematic |
+| -3 dB bandwidth from IN to OUT, ID = 32 uA, IN = 10 uA, slow transistors at 1.7 V and 85 C | at least 2 | 2.4288 | MHz | ss_cold temp=85.0 | 2.4288 | 2.4288 | met on the schematic |
 
 ### ff_1v9_m20
 
@@ -86,111 +84,111 @@ Exit status 1.
 
 Exit status 1.
 
-    row transfer_error, met on the schematic: 0.228837 %FS (at most 1.5) at ff_hot code=63 temp=-20.0; 2 values from 0.2172 to 0.22884
-    row offset, measured on the schematic: 45.4949 mV (no limit) at ff_hot code=8 temp=-20.0; 2 values from 45.279 to 45.495
-    row fullscale, missed on the schematic: 0.20957 V (at least 0.225, at most 0.275) at ff_hot temp=-20.0
-    row division, met on the schematic: 0.184906 % (at most 10) at ff_hot temp=-20.0
-    row regulator_phase_margin, met on the schematic: 71.6861 deg (at least 45) at ff_hot code=8 temp=-20.0; 2 values from 71.686 to 83.779
+    row transfer_error, met on the schematic: 0.192951 %FS (at most 1.5) at ff_hot code=63 temp=-20.0; 2 values from 0.18199 to 0.19295
+    row offset, measured on the schematic: 76.1114 mV (no limit) at ff_hot code=8 temp=-20.0; 2 values from 75.914 to 76.111
+    row fullscale, missed on the schematic: 0.21303 V (at least 0.225, at most 0.275) at ff_hot temp=-20.0
+    row division, met on the schematic: 0.144889 % (at most 10) at ff_hot temp=-20.0
+    row regulator_phase_margin, met on the schematic: 76.6954 deg (at least 45) at ff_hot code=8 temp=-20.0; 2 values from 76.695 to 85.463
     row startup, met on the schematic: 0 us (at most 50) at ff_hot temp=-20.0
-    row out_settle, met on the schematic: 2.36327 us (at most 50) at ff_hot temp=-20.0
-    row drain_error, met on the schematic: 6.03015 nA (at most 50) at ff_hot temp=-20.0
-    row core_saturation_margin, met on the schematic: 62.1902 mV (at least 50) at ff_hot temp=-20.0
+    row out_settle, met on the schematic: 2.12191 us (at most 50) at ff_hot temp=-20.0
+    row drain_error, met on the schematic: 4.26794 nA (at most 50) at ff_hot temp=-20.0
+    row core_saturation_margin, met on the schematic: 62.6599 mV (at least 50) at ff_hot temp=-20.0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| transfer error from the best-fit line, IN swept 0 to ID, gain and offset free, before trim | at most 1.5 | 0.22884 | %FS | ff_hot code=63 temp=-20.0 | 0.2172 | 0.22884 | met on the schematic |
-| untrimmed output offset at IN = 0, reported and not bound | no limit | 45.495 | mV | ff_hot code=8 temp=-20.0 | 45.279 | 45.495 | measured on the schematic (stretch) |
-| OUT at code 32 and IN = ID, whole channel from power-up | at least 0.225, at most 0.275 | 0.20957 | V | ff_hot temp=-20.0 | 0.20957 | 0.20957 | missed on the schematic |
-| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, whole channel from power-up | at most 10 | 0.18491 | % | ff_hot temp=-20.0 | 0.18491 | 0.18491 | met on the schematic |
-| phase margin of the regulator loop, light and heavy load | at least 45 | 71.686 | deg | ff_hot code=8 temp=-20.0 | 71.686 | 83.779 | met on the schematic |
+| transfer error from the best-fit line, IN swept 0 to ID, gain and offset free, before trim | at most 1.5 | 0.19295 | %FS | ff_hot code=63 temp=-20.0 | 0.18199 | 0.19295 | met on the schematic |
+| untrimmed output offset at IN = 0, reported and not bound | no limit | 76.111 | mV | ff_hot code=8 temp=-20.0 | 75.914 | 76.111 | measured on the schematic (stretch) |
+| OUT at code 32 and IN = ID, whole channel from power-up | at least 0.225, at most 0.275 | 0.21303 | V | ff_hot temp=-20.0 | 0.21303 | 0.21303 | missed on the schematic |
+| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, whole channel from power-up | at most 10 | 0.14489 | % | ff_hot temp=-20.0 | 0.14489 | 0.14489 | met on the schematic |
+| phase margin of the regulator loop, light and heavy load | at least 45 | 76.695 | deg | ff_hot code=8 temp=-20.0 | 76.695 | 85.463 | met on the schematic |
 | time from the end of the supply ramp until the bias current is within 5% of its final value | at most 50 | 0 | us | ff_hot temp=-20.0 | 0 | 0 | met on the schematic |
-| time from the end of the supply ramp until OUT is within 1% of its final value | at most 50 | 2.3633 | us | ff_hot temp=-20.0 | 2.3633 | 2.3633 | met on the schematic |
-| core error current I6 - I5 + g1 (V(D1) - V(OUT)), largest over IN = 0 to ID at codes 8 and 63 | at most 50 | 6.0301 | nA | ff_hot temp=-20.0 | 6.0301 | 6.0301 | met on the schematic |
-| least Vds - Vdsat over IN = 0 to ID at codes 8 and 63 of every core device that works in saturation and is not diode-connected | at least 50 | 62.19 | mV | ff_hot temp=-20.0 | 62.19 | 62.19 | met on the schematic |
+| time from the end of the supply ramp until OUT is within 1% of its final value | at most 50 | 2.1219 | us | ff_hot temp=-20.0 | 2.1219 | 2.1219 | met on the schematic |
+| core error current I6 - I5 + g1 (V(D1) - V(OUT)), largest over IN = 0 to ID at codes 8 and 63 | at most 50 | 4.2679 | nA | ff_hot temp=-20.0 | 4.2679 | 4.2679 | met on the schematic |
+| least Vds - Vdsat over IN = 0 to ID at codes 8 and 63 of every core device that works in saturation and is not diode-connected | at least 50 | 62.66 | mV | ff_hot temp=-20.0 | 62.66 | 62.66 | met on the schematic |
 
 ### ff_1v7_85
 
 `signoff sim crossings/rudiv.toml startup loop dac transfer drain channel --corner ff_hot --at vdd=1.7 --samples 0`
 
-Exit status 0.
+Exit status 1.
 
-    row transfer_error, met on the schematic: 0.201497 %FS (at most 1.5) at ff_hot code=63 vdd=1.7; 2 values from 0.18522 to 0.2015
-    row offset, measured on the schematic: 61.1064 mV (no limit) at ff_hot code=8 vdd=1.7; 2 values from 60.113 to 61.106
-    row fullscale, met on the schematic: 0.273752 V (at least 0.225, at most 0.275) at ff_hot vdd=1.7
-    row division, met on the schematic: 1.17655 % (at most 10) at ff_hot vdd=1.7
-    row regulator_phase_margin, met on the schematic: 69.4101 deg (at least 45) at ff_hot code=8 vdd=1.7; 2 values from 69.41 to 79.842
+    row transfer_error, met on the schematic: 0.173388 %FS (at most 1.5) at ff_hot code=63 vdd=1.7; 2 values from 0.15574 to 0.17339
+    row offset, measured on the schematic: 102.124 mV (no limit) at ff_hot code=8 vdd=1.7; 2 values from 100.8 to 102.12
+    row fullscale, missed on the schematic: 0.279798 V (at least 0.225, at most 0.275) at ff_hot vdd=1.7
+    row division, met on the schematic: 1.11471 % (at most 10) at ff_hot vdd=1.7
+    row regulator_phase_margin, met on the schematic: 73.8649 deg (at least 45) at ff_hot code=8 vdd=1.7; 2 values from 73.865 to 81.652
     row startup, met on the schematic: 0 us (at most 50) at ff_hot vdd=1.7
-    row out_settle, met on the schematic: 2.55 us (at most 50) at ff_hot vdd=1.7
-    row drain_error, met on the schematic: 11.9469 nA (at most 50) at ff_hot vdd=1.7
-    row core_saturation_margin, met on the schematic: 63.8045 mV (at least 50) at ff_hot vdd=1.7
+    row out_settle, met on the schematic: 2.56462 us (at most 50) at ff_hot vdd=1.7
+    row drain_error, met on the schematic: 10.4443 nA (at most 50) at ff_hot vdd=1.7
+    row core_saturation_margin, met on the schematic: 62.5363 mV (at least 50) at ff_hot vdd=1.7
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| transfer error from the best-fit line, IN swept 0 to ID, gain and offset free, before trim | at most 1.5 | 0.2015 | %FS | ff_hot code=63 vdd=1.7 | 0.18522 | 0.2015 | met on the schematic |
-| untrimmed output offset at IN = 0, reported and not bound | no limit | 61.106 | mV | ff_hot code=8 vdd=1.7 | 60.113 | 61.106 | measured on the schematic (stretch) |
-| OUT at code 32 and IN = ID, whole channel from power-up | at least 0.225, at most 0.275 | 0.27375 | V | ff_hot vdd=1.7 | 0.27375 | 0.27375 | met on the schematic |
-| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, whole channel from power-up | at most 10 | 1.1765 | % | ff_hot vdd=1.7 | 1.1765 | 1.1765 | met on the schematic |
-| phase margin of the regulator loop, light and heavy load | at least 45 | 69.41 | deg | ff_hot code=8 vdd=1.7 | 69.41 | 79.842 | met on the schematic |
+| transfer error from the best-fit line, IN swept 0 to ID, gain and offset free, before trim | at most 1.5 | 0.17339 | %FS | ff_hot code=63 vdd=1.7 | 0.15574 | 0.17339 | met on the schematic |
+| untrimmed output offset at IN = 0, reported and not bound | no limit | 102.12 | mV | ff_hot code=8 vdd=1.7 | 100.8 | 102.12 | measured on the schematic (stretch) |
+| OUT at code 32 and IN = ID, whole channel from power-up | at least 0.225, at most 0.275 | 0.2798 | V | ff_hot vdd=1.7 | 0.2798 | 0.2798 | missed on the schematic |
+| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, whole channel from power-up | at most 10 | 1.1147 | % | ff_hot vdd=1.7 | 1.1147 | 1.1147 | met on the schematic |
+| phase margin of the regulator loop, light and heavy load | at least 45 | 73.865 | deg | ff_hot code=8 vdd=1.7 | 73.865 | 81.652 | met on the schematic |
 | time from the end of the supply ramp until the bias current is within 5% of its final value | at most 50 | 0 | us | ff_hot vdd=1.7 | 0 | 0 | met on the schematic |
-| time from the end of the supply ramp until OUT is within 1% of its final value | at most 50 | 2.55 | us | ff_hot vdd=1.7 | 2.55 | 2.55 | met on the schematic |
-| core error current I6 - I5 + g1 (V(D1) - V(OUT)), largest over IN = 0 to ID at codes 8 and 63 | at most 50 | 11.947 | nA | ff_hot vdd=1.7 | 11.947 | 11.947 | met on the schematic |
-| least Vds - Vdsat over IN = 0 to ID at codes 8 and 63 of every core device that works in saturation and is not diode-connected | at least 50 | 63.804 | mV | ff_hot vdd=1.7 | 63.804 | 63.804 | met on the schematic |
+| time from the end of the supply ramp until OUT is within 1% of its final value | at most 50 | 2.5646 | us | ff_hot vdd=1.7 | 2.5646 | 2.5646 | met on the schematic |
+| core error current I6 - I5 + g1 (V(D1) - V(OUT)), largest over IN = 0 to ID at codes 8 and 63 | at most 50 | 10.444 | nA | ff_hot vdd=1.7 | 10.444 | 10.444 | met on the schematic |
+| least Vds - Vdsat over IN = 0 to ID at codes 8 and 63 of every core device that works in saturation and is not diode-connected | at least 50 | 62.536 | mV | ff_hot vdd=1.7 | 62.536 | 62.536 | met on the schematic |
 
 ### tt_rc_high
 
 `signoff sim crossings/rudiv.toml startup loop dac transfer drain channel --corner tt_rc_high --samples 0`
 
-Exit status 1.
+Exit status 0.
 
-    row transfer_error, met on the schematic: 0.276979 %FS (at most 1.5) at tt_rc_high code=63; 2 values from 0.25789 to 0.27698
-    row offset, measured on the schematic: 49.3171 mV (no limit) at tt_rc_high code=8; 2 values from 48.935 to 49.317
-    row fullscale, missed on the schematic: 0.279978 V (at least 0.225, at most 0.275) at tt_rc_high
-    row division, met on the schematic: 0.419154 % (at most 10) at tt_rc_high
-    row regulator_phase_margin, met on the schematic: 81.2969 deg (at least 45) at tt_rc_high code=8; 2 values from 81.297 to 94.053
+    row transfer_error, met on the schematic: 0.232872 %FS (at most 1.5) at tt_rc_high code=63; 2 values from 0.2158 to 0.23287
+    row offset, measured on the schematic: 82.6516 mV (no limit) at tt_rc_high code=8; 2 values from 82.208 to 82.652
+    row fullscale, met on the schematic: 0.274929 V (at least 0.225, at most 0.275) at tt_rc_high
+    row division, met on the schematic: 0.394984 % (at most 10) at tt_rc_high
+    row regulator_phase_margin, met on the schematic: 86.1872 deg (at least 45) at tt_rc_high code=8; 2 values from 86.187 to 95.221
     row startup, met on the schematic: 0 us (at most 50) at tt_rc_high
-    row out_settle, met on the schematic: 3.53816 us (at most 50) at tt_rc_high
-    row drain_error, met on the schematic: 5.96083 nA (at most 50) at tt_rc_high
-    row core_saturation_margin, met on the schematic: 64.8595 mV (at least 50) at tt_rc_high
+    row out_settle, met on the schematic: 2.70046 us (at most 50) at tt_rc_high
+    row drain_error, met on the schematic: 4.46424 nA (at most 50) at tt_rc_high
+    row core_saturation_margin, met on the schematic: 65.0079 mV (at least 50) at tt_rc_high
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| transfer error from the best-fit line, IN swept 0 to ID, gain and offset free, before trim | at most 1.5 | 0.27698 | %FS | tt_rc_high code=63 | 0.25789 | 0.27698 | met on the schematic |
-| untrimmed output offset at IN = 0, reported and not bound | no limit | 49.317 | mV | tt_rc_high code=8 | 48.935 | 49.317 | measured on the schematic (stretch) |
-| OUT at code 32 and IN = ID, whole channel from power-up | at least 0.225, at most 0.275 | 0.27998 | V | tt_rc_high | 0.27998 | 0.27998 | missed on the schematic |
-| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, whole channel from power-up | at most 10 | 0.41915 | % | tt_rc_high | 0.41915 | 0.41915 | met on the schematic |
-| phase margin of the regulator loop, light and heavy load | at least 45 | 81.297 | deg | tt_rc_high code=8 | 81.297 | 94.053 | met on the schematic |
+| transfer error from the best-fit line, IN swept 0 to ID, gain and offset free, before trim | at most 1.5 | 0.23287 | %FS | tt_rc_high code=63 | 0.2158 | 0.23287 | met on the schematic |
+| untrimmed output offset at IN = 0, reported and not bound | no limit | 82.652 | mV | tt_rc_high code=8 | 82.208 | 82.652 | measured on the schematic (stretch) |
+| OUT at code 32 and IN = ID, whole channel from power-up | at least 0.225, at most 0.275 | 0.27493 | V | tt_rc_high | 0.27493 | 0.27493 | met on the schematic |
+| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, whole channel from power-up | at most 10 | 0.39498 | % | tt_rc_high | 0.39498 | 0.39498 | met on the schematic |
+| phase margin of the regulator loop, light and heavy load | at least 45 | 86.187 | deg | tt_rc_high code=8 | 86.187 | 95.221 | met on the schematic |
 | time from the end of the supply ramp until the bias current is within 5% of its final value | at most 50 | 0 | us | tt_rc_high | 0 | 0 | met on the schematic |
-| time from the end of the supply ramp until OUT is within 1% of its final value | at most 50 | 3.5382 | us | tt_rc_high | 3.5382 | 3.5382 | met on the schematic |
-| core error current I6 - I5 + g1 (V(D1) - V(OUT)), largest over IN = 0 to ID at codes 8 and 63 | at most 50 | 5.9608 | nA | tt_rc_high | 5.9608 | 5.9608 | met on the schematic |
-| least Vds - Vdsat over IN = 0 to ID at codes 8 and 63 of every core device that works in saturation and is not diode-connected | at least 50 | 64.859 | mV | tt_rc_high | 64.859 | 64.859 | met on the schematic |
+| time from the end of the supply ramp until OUT is within 1% of its final value | at most 50 | 2.7005 | us | tt_rc_high | 2.7005 | 2.7005 | met on the schematic |
+| core error current I6 - I5 + g1 (V(D1) - V(OUT)), largest over IN = 0 to ID at codes 8 and 63 | at most 50 | 4.4642 | nA | tt_rc_high | 4.4642 | 4.4642 | met on the schematic |
+| least Vds - Vdsat over IN = 0 to ID at codes 8 and 63 of every core device that works in saturation and is not diode-connected | at least 50 | 65.008 | mV | tt_rc_high | 65.008 | 65.008 | met on the schematic |
 
 ### tt_rc_low
 
 `signoff sim crossings/rudiv.toml startup loop dac transfer drain channel --corner tt_rc_low --samples 0`
 
-Exit status 1.
+Exit status 0.
 
-    row transfer_error, met on the schematic: 0.215451 %FS (at most 1.5) at tt_rc_low code=63; 2 values from 0.19599 to 0.21545
-    row offset, measured on the schematic: 49.541 mV (no limit) at tt_rc_low code=8; 2 values from 48.975 to 49.541
-    row fullscale, missed on the schematic: 0.224936 V (at least 0.225, at most 0.275) at tt_rc_low
-    row division, met on the schematic: 0.8378 % (at most 10) at tt_rc_low
-    row regulator_phase_margin, met on the schematic: 67.2259 deg (at least 45) at tt_rc_low code=8; 2 values from 67.226 to 79.269
+    row transfer_error, met on the schematic: 0.181943 %FS (at most 1.5) at tt_rc_low code=63; 2 values from 0.16453 to 0.18194
+    row offset, measured on the schematic: 82.8279 mV (no limit) at tt_rc_low code=8; 2 values from 82.056 to 82.828
+    row fullscale, met on the schematic: 0.229111 V (at least 0.225, at most 0.275) at tt_rc_low
+    row division, met on the schematic: 0.797535 % (at most 10) at tt_rc_low
+    row regulator_phase_margin, met on the schematic: 72.4809 deg (at least 45) at tt_rc_low code=8; 2 values from 72.481 to 81.149
     row startup, met on the schematic: 0 us (at most 50) at tt_rc_low
-    row out_settle, met on the schematic: 2.55512 us (at most 50) at tt_rc_low
-    row drain_error, met on the schematic: 5.93366 nA (at most 50) at tt_rc_low
-    row core_saturation_margin, met on the schematic: 64.8626 mV (at least 50) at tt_rc_low
+    row out_settle, met on the schematic: 2.5573 us (at most 50) at tt_rc_low
+    row drain_error, met on the schematic: 4.45599 nA (at most 50) at tt_rc_low
+    row core_saturation_margin, met on the schematic: 64.8875 mV (at least 50) at tt_rc_low
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| transfer error from the best-fit line, IN swept 0 to ID, gain and offset free, before trim | at most 1.5 | 0.21545 | %FS | tt_rc_low code=63 | 0.19599 | 0.21545 | met on the schematic |
-| untrimmed output offset at IN = 0, reported and not bound | no limit | 49.541 | mV | tt_rc_low code=8 | 48.975 | 49.541 | measured on the schematic (stretch) |
-| OUT at code 32 and IN = ID, whole channel from power-up | at least 0.225, at most 0.275 | 0.22494 | V | tt_rc_low | 0.22494 | 0.22494 | missed on the schematic |
-| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, whole channel from power-up | at most 10 | 0.8378 | % | tt_rc_low | 0.8378 | 0.8378 | met on the schematic |
-| phase margin of the regulator loop, light and heavy load | at least 45 | 67.226 | deg | tt_rc_low code=8 | 67.226 | 79.269 | met on the schematic |
+| transfer error from the best-fit line, IN swept 0 to ID, gain and offset free, before trim | at most 1.5 | 0.18194 | %FS | tt_rc_low code=63 | 0.16453 | 0.18194 | met on the schematic |
+| untrimmed output offset at IN = 0, reported and not bound | no limit | 82.828 | mV | tt_rc_low code=8 | 82.056 | 82.828 | measured on the schematic (stretch) |
+| OUT at code 32 and IN = ID, whole channel from power-up | at least 0.225, at most 0.275 | 0.22911 | V | tt_rc_low | 0.22911 | 0.22911 | met on the schematic |
+| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, whole channel from power-up | at most 10 | 0.79753 | % | tt_rc_low | 0.79753 | 0.79753 | met on the schematic |
+| phase margin of the regulator loop, light and heavy load | at least 45 | 72.481 | deg | tt_rc_low code=8 | 72.481 | 81.149 | met on the schematic |
 | time from the end of the supply ramp until the bias current is within 5% of its final value | at most 50 | 0 | us | tt_rc_low | 0 | 0 | met on the schematic |
-| time from the end of the supply ramp until OUT is within 1% of its final value | at most 50 | 2.5551 | us | tt_rc_low | 2.5551 | 2.5551 | met on the schematic |
-| core error current I6 - I5 + g1 (V(D1) - V(OUT)), largest over IN = 0 to ID at codes 8 and 63 | at most 50 | 5.9337 | nA | tt_rc_low | 5.9337 | 5.9337 | met on the schematic |
-| least Vds - Vdsat over IN = 0 to ID at codes 8 and 63 of every core device that works in saturation and is not diode-connected | at least 50 | 64.863 | mV | tt_rc_low | 64.863 | 64.863 | met on the schematic |
+| time from the end of the supply ramp until OUT is within 1% of its final value | at most 50 | 2.5573 | us | tt_rc_low | 2.5573 | 2.5573 | met on the schematic |
+| core error current I6 - I5 + g1 (V(D1) - V(OUT)), largest over IN = 0 to ID at codes 8 and 63 | at most 50 | 4.456 | nA | tt_rc_low | 4.456 | 4.456 | met on the schematic |
+| least Vds - Vdsat over IN = 0 to ID at codes 8 and 63 of every core device that works in saturation and is not diode-connected | at least 50 | 64.888 | mV | tt_rc_low | 64.888 | 64.888 | met on the schematic |
 
 ### ss_cold_rc_low
 
@@ -198,27 +196,27 @@ Exit status 1.
 
 Exit status 1.
 
-    row transfer_error, met on the schematic: 0.220002 %FS (at most 1.5) at ss_cold_rc_low code=63; 2 values from 0.20081 to 0.22
-    row offset, measured on the schematic: 40.076 mV (no limit) at ss_cold_rc_low code=8; 2 values from 39.76 to 40.076
-    row fullscale, missed on the schematic: 0.181553 V (at least 0.225, at most 0.275) at ss_cold_rc_low
-    row division, met on the schematic: 0.56611 % (at most 10) at ss_cold_rc_low
-    row regulator_phase_margin, met on the schematic: 68.7643 deg (at least 45) at ss_cold_rc_low code=8; 2 values from 68.764 to 81.275
+    row transfer_error, met on the schematic: 0.184768 %FS (at most 1.5) at ss_cold_rc_low code=63; 2 values from 0.16653 to 0.18477
+    row offset, measured on the schematic: 66.9164 mV (no limit) at ss_cold_rc_low code=8; 2 values from 66.494 to 66.916
+    row fullscale, missed on the schematic: 0.184674 V (at least 0.225, at most 0.275) at ss_cold_rc_low
+    row division, met on the schematic: 0.541199 % (at most 10) at ss_cold_rc_low
+    row regulator_phase_margin, met on the schematic: 74.1752 deg (at least 45) at ss_cold_rc_low code=8; 2 values from 74.175 to 83.061
     row startup, met on the schematic: 0 us (at most 50) at ss_cold_rc_low
-    row out_settle, met on the schematic: 2.50732 us (at most 50) at ss_cold_rc_low
-    row drain_error, met on the schematic: 6.08625 nA (at most 50) at ss_cold_rc_low
-    row core_saturation_margin, met on the schematic: 61.5873 mV (at least 50) at ss_cold_rc_low
+    row out_settle, met on the schematic: 2.67867 us (at most 50) at ss_cold_rc_low
+    row drain_error, met on the schematic: 8.01697 nA (at most 50) at ss_cold_rc_low
+    row core_saturation_margin, met on the schematic: 61.5878 mV (at least 50) at ss_cold_rc_low
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| transfer error from the best-fit line, IN swept 0 to ID, gain and offset free, before trim | at most 1.5 | 0.22 | %FS | ss_cold_rc_low code=63 | 0.20081 | 0.22 | met on the schematic |
-| untrimmed output offset at IN = 0, reported and not bound | no limit | 40.076 | mV | ss_cold_rc_low code=8 | 39.76 | 40.076 | measured on the schematic (stretch) |
-| OUT at code 32 and IN = ID, whole channel from power-up | at least 0.225, at most 0.275 | 0.18155 | V | ss_cold_rc_low | 0.18155 | 0.18155 | missed on the schematic |
-| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, whole channel from power-up | at most 10 | 0.56611 | % | ss_cold_rc_low | 0.56611 | 0.56611 | met on the schematic |
-| phase margin of the regulator loop, light and heavy load | at least 45 | 68.764 | deg | ss_cold_rc_low code=8 | 68.764 | 81.275 | met on the schematic |
+| transfer error from the best-fit line, IN swept 0 to ID, gain and offset free, before trim | at most 1.5 | 0.18477 | %FS | ss_cold_rc_low code=63 | 0.16653 | 0.18477 | met on the schematic |
+| untrimmed output offset at IN = 0, reported and not bound | no limit | 66.916 | mV | ss_cold_rc_low code=8 | 66.494 | 66.916 | measured on the schematic (stretch) |
+| OUT at code 32 and IN = ID, whole channel from power-up | at least 0.225, at most 0.275 | 0.18467 | V | ss_cold_rc_low | 0.18467 | 0.18467 | missed on the schematic |
+| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, whole channel from power-up | at most 10 | 0.5412 | % | ss_cold_rc_low | 0.5412 | 0.5412 | met on the schematic |
+| phase margin of the regulator loop, light and heavy load | at least 45 | 74.175 | deg | ss_cold_rc_low code=8 | 74.175 | 83.061 | met on the schematic |
 | time from the end of the supply ramp until the bias current is within 5% of its final value | at most 50 | 0 | us | ss_cold_rc_low | 0 | 0 | met on the schematic |
-| time from the end of the supply ramp until OUT is within 1% of its final value | at most 50 | 2.5073 | us | ss_cold_rc_low | 2.5073 | 2.5073 | met on the schematic |
-| core error current I6 - I5 + g1 (V(D1) - V(OUT)), largest over IN = 0 to ID at codes 8 and 63 | at most 50 | 6.0862 | nA | ss_cold_rc_low | 6.0862 | 6.0862 | met on the schematic |
-| least Vds - Vdsat over IN = 0 to ID at codes 8 and 63 of every core device that works in saturation and is not diode-connected | at least 50 | 61.587 | mV | ss_cold_rc_low | 61.587 | 61.587 | met on the schematic |
+| time from the end of the supply ramp until OUT is within 1% of its final value | at most 50 | 2.6787 | us | ss_cold_rc_low | 2.6787 | 2.6787 | met on the schematic |
+| core error current I6 - I5 + g1 (V(D1) - V(OUT)), largest over IN = 0 to ID at codes 8 and 63 | at most 50 | 8.017 | nA | ss_cold_rc_low | 8.017 | 8.017 | met on the schematic |
+| least Vds - Vdsat over IN = 0 to ID at codes 8 and 63 of every core device that works in saturation and is not diode-connected | at least 50 | 61.588 | mV | ss_cold_rc_low | 61.588 | 61.588 | met on the schematic |
 
 ### ff_hot_rc_high
 
@@ -226,27 +224,27 @@ Exit status 1.
 
 Exit status 1.
 
-    row transfer_error, met on the schematic: 0.25826 %FS (at most 1.5) at ff_hot_rc_high code=63; 2 values from 0.24411 to 0.25826
-    row offset, measured on the schematic: 60.8926 mV (no limit) at ff_hot_rc_high code=8; 2 values from 60.187 to 60.893
-    row fullscale, missed on the schematic: 0.33876 V (at least 0.225, at most 0.275) at ff_hot_rc_high
-    row division, met on the schematic: 0.617815 % (at most 10) at ff_hot_rc_high
-    row regulator_phase_margin, met on the schematic: 81.4837 deg (at least 45) at ff_hot_rc_high code=8; 2 values from 81.484 to 93.336
+    row transfer_error, met on the schematic: 0.220011 %FS (at most 1.5) at ff_hot_rc_high code=63; 2 values from 0.20415 to 0.22001
+    row offset, measured on the schematic: 101.954 mV (no limit) at ff_hot_rc_high code=8; 2 values from 101.14 to 101.95
+    row fullscale, missed on the schematic: 0.334051 V (at least 0.225, at most 0.275) at ff_hot_rc_high
+    row division, met on the schematic: 0.577545 % (at most 10) at ff_hot_rc_high
+    row regulator_phase_margin, met on the schematic: 85.9027 deg (at least 45) at ff_hot_rc_high code=8; 2 values from 85.903 to 94.564
     row startup, met on the schematic: 0 us (at most 50) at ff_hot_rc_high
-    row out_settle, met on the schematic: 3.51999 us (at most 50) at ff_hot_rc_high
-    row drain_error, met on the schematic: 12.0144 nA (at most 50) at ff_hot_rc_high
-    row core_saturation_margin, met on the schematic: 63.3924 mV (at least 50) at ff_hot_rc_high
+    row out_settle, met on the schematic: 3.52839 us (at most 50) at ff_hot_rc_high
+    row drain_error, met on the schematic: 10.5056 nA (at most 50) at ff_hot_rc_high
+    row core_saturation_margin, met on the schematic: 57.9584 mV (at least 50) at ff_hot_rc_high
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| transfer error from the best-fit line, IN swept 0 to ID, gain and offset free, before trim | at most 1.5 | 0.25826 | %FS | ff_hot_rc_high code=63 | 0.24411 | 0.25826 | met on the schematic |
-| untrimmed output offset at IN = 0, reported and not bound | no limit | 60.893 | mV | ff_hot_rc_high code=8 | 60.187 | 60.893 | measured on the schematic (stretch) |
-| OUT at code 32 and IN = ID, whole channel from power-up | at least 0.225, at most 0.275 | 0.33876 | V | ff_hot_rc_high | 0.33876 | 0.33876 | missed on the schematic |
-| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, whole channel from power-up | at most 10 | 0.61782 | % | ff_hot_rc_high | 0.61782 | 0.61782 | met on the schematic |
-| phase margin of the regulator loop, light and heavy load | at least 45 | 81.484 | deg | ff_hot_rc_high code=8 | 81.484 | 93.336 | met on the schematic |
+| transfer error from the best-fit line, IN swept 0 to ID, gain and offset free, before trim | at most 1.5 | 0.22001 | %FS | ff_hot_rc_high code=63 | 0.20415 | 0.22001 | met on the schematic |
+| untrimmed output offset at IN = 0, reported and not bound | no limit | 101.95 | mV | ff_hot_rc_high code=8 | 101.14 | 101.95 | measured on the schematic (stretch) |
+| OUT at code 32 and IN = ID, whole channel from power-up | at least 0.225, at most 0.275 | 0.33405 | V | ff_hot_rc_high | 0.33405 | 0.33405 | missed on the schematic |
+| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, whole channel from power-up | at most 10 | 0.57754 | % | ff_hot_rc_high | 0.57754 | 0.57754 | met on the schematic |
+| phase margin of the regulator loop, light and heavy load | at least 45 | 85.903 | deg | ff_hot_rc_high code=8 | 85.903 | 94.564 | met on the schematic |
 | time from the end of the supply ramp until the bias current is within 5% of its final value | at most 50 | 0 | us | ff_hot_rc_high | 0 | 0 | met on the schematic |
-| time from the end of the supply ramp until OUT is within 1% of its final value | at most 50 | 3.52 | us | ff_hot_rc_high | 3.52 | 3.52 | met on the schematic |
-| core error current I6 - I5 + g1 (V(D1) - V(OUT)), largest over IN = 0 to ID at codes 8 and 63 | at most 50 | 12.014 | nA | ff_hot_rc_high | 12.014 | 12.014 | met on the schematic |
-| least Vds - Vdsat over IN = 0 to ID at codes 8 and 63 of every core device that works in saturation and is not diode-connected | at least 50 | 63.392 | mV | ff_hot_rc_high | 63.392 | 63.392 | met on the schematic |
+| time from the end of the supply ramp until OUT is within 1% of its final value | at most 50 | 3.5284 | us | ff_hot_rc_high | 3.5284 | 3.5284 | met on the schematic |
+| core error current I6 - I5 + g1 (V(D1) - V(OUT)), largest over IN = 0 to ID at codes 8 and 63 | at most 50 | 10.506 | nA | ff_hot_rc_high | 10.506 | 10.506 | met on the schematic |
+| least Vds - Vdsat over IN = 0 to ID at codes 8 and 63 of every core device that works in saturation and is not diode-connected | at least 50 | 57.958 | mV | ff_hot_rc_high | 57.958 | 57.958 | met on the schematic |
 
 ### ss_cold_rc_low_trim
 
@@ -254,10 +252,10 @@ Exit status 1.
 
 Exit status 0.
 
-    row transfer_error, met on the schematic: 0.201605 %FS (at most 1.5) at ss_cold_rc_low code=63.0 trim=31.0
-    row offset, measured on the schematic: 37.5716 mV (no limit) at ss_cold_rc_low code=63.0 trim=31.0
+    row transfer_error, met on the schematic: 0.169162 %FS (at most 1.5) at ss_cold_rc_low code=63.0 trim=31.0
+    row offset, measured on the schematic: 62.8001 mV (no limit) at ss_cold_rc_low code=63.0 trim=31.0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| transfer error from the best-fit line, IN swept 0 to ID, gain and offset free, before trim | at most 1.5 | 0.20161 | %FS | ss_cold_rc_low code=63.0 trim=31.0 | 0.20161 | 0.20161 | met on the schematic |
-| untrimmed output offset at IN = 0, reported and not bound | no limit | 37.572 | mV | ss_cold_rc_low code=63.0 trim=31.0 | 37.572 | 37.572 | measured on the schematic (stretch) |
+| transfer error from the best-fit line, IN swept 0 to ID, gain and offset free, before trim | at most 1.5 | 0.16916 | %FS | ss_cold_rc_low code=63.0 trim=31.0 | 0.16916 | 0.16916 | met on the schematic |
+| untrimmed output offset at IN = 0, reported and not bound | no limit | 62.8 | mV | ss_cold_rc_low code=63.0 trim=31.0 | 62.8 | 62.8 | measured on the schematic (stretch) |
