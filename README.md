@@ -293,7 +293,7 @@ Two commands do everything on a fresh machine:
 and its exit status is signoff's: it fails when a simulation fails or a
 row at tt misses. `make crossings` (not run by CI) runs each block's
 shortest bench at the crossings and quotes signoff's table of each run in
-its record, `doc/crossings.md`. `make tail` (not run by CI, about 25
+its record, `doc/crossings.md`. `make tail` (not run by CI, about 23
 minutes with `JOBS=8`) runs the transfer bench at code 8 over 300 mismatch
 samples at tt, ss_cold and ff_hot, the first 20 of them the CI's own, and
 quotes signoff's row lines and table of each run in `doc/mismatch-tail.md`,
