@@ -91,74 +91,87 @@ The datasheet is `doc/datasheet.md`, with its typical curves in
 ## Results
 
 Every figure below comes from one run, `.ci/run` on a clean clone of
-commit 174a107 (2026-12-25), whose `signoff run signoff/rudiv.toml` held
+commit dadcf36 (2026-12-25), whose `signoff run signoff/rudiv.toml` held
 the channel at tt, ss_cold and ff_hot and over the fixed-seed mismatch
 samples that the rows name. The core and the two square-law pairs were
 simulated from their extracted netlists (Magic, C only), and the bias, the
 regulator and the DAC from their SPICE schematics, with junction areas and
 estimated wire loads. signoff labels such a mixed netlist "schematic" in its
 own table. The Worst column is the worst corner or sample. The run took
-804 s on 8 cores.
+1,485 s on 8 cores.
 
-The run ended in SIGNOFF OPEN. The one row that misses is the untrimmed
-division over mismatch (20.5 % worst, 10 of 20 samples over 10 %), which
-carries its three recorded attempts as out of reach and stays in
-`signoff/pending`. After the offset trim the same samples spread by 1.18 %
-at most. The last eight rows are the project's own: the untrimmed and
-trimmed division over mismatch, the core's drain error, the spread of the
-drain-matching amplifier's output over mismatch, design rule 3's
-saturation margin, the recovery from overrange (two rows), and the bandwidth at the
-slow, hot, low-supply crossing. The stability of the core's two loops and
-OUT's settling after power-up are held by the specification's own rows. A
-start-up time of 0 means that the bias current was within 5 % of its final
-value before the supply ramp ended.
+The run ended in SIGNOFF OPEN. Two rows miss, and both carry their
+recorded attempts as out of reach and stay in `signoff/pending`. The
+untrimmed division over mismatch reads 22.8 % worst (4 of 20 samples over
+10 %), and after the offset trim the same samples spread by 1.18 % at
+most. The keep-alive's spread (`keepalive_spread`) reads 17.8, 24.0 and
+12.8 % of the keep-alive at tt, ss_cold and ff_hot against 11 %. The last
+ten rows are the project's own: the untrimmed and trimmed division over
+mismatch, the core's drain error, the spread of the drain-matching
+amplifier's output over mismatch, the spread of the error current against
+the keep-alive, design rule 3's saturation margin, the recovery from
+overrange (two rows), and the bandwidth at the slow, hot, low-supply
+crossing. The stability of the core's two loops and OUT's settling after
+power-up are held by the specification's own rows. A start-up time of 0
+means that the bias current was within 5 % of its final value before the
+supply ramp ended.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Extracted |
 |---|---|---|---|---|---|---|---|---|
-| transfer error from the best-fit line, IN swept 0 to ID, gain and offset free, before trim | at most 1.5 | 0.28275 | %FS | ss_cold code=63 | 0.18542 | 0.28275 | met | core, pairs |
-| transfer error as above, over the fixed-seed mismatch run | at most 1.5 | 1.2275 | %FS | ss_cold code=8 sample 4 | 0.031033 | 1.2275 | met | core, pairs |
-| untrimmed output offset at IN = 0, reported and not bound | no limit | 49.433 | mV | tt code=8 | 39.66 | 61.154 | measured (stretch) | core, pairs |
-| DAC differential nonlinearity over the fixed-seed mismatch run | at most 0.5 | 0.30153 | LSB | ss_cold sample 30 | 0.074581 | 0.30153 | met | core, pairs |
-| DAC integral nonlinearity over the fixed-seed mismatch run | at most 1 | 0.17502 | LSB | ss_cold sample 20 | 0.050268 | 0.17502 | met | core, pairs |
-| input-referred current noise at 100 kHz, ID = 32 uA, IN = 10 uA, DAC included, by .noise | at most 10 | 8.1424 | pA/rtHz | ss_cold | 7.9788 | 8.1424 | met | core, pairs |
-| input-referred current noise at 100 kHz, stretch | at most 5 | 8.1424 | pA/rtHz | ss_cold | 7.9788 | 8.1424 | missed (stretch) | core, pairs |
-| -3 dB bandwidth from IN to OUT, ID = 32 uA, IN = 10 uA | at least 2 | 2.3129 | MHz | ff_hot | 2.3129 | 2.538 | met | core, pairs |
-| supply ripple rejection from VDD to OUT at 100 kHz, ID = 32 uA, IN = 10 uA | at least 34 | 45.019 | dB | ss_cold | 45.019 | 50.551 | met | core, pairs |
-| power from VDD at code 63 and IN = 63 uA | at most 2.2 | 0.99974 | mW | tt | 0.99974 | 0.99974 | met | core, pairs |
-| THD at 100 kHz, 1 uA tone on 10 uA, ID = 32 uA, stretch | at most 0.25 | 0.080102 | % | tt | 0.080102 | 0.080102 | met (stretch) | core, pairs |
-| OUT at code 32 and IN = ID, whole channel from power-up | at least 0.225, at most 0.275 | 0.25334 | V | tt | 0.25334 | 0.25334 | met | core, pairs |
-| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, whole channel from power-up | at most 10 | 1.1906 | % | ff_hot | 0.30219 | 1.1906 | met | core, pairs |
-| phase margin of the regulator loop, light and heavy load | at least 45 | 68.161 | deg | ff_hot code=8 | 68.161 | 94.868 | met | core, pairs |
+| transfer error from the best-fit line, IN swept 0 to ID, gain and offset free, before trim | at most 1.5 | 0.2363 | %FS | ss_cold code=63 | 0.15643 | 0.2363 | met | core, pairs |
+| transfer error as above, over the fixed-seed mismatch run | at most 1.5 | 0.70646 | %FS | ss_cold code=8 sample 19 | 0.013567 | 0.70646 | met | core, pairs |
+| untrimmed output offset at IN = 0, reported and not bound | no limit | 82.741 | mV | tt code=8 | 66.512 | 102.18 | measured (stretch) | core, pairs |
+| DAC differential nonlinearity over the fixed-seed mismatch run | at most 0.5 | 0.30178 | LSB | ss_cold sample 30 | 0.074467 | 0.30178 | met | core, pairs |
+| DAC integral nonlinearity over the fixed-seed mismatch run | at most 1 | 0.18736 | LSB | ss_cold sample 20 | 0.054529 | 0.18736 | met | core, pairs |
+| input-referred current noise at 100 kHz, ID = 32 uA, IN = 10 uA, DAC included, by .noise | at most 10 | 9.1107 | pA/rtHz | ss_cold | 8.9898 | 9.1107 | met | core, pairs |
+| input-referred current noise at 100 kHz, stretch | at most 5 | 9.1107 | pA/rtHz | ss_cold | 8.9898 | 9.1107 | missed (stretch) | core, pairs |
+| -3 dB bandwidth from IN to OUT, ID = 32 uA, IN = 10 uA | at least 2 | 2.7877 | MHz | ff_hot | 2.7877 | 2.9397 | met | core, pairs |
+| supply ripple rejection from VDD to OUT at 100 kHz, ID = 32 uA, IN = 10 uA | at least 34 | 43.649 | dB | ss_cold | 43.649 | 48.783 | met | core, pairs |
+| power from VDD at code 63 and IN = 63 uA | at most 2.2 | 1.0897 | mW | tt | 1.0897 | 1.0897 | met | core, pairs |
+| THD at 100 kHz, 1 uA tone on 10 uA, ID = 32 uA, stretch | at most 0.25 | 0.045381 | % | tt | 0.045381 | 0.045381 | met (stretch) | core, pairs |
+| OUT at code 32 and IN = ID, whole channel from power-up | at least 0.225, at most 0.275 | 0.25276 | V | tt | 0.25276 | 0.25276 | met | core, pairs |
+| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, whole channel from power-up | at most 10 | 1.1276 | % | ff_hot | 0.28937 | 1.1276 | met | core, pairs |
+| phase margin of the regulator loop, light and heavy load | at least 45 | 72.425 | deg | ff_hot code=8 | 72.425 | 95.907 | met | core, pairs |
 | time from the end of the supply ramp until the bias current is within 5% of its final value | at most 50 | 0 | us | tt | 0 | 0 | met | core, pairs |
-| time from the end of the supply ramp until OUT is within 1% of its final value | at most 50 | 3.8489 | us | ss_cold | 2.35 | 3.8489 | met | core, pairs |
-| phase margin of the core's drain-matching loop, probe between HOLD and HOLDIN, IN = 0, ID/2 and ID | at least 60 | 81.956 | deg | ff_hot code=63 | 81.956 | 94.207 | met | core, pairs |
+| time from the end of the supply ramp until OUT is within 1% of its final value | at most 50 | 4.0348 | us | ss_cold | 2.3827 | 4.0348 | met | core, pairs |
+| phase margin of the core's drain-matching loop, probe between HOLD and HOLDIN, IN = 0, ID/2 and ID | at least 60 | 80.871 | deg | ff_hot code=63 | 80.871 | 92.748 | met | core, pairs |
 | peaking of the response from IN to OUT, the follower and mirror loop, IN = 0, ID/2 and ID | at most 1 | 0 | dB | tt code=8 | 0 | 0 | met | core, pairs |
-| Verilog-A model against the transistors on the transfer sweep, codes 8 and 63 | at most 2 | 0.7147 | %FS | tt | 0.56058 | 0.7147 | met | core, pairs |
-| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, over the fixed-seed mismatch run | at most 10 | 20.474 | % | tt sample 3 | 0.33328 | 20.474 | missed | core, pairs |
-| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63 after the offset trim, over the fixed-seed mismatch run | at most 10 | 1.1836 | % | tt sample 14 | 0.33312 | 1.1836 | met | core, pairs |
-| core error current I6 - I5 + g1 (V(D1) - V(OUT)), largest over IN = 0 to ID at codes 8 and 63 | at most 50 | 11.952 | nA | ff_hot | 5.9497 | 11.952 | met | core, pairs |
-| spread (one sigma) of HOLD - VBP at IN = 0 and code 8 over the fixed-seed mismatch run, at most a 4.5th of the drain-matching amplifier's output range about its nominal point | at most 12 | 5.5172 | mV | ss_cold, sigma of 20 samples | 5.1612 | 5.5172 | met | core, pairs |
-| least Vds - Vdsat over IN = 0 to ID at codes 8 and 63 of every core device that works in saturation and is not diode-connected | at least 50 | 58.505 | mV | ss_cold | 58.505 | 64.861 | met | core, pairs |
-| time from IN falling from twice full scale to ID/2 at code 8 until every saturated core device is back in saturation | at most 0.2 | 0.112 | us | ss_cold | 0.052 | 0.112 | met | core, pairs |
-| time from the same fall until OUT is within 1 % of its final value, over 0.2 us plus 5.5 time constants of the code-8 pole | at most 1 | 0.77509 | x | ff_hot | 0.76396 | 0.77509 | met | core, pairs |
-| -3 dB bandwidth from IN to OUT, ID = 32 uA, IN = 10 uA, slow transistors at 1.7 V and 85 C | at least 2 | 2.0768 | MHz | ss_cold temp=85 | 2.0768 | 2.0768 | met | core, pairs |
+| Verilog-A model against the transistors on the transfer sweep, codes 8 and 63 | at most 2 | 0.70625 | %FS | ff_hot | 0.51787 | 0.70625 | met | core, pairs |
+| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, over the fixed-seed mismatch run | at most 10 | 22.751 | % | tt sample 5 | 0.45783 | 22.751 | missed | core, pairs |
+| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63 after the offset trim, over the fixed-seed mismatch run | at most 10 | 1.1849 | % | tt sample 14 | 0.43371 | 1.1849 | met | core, pairs |
+| core error current I6 - I5 + g1 (V(D1) - V(OUT)), largest over IN = 0 to ID at codes 8 and 63 | at most 50 | 12.099 | nA | ss_cold | 4.461 | 12.099 | met | core, pairs |
+| spread (one sigma) of HOLD - VBP at IN = 0 and code 8 over the fixed-seed mismatch run, at most a 4.5th of the drain-matching amplifier's output range about its nominal point | at most 12 | 4.6071 | mV | ss_cold, sigma of 20 samples | 4.4044 | 4.6071 | met | core, pairs |
+| spread (one sigma) of the core's error current I6 - I5 + g1 (V(D1) - V(OUT)) at IN = 0 and code 8, as a share of the keep-alive, over the fixed-seed mismatch run, at most a 4.5th of the half of the keep-alive that the error may take about its nominal point | at most 11 | 24.034 | % | ss_cold, sigma of 20 samples | 12.758 | 24.034 | missed | core, pairs |
+| least Vds - Vdsat over IN = 0 to ID at codes 8 and 63 of every core device that works in saturation and is not diode-connected | at least 50 | 52.078 | mV | ss_cold | 52.078 | 64.948 | met | core, pairs |
+| time from IN falling from twice full scale to ID/2 at code 8 until every saturated core device is back in saturation | at most 0.2 | 0.102 | us | ss_cold | 0.042 | 0.102 | met | core, pairs |
+| time from the same fall until OUT is within 1 % of its final value, over 0.2 us plus 5.5 time constants of the code-8 pole | at most 1 | 0.72054 | x | ff_hot | 0.71457 | 0.72054 | met | core, pairs |
+| -3 dB bandwidth from IN to OUT, ID = 32 uA, IN = 10 uA, slow transistors at 1.7 V and 85 C | at least 2 | 2.4288 | MHz | ss_cold temp=85 | 2.4288 | 2.4288 | met | core, pairs |
 
 The `hold_spread` row holds the drain-matching loop's range over mismatch.
 Its sigma is that of HOLD - VBP at IN = 0 and code 8, where HOLD spreads
 most, and its limit is a 4.5th of the 56 mV between the nominal point and
 the nearer edge of the amplifier's output range (VBP - 50 mV to
-VBP + 100 mV) at ss_cold. `make tail` runs the transfer bench at code 8 over
-200 samples (`doc/mismatch-tail.md`, made on 81cb7da, the same cells): every
-sample is within 1.5 %FS at every corner, the worst being 1.50 %FS at
-ss_cold (sample 76), 1.03 %FS at tt and 0.74 %FS at ff_hot. That sample's
-loop holds, and its error comes from the follower pair's offset against the
-keep-alive current (`doc/notes/core-loop-range-mismatch.md`).
+VBP + 100 mV) at ss_cold.
+
+The `keepalive_spread` row holds the share of the keep-alive that the
+core's error current takes at IN = 0 and code 8, where the keep-alive is
+smallest. Its limit is a 4.5th of half the keep-alive, less the nominal
+share (0.2 % at most). The row misses, because the largest term is the
+mirror's ratio error, which reaches the keep-alive as Vov1/vg times a
+gate-difference offset whatever the keep-alive's size
+(`doc/notes/core-keepalive-mismatch.md`). What the row guards against is
+the bow of the code-8 line in a sample whose followers are starved.
+`make tail` runs the transfer bench at code 8 over 300 samples
+(`doc/mismatch-tail.md`, made on 2a5238e, the same cells): no sample is
+over 1.5 %FS at any corner, the worst being 0.94 %FS at tt, 1.28 %FS at
+ss_cold and 0.66 %FS at ff_hot. With the keep-alive at ID/4 (e2290e8) the
+same bench read 2.77 %FS at ss_cold, with 2 of 300 samples over.
 
 The crossings (slow and hot, fast and cold, fast and hot at 1.7 V, and the
 three CI corners with res and cap swapped) are recorded in
-`doc/crossings.md`, made by `make crossings` on f35a50e (the same cells).
+`doc/crossings.md`, made by `make crossings` on 8f48a82 (the same cells).
 Every row that binds at every corner holds at every crossing, the core's
-drain error (12.0 nA at most) and rule 3's margin (61.6 mV at least)
+drain error (10.5 nA at most) and rule 3's margin (58.0 mV at least)
 included, and only `fullscale`, a typical-corner row, misses there.
 
 ## Layout
@@ -210,16 +223,16 @@ sits in the substrate beside it, with its ring on VSS.
 
 | Cell | Area | Wiring capacitance | Own row, tt / ss_cold / ff_hot | Verdict of its own configuration |
 |---|---|---|---|---|
-| `rudiv_core` | 13,865 um2 | 2,067 fF | transfer error with the gates held as at code 8: 0.232 / 0.221 / 0.242 %FS (limit 1.5) | SIGNOFF PASS |
+| `rudiv_core` | 14,415 um2 | 2,112 fF | transfer error with the gates held as at code 8: 0.193 / 0.182 / 0.203 %FS (limit 1.5) | SIGNOFF PASS |
 | `rudiv_ivpair` | 2,928 um2 | 383 fF | linearity of X - VREG/2 against ID from 0 to 63 uA: 0.095 / 0.065 / 0.126 %FS (limit 0.5) | SIGNOFF PASS |
 
 The wiring capacitance is the sum that Magic extracts (C only). In the
 core 927 fF of it lies between VREG and VSS, mostly the n-well, and the
-inner nodes G and PG carry 203 and 241 fF in all against the 20 fF each
+inner nodes G and PG carry 234 and 253 fF in all against the 20 fF each
 that the schematic once assumed, small beside their gate capacitance. The
 mirror drains P5 and P6, which the amplifier senses, carry 152 and 157 fF,
 about 8 fF each of it under the capacitor's bottom plate. VBP carries
-352 fF, HOLDIN 74 fF and HOLD 123 fF. Of HOLD's, 93 fF lies against VBP
+353 fF, HOLDIN 74 fF and HOLD 124 fF. Of HOLD's, 93 fF lies against VBP
 and is the capacitor's metal4 over its metal3 plate, which Magic counts
 as wiring beside the MIM device although the capm plate lies between
 them, so the extracted core carries about 4 % more of XCHV than there is.
@@ -229,7 +242,7 @@ In the pair it is mostly the deep n-well on VREG, against the p-well on X
 The planted fault `tests/faults/misrouted_follower.patch` draws the
 sources of the follower M3 on OUT instead of D1, and LVS in the core's own
 configuration must refuse it. The figures in the table come from `signoff
-run` of each block's own configuration in the `.ci/run` on 174a107.
+run` of each block's own configuration in the `.ci/run` on dadcf36.
 
 ## Benches
 
@@ -272,8 +285,8 @@ brought out, so they follow the top level.
 
 The planted fault `tests/faults/unequal_core_mirror.patch` gives the
 mirror's M6 a 6 um finger more than M5, drawn and netlisted alike, and the
-model row must then fail. In the `.ci/run` on 174a107 it read 29.9 to
-35.3 %FS over the three corners, against 0.71 %FS at most without it. The
+model row must then fail. In the `.ci/run` on dadcf36 it read 29.6 to
+35.2 %FS over the three corners, against 0.71 %FS at most without it. The
 drain-matching amplifier holds M6's drain voltage, not its width, so it
 leaves this error in place.
 
@@ -286,7 +299,7 @@ corner (it reports the whole window after the ramp).
 Two commands do everything on a fresh machine:
 
     make        # runs every bench at the typical corner and prints every figure
-    make test   # what CI runs (804 s on 8 cores in the .ci/run on 174a107)
+    make test   # what CI runs (1,485 s on 8 cores in the .ci/run on dadcf36)
 
 `make` first draws the layouts and compiles the model that
 `signoff/rudiv.toml` names, then runs `signoff sim` on every bench at tt,

@@ -12,8 +12,8 @@ The code therefore sets the transresistance, from 21 kohm at code 8 to 2.6 kohm 
 - Full scale 0.25 V at IN = ID at every code
 - 1.5 V internal rail from a 1.2 V reference, supply 1.7 to 1.9 V, -20 to 85 C
 - 6-bit offset trim of the divider's gate difference, set once at test
-- Input-referred noise 8 pA/rtHz at 100 kHz, bandwidth 2.4 MHz at code 32
-- Power under 1 mW at code 63 and IN = 63 uA
+- Input-referred noise 9 pA/rtHz at 100 kHz, bandwidth 2.8 MHz at code 32
+- Power 1.1 mW at code 63 and IN = 63 uA
 - Verilog-A model (OpenVAF) with its card taken from block runs at each corner
 
 ## Block diagram
@@ -49,38 +49,39 @@ Two square-law NMOS pairs turn ID into the gate difference 2v of the triode pair
 
 ## Electrical characteristics
 
-The figures come from one run, `.ci/run` on a clean clone of commit 174a107, whose `signoff run signoff/rudiv.toml` held the channel at tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, res and cap high) and ff_hot (1.9 V, 85 C, res and cap low). In that run the core and the square-law pairs were extracted (Magic, C only), and the bias, the regulator and the DAC were simulated from their schematics. The From column says which netlist each figure rests on. The model row compares the Verilog-A model, with its card from block runs at the same corner, against the same netlists. The photodiode is the kit's pd2nw junction (2 pF at 1.2 V reverse) with 1 pF on OUT.
+The figures come from one run, `.ci/run` on a clean clone of commit dadcf36, whose `signoff run signoff/rudiv.toml` held the channel at tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, res and cap high) and ff_hot (1.9 V, 85 C, res and cap low). In that run the core and the square-law pairs were extracted (Magic, C only), and the bias, the regulator and the DAC were simulated from their schematics. The From column says which netlist each figure rests on. The model row compares the Verilog-A model, with its card from block runs at the same corner, against the same netlists. The photodiode is the kit's pd2nw junction (2 pF at 1.2 V reverse) with 1 pF on OUT.
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | From |
 |---|---|---|---|---|---|---|
 | Full scale, OUT at IN = ID | code 32, tt | 0.225 | 0.253 | 0.275 | V | core and pairs extracted |
-| Transfer error from the best-fit line | codes 8 and 63, every corner | | 0.25 | 0.28 (limit 1.5) | %FS | core and pairs extracted |
-| Transfer error over mismatch | 20 samples | | | 1.23 (limit 1.5) | %FS | core and pairs extracted |
-| Untrimmed offset at IN = 0 | codes 8 and 63 | 40 | 49 | 61 | mV | core and pairs extracted |
-| Spread of OUT at IN = ID/2, codes 8 to 63 | every corner | | 0.57 | 1.19 (limit 10) | % | core and pairs extracted |
+| Transfer error from the best-fit line | codes 8 and 63, every corner | | 0.21 | 0.24 (limit 1.5) | %FS | core and pairs extracted |
+| Transfer error over mismatch | 20 samples | | | 0.71 (limit 1.5) | %FS | core and pairs extracted |
+| Untrimmed offset at IN = 0 | codes 8 and 63 | 67 | 83 | 102 | mV | core and pairs extracted |
+| Spread of OUT at IN = ID/2, codes 8 to 63 | every corner | | 0.54 | 1.13 (limit 10) | % | core and pairs extracted |
 | Same after trim | 20 samples, tt | | | 1.18 (limit 10) | % | core and pairs extracted |
-| Same before trim | 20 samples, tt | | | 20.5 (limit 10, not met) | % | core and pairs extracted |
-| DAC DNL / INL | 30 samples | | | 0.30 / 0.18 | LSB | DAC schematic |
-| Input-referred noise at 100 kHz | code 32, IN = 10 uA | | 8.00 | 8.14 (limit 10) | pA/rtHz | core and pairs extracted |
-| Bandwidth, IN to OUT | code 32, IN = 10 uA | 2.31 (limit 2) | 2.39 | | MHz | core and pairs extracted |
-| Same, ss at 1.7 V and 85 C | | 2.08 (limit 2) | | | MHz | core and pairs extracted |
-| Supply rejection at 100 kHz | code 32, IN = 10 uA | 45.0 (limit 34) | 47.7 | | dB | core and pairs extracted |
-| Power | code 63, IN = 63 uA, tt | | 1.00 | 2.2 | mW | core and pairs extracted |
-| THD at 100 kHz | 1 uA on 10 uA, code 32, tt | | 0.080 | 0.25 (stretch) | % | core and pairs extracted |
-| OUT settling after power-up | to 1 % | | 3.2 | 3.8 (limit 50) | us | core and pairs extracted |
-| Regulator phase margin | light and heavy load | 68.2 (limit 45) | 75.1 | | deg | regulator schematic |
-| Drain-matching loop phase margin | codes 8 and 63, IN = 0 to ID | 82.0 (limit 60) | 82.2 | | deg | core extracted |
+| Same before trim | 20 samples, tt | | | 22.8 (limit 10, not met) | % | core and pairs extracted |
+| DAC DNL / INL | 30 samples | | | 0.30 / 0.19 | LSB | DAC schematic |
+| Input-referred noise at 100 kHz | code 32, IN = 10 uA | | 8.99 | 9.11 (limit 10) | pA/rtHz | core and pairs extracted |
+| Bandwidth, IN to OUT | code 32, IN = 10 uA | 2.79 (limit 2) | 2.81 | | MHz | core and pairs extracted |
+| Same, ss at 1.7 V and 85 C | | 2.43 (limit 2) | | | MHz | core and pairs extracted |
+| Supply rejection at 100 kHz | code 32, IN = 10 uA | 43.6 (limit 34) | 46.2 | | dB | core and pairs extracted |
+| Power | code 63, IN = 63 uA, tt | | 1.09 | 2.2 | mW | core and pairs extracted |
+| THD at 100 kHz | 1 uA on 10 uA, code 32, tt | | 0.045 | 0.25 (stretch) | % | core and pairs extracted |
+| OUT settling after power-up | to 1 % | | 2.9 | 4.0 (limit 50) | us | core and pairs extracted |
+| Regulator phase margin | light and heavy load | 72.4 (limit 45) | 80.2 | | deg | regulator schematic |
+| Drain-matching loop phase margin | codes 8 and 63, IN = 0 to ID | 80.9 (limit 60) | 81.0 | | deg | core extracted |
 | Peaking from IN to OUT | codes 8 and 63, IN = 0 to ID | | 0 | 0 (limit 1) | dB | core extracted |
-| Core drain error | codes 8 and 63, IN = 0 to ID | | 5.9 | 12.0 (limit 50) | nA | core extracted |
-| Spread of the drain-matching amplifier's output, HOLD - VBP | IN = 0, code 8, one sigma over 20 samples | | 5.2 | 5.5 (limit 12) | mV | core extracted |
-| Least saturation margin of the core's devices | codes 8 and 63, IN = 0 to ID | 58.5 (limit 50) | 64.9 | | mV | core extracted |
-| Overrange recovery, back in saturation | code 8, 2 x full scale to ID/2 | | 0.062 | 0.112 (limit 0.2) | us | core extracted |
-| Same, OUT within 1 % | against 0.2 us + 5.5 tau | | 0.77 | 0.78 (limit 1) | x | core extracted |
-| Model against transistors | codes 8 and 63 | | 0.71 | 0.71 at tt (limit 2) | %FS | model against core and pairs extracted |
+| Core drain error | codes 8 and 63, IN = 0 to ID | | 4.5 | 12.1 (limit 50) | nA | core extracted |
+| Spread of the drain-matching amplifier's output, HOLD - VBP | IN = 0, code 8, one sigma over 20 samples | | 4.4 | 4.6 (limit 12) | mV | core extracted |
+| Spread of the error current's share of the keep-alive | IN = 0, code 8, one sigma over 20 samples | | 17.8 | 24.0 (limit 11, not met) | % | core extracted |
+| Least saturation margin of the core's devices | codes 8 and 63, IN = 0 to ID | 52.1 (limit 50) | 64.9 | | mV | core extracted |
+| Overrange recovery, back in saturation | code 8, 2 x full scale to ID/2 | | 0.042 | 0.102 (limit 0.2) | us | core extracted |
+| Same, OUT within 1 % | against 0.2 us + 5.5 tau | | 0.71 | 0.72 (limit 1) | x | core extracted |
+| Model against transistors | codes 8 and 63 | | 0.70 | 0.71 at ff_hot (limit 2) | %FS | model against core and pairs extracted |
 
 ## Typical curves
 
-Drawn by `make datasheet` at tt, 1.8 V and 27 C with the core and pairs extracted, on the cells of 2400ab6 (the same cells as 174a107), which each plot names in its footer. The transresistance curve is drawn by `make records` from the model card of the same corner.
+Drawn by `make datasheet` at tt, 1.8 V and 27 C with the core and pairs extracted, on the cells of c1fee97 (the same cells as dadcf36), which each plot names in its footer. The transresistance curve is drawn by `make records` from the model card of the same corner.
 
 ![Transfer](datasheet/transfer.png)
 
@@ -94,13 +95,13 @@ Drawn by `make datasheet` at tt, 1.8 V and 27 C with the core and pairs extracte
 
 ![Power-up](datasheet/powerup.png)
 
-At tt the -3 dB bandwidth is 0.63 MHz at code 8 and 5.5 MHz at code 63 (IN = ID/2), because the core's pole scales with the gate difference. Noise is 8.0 pA/rtHz at 100 kHz and rises to 24 pA/rtHz at 1 kHz. Supply rejection is 60 dB at 100 Hz, 48 dB at 100 kHz and 29 dB at 1 MHz. OUT settles within 1 % 3.2 us after the supply ramp ends. These figures are read off the curves by `make datasheet` on 2400ab6.
+At tt the -3 dB bandwidth is 0.74 MHz at code 8 and 6.3 MHz at code 63 (IN = ID/2), because the core's pole scales with the gate difference. Noise is 9.0 pA/rtHz at 100 kHz and rises to 28 pA/rtHz at 1 kHz. Supply rejection is 62 dB at 100 Hz, 46 dB at 100 kHz and 27 dB at 1 MHz. OUT settles within 1 % 2.9 us after the supply ramp ends. These figures are read off the curves by `make datasheet` on c1fee97.
 
 ## Layout
 
 | Cell | Area | Wiring capacitance |
 |---|---|---|
-| `rudiv_core` | 13,865 um2 | 2,067 fF |
+| `rudiv_core` | 14,415 um2 | 2,112 fF |
 | `rudiv_ivpair` (two in the channel) | 2,928 um2 | 383 fF |
 
 ![rudiv_core](layout/rudiv_core.png)
@@ -113,12 +114,12 @@ The bias, the regulator and the DAC are not drawn yet.
 
 **Setting the code.** The code on D0..D5 sets ID = code x 1 uA and the transresistance k / ID, about 167 kohm uA divided by the code. Pick the lowest code whose full scale (IN = ID) covers the largest photocurrent expected. Codes below 8 are not guaranteed.
 
-**Changing range.** The code may change while the channel runs. OUT moves to its new value with the core's pole, about 0.6 MHz at code 8 at tt, and nothing switches in the signal path, so there is no glitch beyond that settling. The DAC's gate line is filtered near 23 kHz, but only ID's steering moves at a code change.
+**Changing range.** The code may change while the channel runs. OUT moves to its new value with the core's pole, about 0.7 MHz at code 8 at tt, and nothing switches in the signal path, so there is no glitch beyond that settling. The DAC's gate line is filtered near 23 kHz, but only ID's steering moves at a code change.
 
-**Trimming.** The untrimmed spread of OUT between codes over mismatch reaches 20 %, and it is one offset on the gate difference. At test, at the typical corner, set IN = ID/2 and search T5..T0 for the trim that makes OUT equal at codes 8 and 63 (a successive-approximation search of six steps does it), then store the trim code. One step moves the gate difference by about 0.8 mV and the range is about +-25 mV. After trim the spread is 1.18 % worst over the 20 samples.
+**Trimming.** The untrimmed spread of OUT between codes over mismatch reaches 23 %, and it is one offset on the gate difference. At test, at the typical corner, set IN = ID/2 and search T5..T0 for the trim that makes OUT equal at codes 8 and 63 (a successive-approximation search of six steps does it), then store the trim code. One step moves the gate difference by about 0.8 mV and the range is about +-25 mV. After trim the spread is 1.18 % worst over the 20 samples.
 
 **Power-up.** Apply VDD and VREF together. The bias starts by itself and VREG settles within 2 us of the end of a 10 us ramp. OUT is within 1 % of its final value after 4 us, and the DAC's gate line and MID keep drifting slowly for tens of microseconds, so read precision figures after about 150 us.
 
 ## Model
 
-`model/rudiv.va` is compiled by `make model` with OpenVAF into `build/model/rudiv.osdi`. It reads the pins with a smooth threshold at VDD/2 and writes the equations above with the square-law pairs' law, one output capacitance that sets the pole, and the trim as a current into XP or XN. The model bench writes a card for each corner into its run folder (`model_card.spice`), and `make records` uses these cards for the transfer at every code and THD over amplitude, recorded in `doc/records.md`. The model follows the transistors within 0.71 %FS at tt, 0.56 %FS at ss_cold and 0.67 %FS at ff_hot over codes 8 and 63 (`make records` on 2400ab6, core and pairs extracted), against the 2 %FS of the model row.
+`model/rudiv.va` is compiled by `make model` with OpenVAF into `build/model/rudiv.osdi`. It reads the pins with a smooth threshold at VDD/2 and writes the equations above with the square-law pairs' law, one output capacitance that sets the pole, and the trim as a current into XP or XN. The model bench writes a card for each corner into its run folder (`model_card.spice`), and `make records` uses these cards for the transfer at every code and THD over amplitude, recorded in `doc/records.md`. The model follows the transistors within 0.70 %FS at tt, 0.52 %FS at ss_cold and 0.71 %FS at ff_hot over codes 8 and 63 (`make records` on 8f48a82, core and pairs extracted), against the 2 %FS of the model row.
