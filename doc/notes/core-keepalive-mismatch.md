@@ -4,7 +4,7 @@
 
 At IN = 0 the core carries only the keep-alive and the error current that the mirror and the followers add to it, I6 - I5 + g1 (V(D1) - V(OUT)). OUT at IN = 0 is that sum over Kn vg, and M1, the mirror and the followers all carry about Vov1/vg times it. When the error takes most of the keep-alive, the followers and the mirror fall deep into weak inversion, and the code-8 line bows at its lower end.
 
-The transfer bench at ss_cold, code 8, over 300 samples on e2290e8 had two samples over 1.5 %FS. The worse one (sample 232, 2.77 %FS) sits at OUT = 10.5 mV at IN = 0 against 40 mV nominal, its full scale is 151 mV against 226 mV, and its slope rises from 11.5 to 19.2 kohm over the sweep. The drain bench over the same 300 samples gives the error's share of the keep-alive in each sample, and the transfer error follows it:
+The transfer bench at ss_cold, code 8, over 300 samples on e2290e8 had two samples over 1.5 %FS. The worse one (sample 232, 2.77 %FS) sits at OUT = 10.5 mV at IN = 0 against 40 mV nominal, its full scale is 151 mV against 226 mV, and its slope rises from 11.5 to 19.2 kohm over the sweep. The drain bench of 872a797 over the same 300 samples gives the error's share of the keep-alive in each sample, and the transfer error follows it:
 
 | Share of the keep-alive taken at IN = 0 | Samples | Transfer error, mean | Worst |
 |---|---|---|---|
