@@ -88,8 +88,10 @@ proc ::drain::main {} {
     set worst {}
     set least {}
     set zero {}
+    set tables {}
     foreach code $codes {
         set table [measure::readTable [file join $folder drain_$code.txt]]
+        dict set tables $code $table
         set mirror 0.0
         set error 0.0
         set total 0.0
@@ -133,7 +135,7 @@ proc ::drain::main {} {
     puts [format "hold_vbp_mv = %.6g" [expr {1e3 * [dict get $zero 8]}]]
 
     # terms of the error at IN = 0 and code 8, where the keep-alive is smallest
-    set table [measure::readTable [file join $folder drain_8.txt]]
+    set table [dict get $tables 8]
     set terms [measure::keepAlive $table]
     set drains [lindex [measure::column $table drains] 0]
     puts [format "keepalive_ua = %.6g" [expr {1e6 * [dict get $terms keepalive]}]]

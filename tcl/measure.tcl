@@ -491,7 +491,8 @@ proc ::measure::keepAlive {table} {
         error "no keep-alive at IN = 0: I2 - I4 is $keepAlive A"
     }
     set mirror [expr {$i6 - $i5}]
-    set error [expr {$mirror + $g1 * $follower}]
-    dict create keepalive $keepAlive mirror $mirror follower [expr {$g1 * $follower}] \
+    set offset [expr {$g1 * $follower}]
+    set error [expr {$mirror + $offset}]
+    dict create keepalive $keepAlive mirror $mirror follower $offset \
         error $error share [expr {$error / $keepAlive}]
 }
