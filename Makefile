@@ -2,11 +2,13 @@
 
 SHELL := /bin/bash
 CONFIG := signoff/rudiv.toml
-CONFIGS := $(CONFIG) signoff/rudiv_core.toml signoff/rudiv_ivpair.toml
+CONFIGS := $(CONFIG) signoff/rudiv_core.toml signoff/rudiv_ivpair.toml signoff/rudiv_dac.toml
 JOBS ?= 2
 
 # drawn cells, each by its own Magic script
-LAYOUT_CELLS := rudiv_core rudiv_ivpair
+LAYOUT_CELLS := rudiv_core rudiv_ivpair rudiv_dac
+# shared procedures and the DAC's copy mirror and gate-line filter
+LAYOUT_PARTS := layout/draw.tcl layout/dac_filter.tcl layout/dac_mirror.tcl
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
@@ -101,7 +103,7 @@ tail: layout model
 # the GDS must have been written.
 layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl $(LAYOUT_PARTS)
 	@mkdir -p build/gds
 	@rm -f $@
 	@echo "magic $<"
@@ -128,12 +130,16 @@ pictures: layout
 		"M1/M2 (ABBA)@0,7"
 	$(PYTHON_EXE) doc/layout/render.py build/gds/rudiv_ivpair.gds doc/layout/rudiv_ivpair.png \
 		"M7 in deep n-well@0,21.4" "M8@0,0"
+	$(PYTHON_EXE) doc/layout/render.py build/gds/rudiv_dac.gds doc/layout/rudiv_dac.png \
+		"XMCF, 30 pF to VDD@0,130" "XRF, start-up, XMCH@0,110" "unit array, dummy ring@0,52" \
+		"output buses@0,-7" "steering switches@0,-19" "bit inverters@0,-29" \
+		"copy mirror, cascode bias@0,-62"
 
-# Typical curves of the datasheet, on the extracted core and pairs as in
-# sign-off and the other blocks from their schematics
+# Typical curves of the datasheet, on the extracted blocks as in sign-off
+# and the other blocks from their schematics
 DATASHEET := build/datasheet
 DATASHEET_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
-DATASHEET_CELLS := cells/rudiv_bias.spice cells/rudiv_ldo.spice cells/rudiv_dac.spice \
+DATASHEET_CELLS := cells/rudiv_bias.spice cells/rudiv_ldo.spice \
 	$(LAYOUT_CELLS:%=$(DATASHEET)/extracted/%.spice)
 DATASHEET_CURVES := transfer noise response psrr powerup
 DATASHEET_FILES := $(DATASHEET_CURVES:%=benches/curves/%.sp) $(DATASHEET_CURVES:%=doc/datasheet/%.gp)

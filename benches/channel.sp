@@ -38,6 +38,7 @@ iin vreg out pwl(0 0 {tramp} 0 {tramp+1u} 4u {t1} 4u {t1+10n} 8u {t2} 8u {t2+10n
 .control
 set num_threads=1
 save v(out) v(vreg)
+option klu
 tran 100n 100u
 meas tran out8 avg v(out) from=58u to=60u
 meas tran out16 avg v(out) from=68u to=70u

@@ -25,6 +25,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vreg) i(vvdd)
+option klu
 tran $&in_hold $&in_stop
 linearize v(out) v(vreg) i(vvdd)
 let vreg_v = v(vreg)[0]

@@ -12,5 +12,6 @@ iin vreg out dc {code*0.5u}
 
 .control
 set num_threads=1
+option klu
 .endc
 .end

@@ -47,7 +47,6 @@ XMD7 IREF IREF VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.
 * The resistor body is tied to VDD for the same reason.
 XRF IREF GATE VDD sky130_fd_pr__res_high_po_0p35 l=180 $ 200 kohm, low noise above the pole
 XMCF VDD GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 m=40 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 30 pF, pole near 23 kHz, lvt stays inverted at ss_cold
-Cwiregate GATE VDD 50f $ estimated wire load
 
 * start-up bypass of XRF
 * HOLD charges from a weak copy of the gate line, so it only starts once IREF
@@ -64,7 +63,6 @@ XMBP nbias GATE VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5
 XMBN1 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for a matched 1 uA sink
 XMBN2 CASC nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for a matched 1 uA sink
 XMBC CASC CASC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=8 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ sets source Vds to 0.33 to 0.43 V at 1.7 V
-Cwirecasc CASC VDD 30f $ estimated wire load
 
 * bit complements
 XIA0 VDD VSS D0 Dn0 rudiv_dac_inv
@@ -305,8 +303,6 @@ XMNC1 NC ncb NB1 VSS sky130_fd_pr__nfet_01v8 w=400 l=2 ad=116 as=116 pd=800.6 ps
 XMNB2 NB2 NC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=112 l=16 ad=32.5 as=32.5 pd=224.6 ps=224.6 $ matched to XMNB1
 XMNC2 XN ncb NB2 VSS sky130_fd_pr__nfet_01v8 w=400 l=2 ad=116 as=116 pd=800.6 ps=800.6 $ matched to XMNC1
 XMNQ ncb ncb VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=9 ad=1.22 as=1.22 pd=8.98 ps=8.98 $ bottom Vds 0.36 V at code 63, 0.21 V at code 8 (ff_hot)
-Cwirenc NC VSS 30f $ estimated wire load
-Cwirencb ncb VSS 20f $ estimated wire load
 
 * cascode bias units, 1 uA and ID/8 (bit 0 left out)
 XQ6 VDD GATE CASC ncb rudiv_dac_unit $ always on, keeps the cascodes biased at codes 0 and 1
@@ -358,7 +354,6 @@ XMDT4 VSS Tp4 trim4 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 p
 * trim sign, T5 low into XP, high into XN
 XMTP XP Tp5 TR VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTN XN Tn5 TR VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwiretr TR VSS 20f $ estimated wire load
 
 * steering to IKA, off side to VSS
 XMSK5 IKA Dn5 k5 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ OUT leaves ample headroom
@@ -374,8 +369,5 @@ XMDK1 VSS Dp1 k1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2
 XMSK0 IKA Dn0 k0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ OUT leaves ample headroom
 XMDK0 VSS Dp0 k0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches its IKA switch
 
-Cwirexp XP VSS 50f $ estimated wire load
-Cwirexn XN VSS 50f $ estimated wire load
-Cwireika IKA VSS 30f $ estimated wire load
 
 .ends rudiv_dac

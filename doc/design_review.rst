@@ -435,3 +435,81 @@ directly.
      - ``keepalive_spread`` (one sigma over the 20 samples, unmet);
        ``make tail``, the transfer bench over 300 samples at code 8
        (``doc/mismatch-tail.md``)
+
+Beyond the specification
+------------------------
+
+The plan's section on drawing the rest of the channel, the regulator's
+capacitors and the ratiometric mode was read by one reviewer before any of
+it was built. The DAC is drawn so far; the other parts come later.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - ``rudiv_ref`` had no current but IR. Stacked diodes put REF at
+       2 VT = 1.04 V at ss_cold even at zero overdrive (about 1.34 V at
+       63 uA), leave the XN copy 0.28 V into triode at XN = 0.535 V and let
+       the PMOS copies reach only 0.75 V against XP = 0.97 V. Cascodes
+       biased from copies of IR are off at IR = 0, so in the LED pulse from
+       dark REF forward-biases the reference photodiode. A standing current
+       in the input diode enters the denominator (0.3 uA spreads OUT by
+       2.1 % over IR = 8 to 63 uA).
+     - serious
+     - Low-voltage cascodes on both sides, biased from a fixed current IBR
+       of the bias block; IBR never enters a copy and the input diode
+       carries IR alone.
+     - not built yet
+   * - X2
+     - The copies' budget bounded the ratio of the XP copy to the XN copy,
+       which the divider ignores. OUT at IN = IR/2 is k (0.5 + c/4)/m, so a
+       common droop of both copies passes that budget and fails the
+       tracking row at ff_hot.
+     - moderate
+     - Each of the three gains, and c/m, moves by at most 0.2 % over
+       IR = 8 to 63 uA at their own node voltages.
+     - not built yet
+   * - X3
+     - A string of at most 300 kohm with a fifth of the FB capacitors moves
+       the string's noise corner from 27 kHz to about 410 kHz and doubles
+       its noise on VREG at 100 kHz.
+     - moderate
+     - The string and its FB filter stay; only MID's 58 pF filter goes, and
+       the regulator's MIM budget is 45 pF.
+     - not built yet
+   * - X4
+     - The area budget counted the core, the pairs, the DAC array and the
+       regulator only, and left too little for the copy mirror, the
+       switches, ``rudiv_ref``, the bias and the top level.
+     - moderate
+     - A budget for every block, summed with 10 % for the top level, at
+       most 0.085 mm2. The drawn DAC takes 34,315 um2 against its
+       0.030 mm2: the unit array with its dummy ring is 139 by 104 um, and
+       the copy mirror (5,184 um2 of gate) and the 30 pF gate-line
+       capacitor are each as wide as the array.
+     - the DAC's area figure in its own configuration; the top cell's area
+       is not built yet
+   * - X5
+     - The plan drew the half and quarter cells in the unit's source
+       geometry, but the schematic widens their stacked sources to 2.63 and
+       2.70 um. LVS holds every width to 1 %, so it would fail.
+     - moderate
+     - Each source of a stack sits in a slot of its own on the unit pitch,
+       drawn at the stack's width, with the cascode in the last slot.
+     - LVS of ``rudiv_dac``; ``ika_ratio`` of both DAC benches
+   * - X6
+     - The plan allowed 300 fF of IKA wiring in the DAC and 200 fF more on
+       OUT at the top level, while about 190 fF more than the extracted
+       core's load takes bandwidth_slow_hot under 2 MHz.
+     - moderate
+     - One budget of 250 fF on OUT beyond the extracted core, for both IKA
+       paths and the top level together. The drawn DAC puts 37.5 fF of
+       wiring on IKA.
+     - ``bandwidth_slow_hot`` with the DAC extracted; on the whole top cell
+       not built yet

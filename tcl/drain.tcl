@@ -52,6 +52,7 @@ proc ::drain::control {fingers models margins} {
         "  alterparam code = \$c" \
         "  reset" \
         "  save v(out) v($core.d1) v($core.p5) v($core.p6) v(xdut.hold) v($core.vbp) [join $saves { }]" \
+        "  option klu" \
         "  tran \$&in_hold \$&in_stop" \
         "  linearize"]
     foreach line $sums {

@@ -18,6 +18,7 @@ set num_threads=1
 foreach c 8 32 63
   alterparam code = $c
   reset
+  option klu
   op
   let ix = i(vix)
   let ixn = i(vixn)

@@ -23,6 +23,7 @@ foreach c 8 63
   alterparam code = $c
   reset
   save v(out)
+  option klu
   tran $&in_hold $&in_stop
   linearize v(out)
   let in = $c*1e-6*time/in_stop

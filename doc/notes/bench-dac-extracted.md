@@ -1,0 +1,16 @@
+# DAC benches on the extracted array
+
+## Cause
+
+With the DAC drawn, the dac bench simulated the whole channel with about 740 extracted transistors in the DAC and 3,160 coupling capacitors. One run at tt took 98 s against about 40 s on the schematic (the note on bench convergence), so the bench's 90 runs would have taken about 18 minutes of the 25 that CI may use on 8 cores, and the DAC's own row adds 90 runs of the DAC alone.
+
+## Fix
+
+- Both DAC benches and the transfer, drain, channel, trim and model benches use ngspice's KLU solver in their transients and operating points. On the extracted DAC alone at tt one run took 32 s against 56 s, with the same currents to 0.1 pA and 3,232 time points in both. With the DAC extracted the trim search took 107 s for two samples at tt and the model bench 69 s, and with KLU 45 and 40 s, with the same figures to the digit. The transfer bench's two runs at tt took 36 s of CPU against 55 s, also with the same figures. KLU is not used in `.noise`, which it breaks, nor in the small-signal benches.
+- The channel's dac bench runs the DAC with the square-law pairs that load XP and XN, from VREG held at 1.5 V, with IREF sinking 8 uA and IKA on 0.10 V. XP and XN move with the code as in the channel. At tt DNL and INL read 0.0049 and 0.0110 LSB against 0.0049 and 0.0107 LSB with the whole channel, and a run takes 32 s against 59 s for the whole channel with KLU.
+
+## Attempts
+
+- Shorter holds. At 5 us a code the copy current at code 1 was 1 uA short, as on the schematic (the note on bench convergence).
+- A looser local truncation tolerance (trtol = 20) saved under 1 % of the time points.
+- Dropping the array's 146 dummy transistors, whose every terminal is on VDD, saved a further 23 % of the time with the same currents. It needs a netlist of our own in place of signoff's extraction, and was left out.
