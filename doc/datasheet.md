@@ -108,7 +108,9 @@ At tt the -3 dB bandwidth is 0.74 MHz at code 8 and 6.3 MHz at code 63 (IN = ID/
 
 ![rudiv_ivpair](layout/rudiv_ivpair.png)
 
-The bias, the regulator and the DAC are not drawn yet.
+![rudiv_dac](layout/rudiv_dac.png)
+
+The bias and the regulator are not drawn yet.
 
 ## Use
 

@@ -7,10 +7,15 @@ With the DAC drawn, the dac bench simulated the whole channel with about 740 ext
 ## Fix
 
 - Both DAC benches and the transfer, drain, channel, trim and model benches use ngspice's KLU solver in their transients and operating points. On the extracted DAC alone at tt one run took 32 s against 56 s, with the same currents to 0.1 pA and 3,232 time points in both. With the DAC extracted the trim search took 107 s for two samples at tt and the model bench 69 s, and with KLU 45 and 40 s, with the same figures to the digit. The transfer bench's two runs at tt took 36 s of CPU against 55 s, also with the same figures. KLU is not used in `.noise`, which it breaks, nor in the small-signal benches.
+- The DAC is simulated from `build/extracted/rudiv_dac.spice` (`make extracted`): Magic's extraction through signoff without the 146 transistors whose every terminal is on one net, the dummy slots of the array and the copy mirror's dummy fingers (`tcl/extracted.tcl`). They carry no current and no charge that another net sees, and dropping them saved 23 % of the time with the same currents to 0.1 pA. LVS still runs on the layout.
 - The channel's dac bench runs the DAC with the square-law pairs that load XP and XN, from VREG held at 1.5 V, with IREF sinking 8 uA and IKA on 0.10 V. XP and XN move with the code as in the channel. At tt DNL and INL read 0.0049 and 0.0110 LSB against 0.0049 and 0.0107 LSB with the whole channel, and a run takes 32 s against 59 s for the whole channel with KLU.
+- `make signoff` runs the four configurations side by side, so that the blocks' runs fill the cores that the channel's last runs leave idle, and prints each one's output whole when it ends.
 
 ## Attempts
 
 - Shorter holds. At 5 us a code the copy current at code 1 was 1 uA short, as on the schematic (the note on bench convergence).
 - A looser local truncation tolerance (trtol = 20) saved under 1 % of the time points.
-- Dropping the array's 146 dummy transistors, whose every terminal is on VDD, saved a further 23 % of the time with the same currents. It needs a netlist of our own in place of signoff's extraction, and was left out.
+
+## Result
+
+The `.ci/run` on 8ccd8e4, with KLU but with Magic's netlist and the configurations run one after another, took 1,546 s, over the 25 minutes. The channel's spec check took 1,014 s of it and the DAC's own configuration about 460 s, while the channel's last long runs left cores idle. Its dac bench spent about 3,400 s of CPU over 90 runs.
