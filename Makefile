@@ -208,23 +208,12 @@ test: tcl-test layout extracted model signoff pending
 tcl-test:
 	tclsh tests/all.tcl
 
-# Every configuration runs, even after one fails. They run side by side, so
-# that the blocks' runs fill the cores that the channel's last long runs
-# leave idle, and each one's output is printed whole when it ends.
+# Every configuration runs, even after one fails.
 signoff: layout extracted model
-	@rm -rf build/signoff-logs; mkdir -p build/signoff-logs; \
+	@status=0; \
 	for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); \
-		{ signoff run $$config > build/signoff-logs/$$name.log 2>&1; \
-			echo $$? > build/signoff-logs/$$name.exit; } & \
-	done; \
-	wait; \
-	status=0; \
-	for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); \
 		echo "== signoff run $$config"; \
-		cat build/signoff-logs/$$name.log; \
-		if [ "$$(cat build/signoff-logs/$$name.exit 2>/dev/null)" != 0 ]; then status=1; fi; \
+		signoff run $$config || status=1; \
 	done; \
 	exit $$status
 
