@@ -430,8 +430,10 @@ directly.
        200/1 um and their cascodes 150/1.5 um. The core runs at twice the
        current at IN = 0 and leaves deep weak inversion. No sample of 300
        is over 1.5 %FS at any corner. The plan's line (a sigma of 11 % of
-       the keep-alive) is missed at 12.8 to 24.0 % and recorded as out of
-       reach (``doc/notes/core-keepalive-mismatch.md``).
+       the keep-alive) is missed at 11.3 to 20.4 % in the ``.ci/run`` on
+       3ccd5c8 (12.8 to 24.0 % on dadcf36, before the DAC was extracted and
+       its devices changed the draw) and recorded as out of reach
+       (``doc/notes/core-keepalive-mismatch.md``).
      - ``keepalive_spread`` (one sigma over the 20 samples, unmet);
        ``make tail``, the transfer bench over 300 samples at code 8
        (``doc/mismatch-tail.md``)
@@ -510,6 +512,7 @@ it was built. The DAC is drawn so far; the other parts come later.
      - moderate
      - One budget of 250 fF on OUT beyond the extracted core, for both IKA
        paths and the top level together. The drawn DAC puts 37.5 fF of
-       wiring on IKA.
+       wiring on IKA, and bandwidth_slow_hot reads 2.42 MHz with it
+       extracted (``.ci/run`` on 3ccd5c8).
      - ``bandwidth_slow_hot`` with the DAC extracted; on the whole top cell
        not built yet

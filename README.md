@@ -91,21 +91,22 @@ The datasheet is `doc/datasheet.md`, with its typical curves in
 ## Results
 
 Every figure below comes from one run, `.ci/run` on a clean clone of
-commit dadcf36 (2026-12-25), whose `signoff run signoff/rudiv.toml` held
+commit 3ccd5c8 (2026-12-25), whose `signoff run signoff/rudiv.toml` held
 the channel at tt, ss_cold and ff_hot and over the fixed-seed mismatch
-samples that the rows name. The core and the two square-law pairs were
-simulated from their extracted netlists (Magic, C only), and the bias, the
-regulator and the DAC from their SPICE schematics, with junction areas and
-estimated wire loads. signoff labels such a mixed netlist "schematic" in its
-own table. The Worst column is the worst corner or sample. The run took
-1,485 s on 8 cores.
+samples that the rows name. The core, the two square-law pairs and the DAC
+were simulated from their extracted netlists (Magic, C only; the DAC
+without its dead dummies, `make extracted`), and the bias and the regulator
+from their SPICE schematics, with junction areas and estimated wire loads.
+signoff labels such a mixed netlist "schematic" in its own table. The
+Worst column is the worst corner or sample. The run took 1,033 s on 8
+cores.
 
 The run ended in SIGNOFF OPEN. Two rows miss, and both carry their
 recorded attempts as out of reach and stay in `signoff/pending`. The
-untrimmed division over mismatch reads 22.8 % worst (4 of 20 samples over
-10 %), and after the offset trim the same samples spread by 1.18 % at
-most. The keep-alive's spread (`keepalive_spread`) reads 17.8, 24.0 and
-12.8 % of the keep-alive at tt, ss_cold and ff_hot against 11 %. The last
+untrimmed division over mismatch reads 21.7 % worst (5 of 20 samples over
+10 %), and after the offset trim the same samples spread by 1.21 % at
+most. The keep-alive's spread (`keepalive_spread`) reads 15.4, 20.4 and
+11.3 % of the keep-alive at tt, ss_cold and ff_hot against 11 %. The last
 ten rows are the project's own: the untrimmed and trimmed division over
 mismatch, the core's drain error, the spread of the drain-matching
 amplifier's output over mismatch, the spread of the error current against
@@ -118,34 +119,34 @@ supply ramp ended.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Extracted |
 |---|---|---|---|---|---|---|---|---|
-| transfer error from the best-fit line, IN swept 0 to ID, gain and offset free, before trim | at most 1.5 | 0.2363 | %FS | ss_cold code=63 | 0.15643 | 0.2363 | met | core, pairs |
-| transfer error as above, over the fixed-seed mismatch run | at most 1.5 | 0.70646 | %FS | ss_cold code=8 sample 19 | 0.013567 | 0.70646 | met | core, pairs |
-| untrimmed output offset at IN = 0, reported and not bound | no limit | 82.741 | mV | tt code=8 | 66.512 | 102.18 | measured (stretch) | core, pairs |
-| DAC differential nonlinearity over the fixed-seed mismatch run | at most 0.5 | 0.30178 | LSB | ss_cold sample 30 | 0.074467 | 0.30178 | met | core, pairs |
-| DAC integral nonlinearity over the fixed-seed mismatch run | at most 1 | 0.18736 | LSB | ss_cold sample 20 | 0.054529 | 0.18736 | met | core, pairs |
-| input-referred current noise at 100 kHz, ID = 32 uA, IN = 10 uA, DAC included, by .noise | at most 10 | 9.1107 | pA/rtHz | ss_cold | 8.9898 | 9.1107 | met | core, pairs |
-| input-referred current noise at 100 kHz, stretch | at most 5 | 9.1107 | pA/rtHz | ss_cold | 8.9898 | 9.1107 | missed (stretch) | core, pairs |
-| -3 dB bandwidth from IN to OUT, ID = 32 uA, IN = 10 uA | at least 2 | 2.7877 | MHz | ff_hot | 2.7877 | 2.9397 | met | core, pairs |
-| supply ripple rejection from VDD to OUT at 100 kHz, ID = 32 uA, IN = 10 uA | at least 34 | 43.649 | dB | ss_cold | 43.649 | 48.783 | met | core, pairs |
-| power from VDD at code 63 and IN = 63 uA | at most 2.2 | 1.0897 | mW | tt | 1.0897 | 1.0897 | met | core, pairs |
-| THD at 100 kHz, 1 uA tone on 10 uA, ID = 32 uA, stretch | at most 0.25 | 0.045381 | % | tt | 0.045381 | 0.045381 | met (stretch) | core, pairs |
-| OUT at code 32 and IN = ID, whole channel from power-up | at least 0.225, at most 0.275 | 0.25276 | V | tt | 0.25276 | 0.25276 | met | core, pairs |
-| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, whole channel from power-up | at most 10 | 1.1276 | % | ff_hot | 0.28937 | 1.1276 | met | core, pairs |
-| phase margin of the regulator loop, light and heavy load | at least 45 | 72.425 | deg | ff_hot code=8 | 72.425 | 95.907 | met | core, pairs |
-| time from the end of the supply ramp until the bias current is within 5% of its final value | at most 50 | 0 | us | tt | 0 | 0 | met | core, pairs |
-| time from the end of the supply ramp until OUT is within 1% of its final value | at most 50 | 4.0348 | us | ss_cold | 2.3827 | 4.0348 | met | core, pairs |
-| phase margin of the core's drain-matching loop, probe between HOLD and HOLDIN, IN = 0, ID/2 and ID | at least 60 | 80.871 | deg | ff_hot code=63 | 80.871 | 92.748 | met | core, pairs |
-| peaking of the response from IN to OUT, the follower and mirror loop, IN = 0, ID/2 and ID | at most 1 | 0 | dB | tt code=8 | 0 | 0 | met | core, pairs |
-| Verilog-A model against the transistors on the transfer sweep, codes 8 and 63 | at most 2 | 0.70625 | %FS | ff_hot | 0.51787 | 0.70625 | met | core, pairs |
-| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, over the fixed-seed mismatch run | at most 10 | 22.751 | % | tt sample 5 | 0.45783 | 22.751 | missed | core, pairs |
-| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63 after the offset trim, over the fixed-seed mismatch run | at most 10 | 1.1849 | % | tt sample 14 | 0.43371 | 1.1849 | met | core, pairs |
-| core error current I6 - I5 + g1 (V(D1) - V(OUT)), largest over IN = 0 to ID at codes 8 and 63 | at most 50 | 12.099 | nA | ss_cold | 4.461 | 12.099 | met | core, pairs |
-| spread (one sigma) of HOLD - VBP at IN = 0 and code 8 over the fixed-seed mismatch run, at most a 4.5th of the drain-matching amplifier's output range about its nominal point | at most 12 | 4.6071 | mV | ss_cold, sigma of 20 samples | 4.4044 | 4.6071 | met | core, pairs |
-| spread (one sigma) of the core's error current I6 - I5 + g1 (V(D1) - V(OUT)) at IN = 0 and code 8, as a share of the keep-alive, over the fixed-seed mismatch run, at most a 4.5th of the half of the keep-alive that the error may take about its nominal point | at most 11 | 24.034 | % | ss_cold, sigma of 20 samples | 12.758 | 24.034 | missed | core, pairs |
-| least Vds - Vdsat over IN = 0 to ID at codes 8 and 63 of every core device that works in saturation and is not diode-connected | at least 50 | 52.078 | mV | ss_cold | 52.078 | 64.948 | met | core, pairs |
-| time from IN falling from twice full scale to ID/2 at code 8 until every saturated core device is back in saturation | at most 0.2 | 0.102 | us | ss_cold | 0.042 | 0.102 | met | core, pairs |
-| time from the same fall until OUT is within 1 % of its final value, over 0.2 us plus 5.5 time constants of the code-8 pole | at most 1 | 0.72054 | x | ff_hot | 0.71457 | 0.72054 | met | core, pairs |
-| -3 dB bandwidth from IN to OUT, ID = 32 uA, IN = 10 uA, slow transistors at 1.7 V and 85 C | at least 2 | 2.4288 | MHz | ss_cold temp=85 | 2.4288 | 2.4288 | met | core, pairs |
+| transfer error from the best-fit line, IN swept 0 to ID, gain and offset free, before trim | at most 1.5 | 0.2363 | %FS | ss_cold code=63 | 0.15644 | 0.2363 | met | core, pairs, DAC |
+| transfer error as above, over the fixed-seed mismatch run | at most 1.5 | 0.99047 | %FS | ss_cold code=8 sample 9 | 0.022383 | 0.99047 | met | core, pairs, DAC |
+| untrimmed output offset at IN = 0, reported and not bound | no limit | 82.741 | mV | tt code=8 | 66.513 | 102.18 | measured (stretch) | core, pairs, DAC |
+| DAC differential nonlinearity over the fixed-seed mismatch run | at most 0.5 | 0.31211 | LSB | ss_cold sample 30 | 0.042985 | 0.31211 | met | core, pairs, DAC |
+| DAC integral nonlinearity over the fixed-seed mismatch run | at most 1 | 0.17588 | LSB | ss_cold sample 26 | 0.035112 | 0.17588 | met | core, pairs, DAC |
+| input-referred current noise at 100 kHz, ID = 32 uA, IN = 10 uA, DAC included, by .noise | at most 10 | 9.1089 | pA/rtHz | ss_cold | 8.9879 | 9.1089 | met | core, pairs, DAC |
+| input-referred current noise at 100 kHz, stretch | at most 5 | 9.1089 | pA/rtHz | ss_cold | 8.9879 | 9.1089 | missed (stretch) | core, pairs, DAC |
+| -3 dB bandwidth from IN to OUT, ID = 32 uA, IN = 10 uA | at least 2 | 2.7803 | MHz | ff_hot | 2.7803 | 2.9337 | met | core, pairs, DAC |
+| supply ripple rejection from VDD to OUT at 100 kHz, ID = 32 uA, IN = 10 uA | at least 34 | 43.985 | dB | ss_cold | 43.985 | 49.212 | met | core, pairs, DAC |
+| power from VDD at code 63 and IN = 63 uA | at most 2.2 | 1.0897 | mW | tt | 1.0897 | 1.0897 | met | core, pairs, DAC |
+| THD at 100 kHz, 1 uA tone on 10 uA, ID = 32 uA, stretch | at most 0.25 | 0.045371 | % | tt | 0.045371 | 0.045371 | met (stretch) | core, pairs, DAC |
+| OUT at code 32 and IN = ID, whole channel from power-up | at least 0.225, at most 0.275 | 0.25269 | V | tt | 0.25269 | 0.25269 | met | core, pairs, DAC |
+| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, whole channel from power-up | at most 10 | 1.0837 | % | ff_hot | 0.2643 | 1.0837 | met | core, pairs, DAC |
+| phase margin of the regulator loop, light and heavy load | at least 45 | 72.448 | deg | ff_hot code=8 | 72.448 | 95.868 | met | core, pairs, DAC |
+| time from the end of the supply ramp until the bias current is within 5% of its final value | at most 50 | 0 | us | tt | 0 | 0 | met | core, pairs, DAC |
+| time from the end of the supply ramp until OUT is within 1% of its final value | at most 50 | 4.6536 | us | ss_cold | 2.4071 | 4.6536 | met | core, pairs, DAC |
+| phase margin of the core's drain-matching loop, probe between HOLD and HOLDIN, IN = 0, ID/2 and ID | at least 60 | 80.875 | deg | ff_hot code=63 | 80.875 | 92.719 | met | core, pairs, DAC |
+| peaking of the response from IN to OUT, the follower and mirror loop, IN = 0, ID/2 and ID | at most 1 | 0 | dB | tt code=8 | 0 | 0 | met | core, pairs, DAC |
+| Verilog-A model against the transistors on the transfer sweep, codes 8 and 63 | at most 2 | 0.70623 | %FS | ff_hot | 0.51731 | 0.70623 | met | core, pairs, DAC |
+| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, over the fixed-seed mismatch run | at most 10 | 21.73 | % | tt sample 9 | 0.24307 | 21.73 | missed | core, pairs, DAC |
+| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63 after the offset trim, over the fixed-seed mismatch run | at most 10 | 1.2112 | % | tt sample 18 | 0.26531 | 1.2112 | met | core, pairs, DAC |
+| core error current I6 - I5 + g1 (V(D1) - V(OUT)), largest over IN = 0 to ID at codes 8 and 63 | at most 50 | 12.099 | nA | ss_cold | 4.461 | 12.099 | met | core, pairs, DAC |
+| spread (one sigma) of HOLD - VBP at IN = 0 and code 8 over the fixed-seed mismatch run, at most a 4.5th of the drain-matching amplifier's output range about its nominal point | at most 12 | 4.986 | mV | ss_cold, sigma of 20 samples | 4.6875 | 4.986 | met | core, pairs, DAC |
+| spread (one sigma) of the core's error current I6 - I5 + g1 (V(D1) - V(OUT)) at IN = 0 and code 8, as a share of the keep-alive, over the fixed-seed mismatch run, at most a 4.5th of the half of the keep-alive that the error may take about its nominal point | at most 11 | 20.356 | % | ss_cold, sigma of 20 samples | 11.275 | 20.356 | missed | core, pairs, DAC |
+| least Vds - Vdsat over IN = 0 to ID at codes 8 and 63 of every core device that works in saturation and is not diode-connected | at least 50 | 52.079 | mV | ss_cold | 52.079 | 64.948 | met | core, pairs, DAC |
+| time from IN falling from twice full scale to ID/2 at code 8 until every saturated core device is back in saturation | at most 0.2 | 0.102 | us | ss_cold | 0.042 | 0.102 | met | core, pairs, DAC |
+| time from the same fall until OUT is within 1 % of its final value, over 0.2 us plus 5.5 time constants of the code-8 pole | at most 1 | 0.71955 | x | ff_hot | 0.71384 | 0.71955 | met | core, pairs, DAC |
+| -3 dB bandwidth from IN to OUT, ID = 32 uA, IN = 10 uA, slow transistors at 1.7 V and 85 C | at least 2 | 2.423 | MHz | ss_cold temp=85 | 2.423 | 2.423 | met | core, pairs, DAC |
 
 The `hold_spread` row holds the drain-matching loop's range over mismatch.
 Its sigma is that of HOLD - VBP at IN = 0 and code 8, where HOLD spreads
@@ -162,14 +163,16 @@ gate-difference offset whatever the keep-alive's size
 (`doc/notes/core-keepalive-mismatch.md`). What the row guards against is
 the bow of the code-8 line in a sample whose followers are starved.
 `make tail` runs the transfer bench at code 8 over 300 samples
-(`doc/mismatch-tail.md`, made on 2a5238e, the same cells): no sample is
+(`doc/mismatch-tail.md`, made on 2a5238e, with the core and pairs as now
+and the DAC from its schematic): no sample is
 over 1.5 %FS at any corner, the worst being 0.94 %FS at tt, 1.28 %FS at
 ss_cold and 0.66 %FS at ff_hot. With the keep-alive at ID/4 (e2290e8) the
 same bench read 2.77 %FS at ss_cold, with 2 of 300 samples over.
 
 The crossings (slow and hot, fast and cold, fast and hot at 1.7 V, and the
 three CI corners with res and cap swapped) are recorded in
-`doc/crossings.md`, made by `make crossings` on 8f48a82 (the same cells).
+`doc/crossings.md`, made by `make crossings` on 8f48a82 (the core and
+pairs as now, the DAC from its schematic).
 Every row that binds at every corner holds at every crossing, the core's
 drain error (10.5 nA at most) and rule 3's margin (58.0 mV at least)
 included, and only `fullscale`, a typical-corner row, misses there.
@@ -225,6 +228,7 @@ sits in the substrate beside it, with its ring on VSS.
 |---|---|---|---|---|
 | `rudiv_core` | 14,415 um2 | 2,112 fF | transfer error with the gates held as at code 8: 0.193 / 0.182 / 0.203 %FS (limit 1.5) | SIGNOFF PASS |
 | `rudiv_ivpair` | 2,928 um2 | 383 fF | linearity of X - VREG/2 against ID from 0 to 63 uA: 0.095 / 0.065 / 0.126 %FS (limit 0.5) | SIGNOFF PASS |
+| `rudiv_dac` | 34,315 um2 | 6,760 fF | DNL / INL of ID into XP and its copy from XN, XP, XN and IKA held, 30 samples: 0.289 / 0.312 / 0.268 and 0.161 / 0.173 / 0.149 LSB (limits 0.5 and 1) | SIGNOFF PASS |
 
 The wiring capacitance is the sum that Magic extracts (C only). In the
 core 927 fF of it lies between VREG and VSS, mostly the n-well, and the
@@ -237,7 +241,9 @@ and is the capacitor's metal4 over its metal3 plate, which Magic counts
 as wiring beside the MIM device although the capm plate lies between
 them, so the extracted core carries about 4 % more of XCHV than there is.
 In the pair it is mostly the deep n-well on VREG, against the p-well on X
-(180 fF) and against the substrate (197 fF).
+(180 fF) and against the substrate (197 fF). In the DAC 2,529 fF lies between VDD and VSS
+(its n-well), and GATE and CASC carry 893 and 405 fF to VDD, mostly their
+tracks along the rows and GATE's metal3 shield.
 
 ![rudiv_dac](doc/layout/rudiv_dac.png)
 
@@ -272,7 +278,16 @@ configuration must refuse it. The planted fault
 `tests/faults/bit5_unit_on_copy.patch` joins one bit-5 X unit's output to
 the bit-5 copy line, and LVS in the DAC's own configuration must refuse
 it. The figures in the table come from `signoff
-run` of each block's own configuration in the `.ci/run` on dadcf36.
+run` of each block's own configuration in the `.ci/run` on 3ccd5c8.
+
+With the DAC extracted, the channel's DNL and INL over the 30 samples read
+0.312 and 0.176 LSB, against 0.302 and 0.187 LSB with its schematic
+(`.ci/run` on dadcf36), within the 0.05 LSB that the plan allows. The
+DAC's own rows, with XP, XN and IKA held, read 0.312 and 0.173 LSB. The
+drawn DAC puts 50 fF of wiring on XP, 70 fF on XN (against 300 fF each),
+181 fF on GATE to nets other than VDD (against 200 fF) and 38 fF on IKA,
+which counts against the 250 fF that OUT may carry beyond the core. Its
+area is 34,315 um2 against the 0.030 mm2 that the plan budgets for it.
 
 ## Benches
 
@@ -319,7 +334,7 @@ brought out, so they follow the top level.
 
 The planted fault `tests/faults/unequal_core_mirror.patch` gives the
 mirror's M6 a 6 um finger more than M5, drawn and netlisted alike, and the
-model row must then fail. In the `.ci/run` on dadcf36 it read 29.6 to
+model row must then fail. In the `.ci/run` on 3ccd5c8 it read 29.6 to
 35.2 %FS over the three corners, against 0.71 %FS at most without it. The
 drain-matching amplifier holds M6's drain voltage, not its width, so it
 leaves this error in place.
@@ -333,7 +348,7 @@ corner (it reports the whole window after the ramp).
 Two commands do everything on a fresh machine:
 
     make        # runs every bench at the typical corner and prints every figure
-    make test   # what CI runs (1,485 s on 8 cores in the .ci/run on dadcf36)
+    make test   # what CI runs (1,033 s on 8 cores in the .ci/run on 3ccd5c8)
 
 `make` first draws the layouts and compiles the model that
 `signoff/rudiv.toml` names, then runs `signoff sim` on every bench at tt,

@@ -20,3 +20,5 @@ With the DAC drawn, the dac bench simulated the whole channel with about 740 ext
 ## Result
 
 The `.ci/run` on 8ccd8e4, with KLU but with Magic's netlist and the configurations run one after another, took 1,546 s, over the 25 minutes. The channel's spec check took 1,014 s of it and the DAC's own configuration about 460 s, while the channel's last long runs left cores idle. Its dac bench spent about 3,400 s of CPU over 90 runs.
+
+The `.ci/run` on 3ccd5c8, with all of the above and the configurations one after another, took 1,033 s: 732 s for the channel's spec check and 187 s for the DAC's own.

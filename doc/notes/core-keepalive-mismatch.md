@@ -61,3 +61,5 @@ A wider mirror was tried as well (schematic, nominal, ss_cold). M5/M6 at 240/2 u
 The higher Kn lowers the output resistance, which is where the bandwidth comes from, and bandwidth_slow_hot now leaves room for far more than the 250 fF that the drawn blocks may add on OUT. The extra core current costs about 1 pA/rtHz of noise.
 
 The keep-alive's share still spreads by 17.8, 24.0 and 12.8 % at tt, ss_cold and ff_hot over the 20 fixed samples, against 11 % for the plan's line, so `keepalive_spread` stays unmet and out of reach with its four attempts in `doc/attempts/keepalive_spread/`. The tail that the line was meant to guard is gone from the 300-sample record (`doc/mismatch-tail.md`).
+
+With the DAC extracted (the `.ci/run` on 3ccd5c8) the same row reads 15.4, 20.4 and 11.3 %. The core is unchanged, but with the DAC's extracted devices in the netlist each core device gets another draw of the same fixed seeds. A sigma over 20 samples moves by this much from one draw to the next.
