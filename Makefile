@@ -22,7 +22,7 @@ BLOCK_BENCHES := startup loop dac transfer drain channel
 CROSSING_RUNS := ss_1v7_85 ff_1v9_m20 ff_1v7_85 tt_rc_high tt_rc_low \
 	ss_cold_rc_low ff_hot_rc_high ss_cold_rc_low_trim
 
-.PHONY: all sim staircase layout extracted model pictures datasheet records tail test tcl-test signoff pending crossings clean
+.PHONY: all sim staircase layout extracted model pictures datasheet records ref-block tail test tcl-test signoff pending crossings clean
 
 all: sim
 
@@ -171,6 +171,29 @@ datasheet: layout extracted $(DATASHEET_FILES)
 	@printf '%s\n' 'set num_threads=1' 'set ngbehavior=hsa' 'set ng_nomodcheck' \
 		"setcs sourcepath = ( \$$sourcepath '$(CURDIR)' )" > $(DATASHEET)/.spiceinit
 	tclsh tcl/curves.tcl $(DATASHEET) $(JOBS)
+
+# rudiv_ref alone at the three CI corners and at ff, 1.7 V and 85 C, and
+# with the cascodes' bias current IBR at 5 and 10.5 uA: REF,
+# the copies' gains and their moves over IR and the outputs' ranges, the
+# off state, REF's pole and step, and the noise of the XP copy. Every run is
+# made and logged even when an earlier one fails.
+REF_BLOCK := records/rudiv_ref.toml
+
+ref-block:
+	@rm -rf build/ref-block; mkdir -p build/ref-block
+	@status=0; \
+	for run in "tt --corner tt" "ss_cold --corner ss_cold" "ff_hot --corner ff_hot" \
+			"ff_1v7_85 --corner ff_hot --at vdd=1.7 --at temp=85" \
+		"tt_ibr_low --corner tt --at ibr=5u" "tt_ibr_high --corner tt --at ibr=10.5u" \
+		"ff_hot_ibr_low --corner ff_hot --at ibr=5u" "ff_hot_ibr_high --corner ff_hot --at ibr=10.5u" \
+		"ff_1v7_85_ibr_low --corner ff_hot --at vdd=1.7 --at temp=85 --at ibr=5u" \
+		"ff_1v7_85_ibr_high --corner ff_hot --at vdd=1.7 --at temp=85 --at ibr=10.5u"; do \
+		set -- $$run; name=$$1; shift; \
+		echo "== signoff sim $(REF_BLOCK) ref $$* --samples 0"; \
+		signoff sim $(REF_BLOCK) ref "$$@" --samples 0 -j 1 > build/ref-block/$$name.log 2>&1 || status=1; \
+		grep '^ref ' build/ref-block/$$name.log || status=1; \
+	done; \
+	exit $$status
 
 # Records too long for CI, made with the model card of each corner. Every
 # corner is recorded, failures too, and the target fails after the last.
