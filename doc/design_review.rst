@@ -443,7 +443,9 @@ Beyond the specification
 
 The plan's section on drawing the rest of the channel, the regulator's
 capacitors and the ratiometric mode was read by one reviewer before any of
-it was built. The DAC is drawn so far; the other parts come later.
+it was built. The DAC is drawn so far, and the ratiometric mode's input
+cell exists at schematic level outside the channel; the other parts come
+later.
 
 .. list-table::
    :header-rows: 1
@@ -466,8 +468,11 @@ it was built. The DAC is drawn so far; the other parts come later.
      - serious
      - Low-voltage cascodes on both sides, biased from a fixed current IBR
        of the bias block; IBR never enters a copy and the input diode
-       carries IR alone.
-     - not built yet
+       carries IR alone. At schematic level, REF reads 0.61 to 0.67 V at
+       63 uA and peaks at 0.71 V at most in the step from dark
+       (``doc/notes/ref-block-run.md``).
+     - the block run, ``make ref-block``; the cell is not in the channel
+       yet and its rows are not built yet
    * - X2
      - The copies' budget bounded the ratio of the XP copy to the XN copy,
        which the divider ignores. OUT at IN = IR/2 is k (0.5 + c/4)/m, so a
@@ -475,8 +480,10 @@ it was built. The DAC is drawn so far; the other parts come later.
        tracking row at ff_hot.
      - moderate
      - Each of the three gains, and c/m, moves by at most 0.2 % over
-       IR = 8 to 63 uA at their own node voltages.
-     - not built yet
+       IR = 8 to 63 uA at their own node voltages. They move by 0.136 %
+       at most with IBR at 7 uA, but by up to 0.244 % at the ff corners
+       with IBR at 5 or 10.5 uA, which is still open.
+     - the block run, ``make ref-block``; ``ratio_tracking`` not built yet
    * - X3
      - A string of at most 300 kohm with a fifth of the FB capacitors moves
        the string's noise corner from 27 kHz to about 410 kHz and doubles

@@ -371,6 +371,11 @@ Magic logs under `build/gds/`), runs `signoff run` whole on the channel
 installs what it needs and runs `make test`. `make pictures` redraws the
 layout pictures under `doc/layout/`.
 `make model` compiles `model/rudiv.va` with OpenVAF into `build/model/`.
+`make ref-block` (not run by CI, a few seconds) runs `rudiv_ref`, the
+input cell of the coming ratiometric mode, alone at the three corners, at
+ff, 1.7 V and 85 C and with its bias current IBR at 5 and 10.5 uA
+(`records/rudiv_ref.toml`, `doc/notes/ref-block-run.md`). The cell is not
+in the channel yet.
 `make records` (not run by CI) runs the model bench at each corner and
 then the model alone for the transfer at every code and THD over tone
 amplitude, and writes `doc/records.md`, failures too.
@@ -404,4 +409,5 @@ signed off. SIGNOFF OPEN means that every failing item stands in
 | `tests/` | tcltest cases, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the configurations of the channel and of each drawn block, and the pending list |
 | `crossings/` | the corners with res and cap swapped, kept out of `signoff/` so that CI does not run them |
+| `records/` | the configuration of `make ref-block`, kept out of `signoff/` for the same reason |
 | `doc/` | the review table (`design_review.rst`), the crossings record (`crossings.md`), design notes (`notes/`), the layout pictures with their generator (`layout/`) and the datasheet curves with their gnuplot scripts (`datasheet/`) |
