@@ -41,18 +41,16 @@ proc dac_filter_rise {group above y} {
 # returns the lowest of them
 proc dac_filter_column {net x low high} {
     global rails
-    set all $rails
-    set rails {}
+    set picked {}
     set ys {}
-    foreach rail $all {
+    foreach rail $rails {
         lassign $rail name y
         if {$name eq $net && $y >= $low && $y <= $high} {
-            lappend rails $rail
+            lappend picked $rail
             lappend ys $y
         }
     }
-    column $net $x
-    set rails $all
+    column $net $x $picked
     return [tcl::mathfunc::min {*}$ys]
 }
 

@@ -16,16 +16,6 @@ proc dac_mirror_tie {type x y w l nf side} {
     rect m1 $x1 [expr {$top - 0.3}] $x2 [expr {$top + $lift + 0.23}]
 }
 
-# metal3 column over the given rails only
-proc dac_mirror_column {net x picked} {
-    global rails
-    set all $rails
-    set rails $picked
-    set high [column $net $x]
-    set rails $all
-    return $high
-}
-
 # rails of net added since the rails list had count entries
 proc dac_mirror_rails {net count} {
     global rails
@@ -149,11 +139,11 @@ proc dac_mirror {x0 y0} {
     # columns
     # Each XMNC1 half has its own NB1 and NC columns, so that no track of
     # either runs over the XN strips.
-    dac_mirror_column NB1 [expr {$xB + 19.5}] [concat $nb1 [list $nb1L]]
-    dac_mirror_column NB1 [expr {$xB + 113.69}] [concat $nb1 [list $nb1R]]
-    dac_mirror_column NC [expr {$xB + 107.32}] [concat $nc(R) [list $ncR]]
+    column NB1 [expr {$xB + 19.5}] [concat $nb1 [list $nb1L]]
+    column NB1 [expr {$xB + 113.69}] [concat $nb1 [list $nb1R]]
+    column NC [expr {$xB + 107.32}] [concat $nc(R) [list $ncR]]
     set xNC [expr {$xB + 25.87}]
-    set high(NC) [dac_mirror_column NC $xNC [concat $nc(L) [list $ncL]]]
+    set high(NC) [column NC $xNC [concat $nc(L) [list $ncL]]]
     set columns [list NC $xNC]
     foreach dx {46.0 87.19} {
         column NB2 [expr {$xB + $dx}]
@@ -163,7 +153,7 @@ proc dac_mirror {x0 y0} {
     # both halves of the mirror see the same source drop
     foreach {dx port} {4.5 0 62.5 1 70.69 0 128.69 0} {
         set x [expr {$xB + $dx}]
-        set end [dac_mirror_column VSS $x [concat $vss $taps]]
+        set end [column VSS $x [concat $vss $taps]]
         if {$port} {
             set high(VSS) $end
             lappend columns VSS $x
@@ -173,7 +163,7 @@ proc dac_mirror {x0 y0} {
     # bias taps joined to the row taps
     # The bias sources reach the VSS tracks through the li of the taps, which
     # their small currents allow.
-    dac_mirror_column VSS [expr {$xS + 1.6}] [lsearch -all -inline -index 2 $rails tap]
+    column VSS [expr {$xS + 1.6}] [lsearch -all -inline -index 2 $rails tap]
 
     foreach {net x} [list XN [expr {$xB + 66.595}] VDD [expr {$xS + 2.5}] \
         ncb [expr {$xS + 4.79}] nbias [expr {$xS + 6.58}] CASC [expr {$xS + 8.725}]] {

@@ -20,29 +20,39 @@ proc square {layer x y half} {
 }
 
 # device with its diffusion's lower-left corner at x y, returns the diffusion's right edge
-proc device {group name type w l nf x y strips gates} {
+# With below set, the gate contacts sit under the diffusion. The strips then
+# reach tracks above the device and the gates tracks below it, so each is
+# recorded as the other kind.
+proc device {group name type w l nf x y strips gates {below 0}} {
     global terms
     if {[string match pfet* $type]} {
-        set dx 0.18; set dy 0.31; set lift 0.205
+        set dx 0.18; set dy [expr {$below ? 0.5 : 0.31}]; set lift 0.205
     } else {
-        set dx 0.0; set dy 0.13; set lift 0.16
+        set dx 0.0; set dy [expr {$below ? 0.44 : 0.13}]; set lift 0.16
     }
     box [um [expr {$x - $dx}]] [um [expr {$y - $dy}]] [um [expr {$x - $dx}]] [um [expr {$y - $dy}]]
     magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf \
-        guard 0 topc 1 botc 0 full_metal 1
+        guard 0 topc [expr {!$below}] botc $below full_metal 1
     set pitch [expr {$l + 0.29}]
     set top [expr {$y + $w}]
     if {[llength $gates] == 1} {
         set gates [lrepeat $nf $gates]
     }
+    if {$below} {
+        set stripkind gate; set gatekind strip
+        set gatelow [expr {$y - $lift - 0.23}]
+    } else {
+        set stripkind strip; set gatekind gate
+        set gatelow [expr {$top + $lift}]
+    }
     for {set k 0} {$k <= $nf} {incr k} {
-        lappend terms [list $group [lindex $strips $k] strip \
+        lappend terms [list $group [lindex $strips $k] $stripkind \
             [expr {$x + 0.145 + $k * $pitch}] $y $top]
     }
     for {set k 0} {$k < $nf} {incr k} {
-        lappend terms [list $group [lindex $gates $k] gate \
+        lappend terms [list $group [lindex $gates $k] $gatekind \
             [expr {$x + 0.29 + $l / 2.0 + $k * $pitch}] \
-            [expr {$top + $lift}] [expr {$top + $lift + 0.23}]]
+            $gatelow [expr {$gatelow + 0.23}]]
     }
     return [expr {$x + $nf * $pitch + 0.29}]
 }
@@ -120,11 +130,12 @@ proc tap {kind y x1 x2 groups {net ""}} {
     lappend rails [list $net $y tap $x1]
 }
 
-# metal3 column joining every track and tap of net at x, on either side
-proc column {net x} {
+# metal3 column joining every track and tap of net at x, on either side, or
+# only the rails named in only
+proc column {net x {only all}} {
     global rails
     set ys {}
-    foreach rail $rails {
+    foreach rail [expr {$only eq "all" ? $rails : $only}] {
         lassign $rail name y kind x1
         if {$name ne $net} continue
         if {$kind eq "plate"} {

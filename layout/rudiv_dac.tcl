@@ -228,32 +228,6 @@ set arraybottom [expr {[row_y -1] - 0.6}]
 set arraytop [expr {[row_y [expr {$rows + 1}]] - 0.4}]
 rect nwell [expr {$left + 0.4}] [expr {$arraybottom - 0.4}] [expr {$right + 0.2}] [expr {$arraytop + 0.3}]
 
-# device with its gate contacts below the diffusion; its strips reach tracks
-# above it and its gates tracks below, so both are recorded the other way round
-proc flipped {group name type w l x y strips gate} {
-    global terms
-    if {[string match pfet* $type]} {
-        set dx 0.18; set dy 0.5; set lift 0.205
-    } else {
-        set dx 0.0; set dy 0.44; set lift 0.16
-    }
-    set nf [expr {[llength $strips] - 1}]
-    box [um [expr {$x - $dx}]] [um [expr {$y - $dy}]] [um [expr {$x - $dx}]] [um [expr {$y - $dy}]]
-    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf \
-        guard 0 topc 0 botc 1 full_metal 1
-    set pitch [expr {$l + 0.29}]
-    for {set k 0} {$k <= $nf} {incr k} {
-        lappend terms [list $group [lindex $strips $k] gate \
-            [expr {$x + 0.145 + $k * $pitch}] $y [expr {$y + $w}]]
-    }
-    for {set k 0} {$k < $nf} {incr k} {
-        lappend terms [list $group $gate strip \
-            [expr {$x + 0.29 + $l / 2.0 + $k * $pitch}] \
-            [expr {$y - $lift - 0.23}] [expr {$y - $lift}]]
-    }
-    return [expr {$x + $nf * $pitch + 0.29}]
-}
-
 # strips of a finger count alternating drain and source
 proc fingers {drain source nf} {
     set strips [list $drain]
@@ -392,7 +366,7 @@ set bottom [expr {$ytapground - 0.6}]
 set groups_switch {}
 foreach device $plan {
     lassign $device group name strips gate width x
-    flipped $group $name pfet_01v8_lvt $width 0.35 $x $yswitch $strips $gate
+    device $group $name pfet_01v8_lvt $width 0.35 [expr {[llength $strips] - 1}] $x $yswitch $strips $gate 1
     if {$group ni $groups_switch} {lappend groups_switch $group}
 }
 
@@ -406,8 +380,8 @@ foreach {cluster cx} $clusters {
     } else {
         set in T$bit; set on Tn$bit; set off Tp$bit
     }
-    flipped P$cluster IA${cluster}P pfet_01v8 0.84 0.15 $cx $yinvp [list VDD $on] $in
-    flipped P$cluster IB${cluster}P pfet_01v8 0.84 0.15 [expr {$cx + 1.6}] $yinvp [list VDD $off] $on
+    device P$cluster IA${cluster}P pfet_01v8 0.84 0.15 1 $cx $yinvp [list VDD $on] $in 1
+    device P$cluster IB${cluster}P pfet_01v8 0.84 0.15 1 [expr {$cx + 1.6}] $yinvp [list VDD $off] $on 1
     device N$cluster IA${cluster}N nfet_01v8 0.42 0.15 1 $cx $yinvn [list VSS $on] $in
     device N$cluster IB${cluster}N nfet_01v8 0.42 0.15 1 [expr {$cx + 1.6}] $yinvn [list VSS $off] $on
     lappend groups_up P$cluster
