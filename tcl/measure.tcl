@@ -6,7 +6,7 @@ package provide rudiv::measure 1.0
 namespace eval ::measure {
     namespace export number readTable column lineFit transferError dacLinearity \
         settleTime phaseMargin spreadPct simulatorErrors printedValues trimSearch \
-        slopeThroughZero pairLaw modelError leastMargins leastMargin keepAlive
+        slopeThroughZero pairLaw modelError leastMargins leastMargin keepAlive excursion
 }
 
 # A number that the simulator printed or wrote, as a double. Anything else,
@@ -203,6 +203,57 @@ proc ::measure::settleTime {times values start tolerance floor} {
 
 # Phase margin of a loop gain given as real and imaginary parts over a
 # rising frequency list. The loop gain must be positive at low frequency.
+# Excursion of a step response beyond the band between its value before the
+# step and its final value (the mean of the record's last tenth). The value
+# before is the last sample at or before the step. The record must have
+# settled to within tolerance of its final value, or the band means nothing.
+proc ::measure::excursion {times values step tolerance} {
+    set count [llength $times]
+    if {$count != [llength $values]} {
+        error "excursion: $count times against [llength $values] values"
+    }
+    if {$count < 10} {
+        error "excursion needs at least 10 samples, got $count"
+    }
+    if {$step <= [lindex $times 0] || $step >= [lindex $times end]} {
+        error "excursion: step $step lies outside the record"
+    }
+    set settling [settleTime $times $values $step $tolerance 0.0]
+    if {![dict get $settling settled]} {
+        error "excursion: the record has not settled to [expr {100.0 * $tolerance}] % by its end"
+    }
+    set final [dict get $settling final]
+
+    set before {}
+    set high -Inf
+    set low Inf
+    foreach time $times value $values {
+        if {$time <= $step} {
+            set before $value
+            continue
+        }
+        if {$value > $high} {
+            set high $value
+            set highTime $time
+        }
+        if {$value < $low} {
+            set low $value
+            set lowTime $time
+        }
+    }
+    set above [expr {$high - max($before, $final)}]
+    set below [expr {min($before, $final) - $low}]
+    if {$above >= $below} {
+        set worst $above
+        set worstTime $highTime
+    } else {
+        set worst $below
+        set worstTime $lowTime
+    }
+    return [dict create before $before final $final excursion [expr {max(0.0, $worst)}] \
+        at [expr {$worstTime - $step}] settle [dict get $settling settle]]
+}
+
 proc ::measure::phaseMargin {freqs reals imags} {
     set count [llength $freqs]
     if {$count != [llength $reals] || $count != [llength $imags]} {

@@ -132,6 +132,17 @@ proc ::post::coreloop {} {
     figure peaking_db [tcl::mathfunc::max {*}$peakings]
 }
 
+# OUT around a code change at time step, while the channel runs
+proc ::post::codestep {step} {
+    set data [table codestep.txt]
+    set result [measure::excursion [measure::column $data time] [measure::column $data out] $step 0.01]
+    figure excursion_mv [expr {1e3 * [dict get $result excursion]}]
+    figure excursion_at_us [expr {1e6 * [dict get $result at]}]
+    figure out_before_v [dict get $result before]
+    figure out_final_v [dict get $result final]
+    figure settle_us [expr {1e6 * [dict get $result settle]}]
+}
+
 # Bias current and OUT after the supply ramp
 # OUT below outFloor at the end never came up, and reports the whole window.
 proc ::post::startup {rampEnd floor {outFloor 0.01}} {
@@ -183,7 +194,7 @@ proc ::post::channel {} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set bench [lindex $argv 0]
     if {$bench eq "" || [info commands ::post::$bench] eq ""} {
-        puts stderr "usage: tclsh tcl/post.tcl transfer|dac|startup|loop|channel ?ARG ...?"
+        puts stderr "usage: tclsh tcl/post.tcl transfer|dac|startup|loop|channel|coreloop|codestep ?ARG ...?"
         exit 2
     }
     if {[catch {::post::$bench {*}[lrange $argv 1 end]} message]} {

@@ -537,3 +537,70 @@ test keepAlive-missing {a missing column is refused} -body {
 test keepAlive-garbled {a value that is not a number is refused} -body {
     measure::keepAlive [keepTable g1 {nan 0.5e-3}]
 } -returnCodes error -match glob -result {*g1 at IN = 0*not a number*}
+
+# excursion beyond the band between the values before and after a step at
+# 1 us, on a 10 ns grid to 10 us; bumps are 50 ns wide at 1.1 us and 1.3 us
+
+proc stepRecord {before final first second} {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 1000} {incr index} {
+        set time [expr {$index * 1e-8}]
+        lappend times $time
+        if {$time <= 1e-6 + 1e-12} {
+            lappend values $before
+        } elseif {$time >= 1.1e-6 - 1e-12 && $time < 1.15e-6 - 1e-12} {
+            lappend values [expr {$final + $first}]
+        } elseif {$time >= 1.3e-6 - 1e-12 && $time < 1.35e-6 - 1e-12} {
+            lappend values [expr {$final + $second}]
+        } else {
+            lappend values $final
+        }
+    }
+    return [list $times $values]
+}
+
+test excursion-rising {an overshoot above a rising step} -body {
+    lassign [stepRecord 1.0 2.0 0.3 0.0] times values
+    set result [measure::excursion $times $values 1e-6 0.01]
+    list [near [dict get $result excursion] 0.3 1e-12] [near [dict get $result at] 0.1e-6 1e-12] \
+        [dict get $result before] [dict get $result final]
+} -result {1 1 1.0 2.0}
+
+test excursion-falling {an undershoot below a falling step} -body {
+    lassign [stepRecord 2.0 1.0 -0.4 0.0] times values
+    near [dict get [measure::excursion $times $values 1e-6 0.01] excursion] 0.4 1e-12
+} -result 1
+
+test excursion-inside {a move inside the band is no excursion} -body {
+    lassign [stepRecord 1.0 2.0 -0.5 0.0] times values
+    dict get [measure::excursion $times $values 1e-6 0.01] excursion
+} -result 0.0
+
+test excursion-up-first {the larger of a rise and a dip, the rise first} -body {
+    lassign [stepRecord 1.0 1.0 0.2 -0.1] times values
+    set result [measure::excursion $times $values 1e-6 0.01]
+    list [near [dict get $result excursion] 0.2 1e-12] [near [dict get $result at] 0.1e-6 1e-12]
+} -result {1 1}
+
+test excursion-down-second {the larger of a rise and a dip, the dip second} -body {
+    lassign [stepRecord 1.0 1.0 0.1 -0.2] times values
+    set result [measure::excursion $times $values 1e-6 0.01]
+    list [near [dict get $result excursion] 0.2 1e-12] [near [dict get $result at] 0.3e-6 1e-12]
+} -result {1 1}
+
+test excursion-unsettled {a record still moving at its end is refused} -body {
+    lassign [stepRecord 1.0 2.0 0.0 0.0] times values
+    lset values end 2.5
+    measure::excursion $times $values 1e-6 0.01
+} -returnCodes error -match glob -result {*not settled*}
+
+test excursion-outside {a step outside the record is refused} -body {
+    lassign [stepRecord 1.0 2.0 0.0 0.0] times values
+    measure::excursion $times $values 20e-6 0.01
+} -returnCodes error -match glob -result {*outside the record*}
+
+test excursion-ragged {unequal lists are refused} -body {
+    lassign [stepRecord 1.0 2.0 0.0 0.0] times values
+    measure::excursion $times [lrange $values 1 end] 1e-6 0.01
+} -returnCodes error -match glob -result {*1001 times against 1000*}

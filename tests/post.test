@@ -189,3 +189,22 @@ test post-coreloop-missing {a missing run fails the post} -body {
 } -cleanup {
     removeDirectory coreloop_flat
 } -result 1
+
+test post-codestep {OUT running the wrong way after a code change is the excursion} -body {
+    lassign [runPost [list codestep.txt [file join $::caseDir codestep_glitch.txt]] codestep 2e-6] code output
+    list $code [near [figureOf $output excursion_mv] 57.0 1e-9] [near [figureOf $output excursion_at_us] 0.05 1e-9] \
+        [figureOf $output out_before_v] [figureOf $output out_final_v] [near [figureOf $output settle_us] 0.4 1e-9]
+} -result {0 1 1 0.083 0.0825 1}
+
+test post-codestep-unsettled {a record that has not settled fails the post} -body {
+    lassign [runPost [list codestep.txt [file join $::caseDir codestep_unsettled.txt]] codestep 2e-6] code output
+    list $code [string match {*not settled*} $output]
+} -result {1 1}
+
+test post-codestep-garbled {a value that is not a number fails the post} -body {
+    lindex [runPost [list codestep.txt [file join $::caseDir transfer_garbled.txt]] codestep 2e-6] 0
+} -result 1
+
+test post-codestep-missing {no data file fails the post} -body {
+    lindex [runPost {} codestep 2e-6] 0
+} -result 1
