@@ -150,7 +150,7 @@ pictures: layout
 # and the other blocks from their schematics
 DATASHEET := build/datasheet
 DATASHEET_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
-DATASHEET_CELLS := cells/rudiv_bias.spice cells/rudiv_ldo.spice \
+DATASHEET_CELLS := cells/rudiv_bias.spice cells/rudiv_ldo.spice cells/rudiv_keepalive.spice \
 	$(LAYOUT_CELLS:%=$(DATASHEET)/extracted/%.spice)
 DATASHEET_CURVES := transfer noise response psrr powerup
 DATASHEET_FILES := $(DATASHEET_CURVES:%=benches/curves/%.sp) $(DATASHEET_CURVES:%=doc/datasheet/%.gp)
