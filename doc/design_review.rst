@@ -437,6 +437,15 @@ directly.
      - ``keepalive_spread`` (one sigma over the 20 samples, unmet);
        ``make tail``, the transfer bench over 300 samples at code 8
        (``doc/mismatch-tail.md``)
+   * - W7
+     - Found by the codestep bench: the keep-alive stepped within 5 ns and
+       the gate difference within 0.2 us, so OUT ran the wrong way at a
+       code change.
+     - serious
+     - Keep-alive through a gm-C filter (``rudiv_keepalive``); the core's
+       own transient remains, out of reach
+       (``doc/notes/codestep-keepalive-lead.md``).
+     - ``code_step_excursion`` (unmet)
 
 Beyond the specification
 ------------------------

@@ -29,11 +29,11 @@ The code therefore sets the transresistance, from 21 kohm at code 8 to 2.6 kohm 
   rudiv_dac ──ID──────────────────────────> XP        │             │
    D0..D5  ──copy of ID drawn out of──────────────── XN             │
    T0..T5  ──trim into XP or XN                                     │
-           └─IKA = ID/2 ─────────────> rudiv_core (M1 on XN, M2 on XP)
+           └─IKA = ID/2 ─> rudiv_keepalive ─> rudiv_core (M1 on XN, M2 on XP)
                                               OUT <─────────────────┘
 ```
 
-Two square-law NMOS pairs turn ID into the gate difference 2v of the triode pair M1/M2, a follower pair holds their drain voltages equal, and a cascoded PMOS mirror copies M1's current into M2's branch. The difference current then carries IN + ID/2, and OUT = (IN + ID/2) / (Kn 2v). The keep-alive ID/2 keeps the followers and the mirror out of deep weak inversion at IN = 0, where the mirror's ratio error and the followers' offset would otherwise take most of it in the mismatch tail. A small folded-cascode amplifier holds the drains of the mirror's two sides at the same voltage through a slice of the output cascode (three fifths of it), so the mirror adds no error current that moves with OUT, and the slice has the range to do so in every mismatch sample.
+Two square-law NMOS pairs turn ID into the gate difference 2v of the triode pair M1/M2, a follower pair holds their drain voltages equal, and a cascoded PMOS mirror copies M1's current into M2's branch. The difference current then carries IN + ID/2, and OUT = (IN + ID/2) / (Kn 2v). The keep-alive ID/2 keeps the followers and the mirror out of deep weak inversion at IN = 0, where the mirror's ratio error and the followers' offset would otherwise take most of it in the mismatch tail. The keep-alive reaches OUT through a common-gate PMOS with 5 pF on its source, whose gm/C pole lets ID/2 follow the gate difference after a code change instead of arriving first. A small folded-cascode amplifier holds the drains of the mirror's two sides at the same voltage through a slice of the output cascode (three fifths of it), so the mirror adds no error current that moves with OUT, and the slice has the range to do so in every mismatch sample.
 
 ## Pins
 
@@ -67,6 +67,7 @@ The figures come from one run, `.ci/run` on a clean clone of commit 3ccd5c8, who
 | Supply rejection at 100 kHz | code 32, IN = 10 uA | 44.0 (limit 34) | 46.5 | | dB | core, pairs and DAC extracted |
 | Power | code 63, IN = 63 uA, tt | | 1.09 | 2.2 | mW | core, pairs and DAC extracted |
 | THD at 100 kHz | 1 uA on 10 uA, code 32, tt | | 0.045 | 0.25 (stretch) | % | core, pairs and DAC extracted |
+| OUT excursion beyond its old and new values at a code change | eight steps, IN = 0 and 4 uA | | 6.8 | 10.6 (limit 2.5, not met) | mV | core, pairs and DAC extracted |
 | OUT settling after power-up | to 1 % | | 2.4 | 4.7 (limit 50) | us | core, pairs and DAC extracted |
 | Regulator phase margin | light and heavy load | 72.4 (limit 45) | 80.2 | | deg | regulator schematic |
 | Drain-matching loop phase margin | codes 8 and 63, IN = 0 to ID | 80.9 (limit 60) | 81.0 | | deg | core extracted |
@@ -111,13 +112,13 @@ At tt the -3 dB bandwidth is 0.74 MHz at code 8 and 6.3 MHz at code 63 (IN = ID/
 
 ![rudiv_dac](layout/rudiv_dac.png)
 
-The bias and the regulator are not drawn yet.
+The bias, the regulator and the keep-alive filter are not drawn yet.
 
 ## Use
 
 **Setting the code.** The code on D0..D5 sets ID = code x 1 uA and the transresistance k / ID, about 167 kohm uA divided by the code. Pick the lowest code whose full scale (IN = ID) covers the largest photocurrent expected. Codes below 8 are not guaranteed.
 
-**Changing range.** The code may change while the channel runs. OUT moves to its new value with the core's pole, about 0.7 MHz at code 8 at tt, and nothing switches in the signal path, so there is no glitch beyond that settling. The DAC's gate line is filtered near 23 kHz, but only ID's steering moves at a code change.
+**Changing range.** The code may change while the channel runs, and nothing switches in the signal path. The keep-alive follows the gate difference through its filter, and OUT is within 1 % of its new value about 0.4 us after a step up and 1.5 us after a step down. On the way OUT can leave the band between its old and its new value. Over the eight steps of the codestep bench (8 to 63 and back at IN = 0 and 4 uA, 16 to 32 in the dark, 31 to 32 and back and 8 to 9 at 4 uA) it runs the wrong way by up to 6.8 mV at tt, 10.6 mV at ss_cold and 10.1 mV at ff_hot, all on the large steps in the dark, where OUT should not move at all (63 to 8 at ss_cold takes OUT from 67 mV up to 78 mV after 0.3 us and back within 1.5 us). This misses the 2.5 mV (1 % of full scale) of the project's own row `code_step_excursion`. Steps of one code stay within 1.9 mV. A system that must not see the excursion can ignore OUT for 2 us after a large range change. The DAC's gate line is filtered near 23 kHz, but only ID's steering moves at a code change. These figures come from the signoff run on 4d303bd.
 
 **Trimming.** The untrimmed spread of OUT between codes over mismatch reaches 23 %, and it is one offset on the gate difference. At test, at the typical corner, set IN = ID/2 and search T5..T0 for the trim that makes OUT equal at codes 8 and 63 (a successive-approximation search of six steps does it), then store the trim code. One step moves the gate difference by about 0.8 mV and the range is about +-25 mV. After trim the spread is 1.18 % worst over the 20 samples.
 
