@@ -16,9 +16,9 @@ PYTHON_EXE ?= python3
 BENCHES := $(shell awk '/^\[\[/ {bench = ($$0 == "[[bench]]")} bench && $$1 == "name" {gsub(/"/, "", $$3); print $$3}' $(CONFIG))
 
 # each block's shortest bench: bias, regulator, DAC, square-law pairs and
-# core, the core's drain matching, whole channel
+# core, the core's drain matching, whole channel, keep-alive filter
 CROSSINGS := crossings/rudiv.toml
-BLOCK_BENCHES := startup loop dac transfer drain channel
+BLOCK_BENCHES := startup loop dac transfer drain channel codestep
 CROSSING_RUNS := ss_1v7_85 ff_1v9_m20 ff_1v7_85 tt_rc_high tt_rc_low \
 	ss_cold_rc_low ff_hot_rc_high ss_cold_rc_low_trim
 

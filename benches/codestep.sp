@@ -10,7 +10,7 @@ rudiv code step: the code changes while the channel runs
 .param to = {step == 1 ? 63 : step == 2 ? 8 : step == 3 ? 63 : step == 4 ? 8 : step == 5 ? 32 : step == 6 ? 32 : step == 7 ? 31 : 9}
 .param in = {step == 1 || step == 2 || step == 5 ? 0 : 4u}
 .param tstep = 2u
-.param tend = 10u
+.param tend = 6u
 .csparam tend = {tend}
 .param edge = 1n
 .include cells/rudiv.spice

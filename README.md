@@ -102,62 +102,68 @@ The datasheet is `doc/datasheet.md`, with its typical curves in
 ## Results
 
 Every figure below comes from one run, `.ci/run` on a clean clone of
-commit 3ccd5c8 (2026-12-25), whose `signoff run signoff/rudiv.toml` held
+commit 46922dd (2026-12-26), whose `signoff run signoff/rudiv.toml` held
 the channel at tt, ss_cold and ff_hot and over the fixed-seed mismatch
 samples that the rows name. The core, the two square-law pairs and the DAC
 were simulated from their extracted netlists (Magic, C only; the DAC
-without its dead dummies, `make extracted`), and the bias and the regulator
-from their SPICE schematics, with junction areas and estimated wire loads.
-signoff labels such a mixed netlist "schematic" in its own table. The
-Worst column is the worst corner or sample. The run took 1,033 s on 8
-cores.
+without its dead dummies, `make extracted`), and the bias, the regulator
+and the keep-alive filter from their SPICE schematics, with junction areas
+and estimated wire loads. signoff labels such a mixed netlist "schematic"
+in its own table. The Worst column is the worst corner or sample. The run
+took 1,671 s on 8 cores.
 
-The run ended in SIGNOFF OPEN. Two rows miss, and both carry their
+The run ended in SIGNOFF OPEN. Three rows miss, and all three carry their
 recorded attempts as out of reach and stay in `signoff/pending`. The
-untrimmed division over mismatch reads 21.7 % worst (5 of 20 samples over
-10 %), and after the offset trim the same samples spread by 1.21 % at
-most. The keep-alive's spread (`keepalive_spread`) reads 15.4, 20.4 and
-11.3 % of the keep-alive at tt, ss_cold and ff_hot against 11 %. The last
-ten rows are the project's own: the untrimmed and trimmed division over
-mismatch, the core's drain error, the spread of the drain-matching
-amplifier's output over mismatch, the spread of the error current against
-the keep-alive, design rule 3's saturation margin, the recovery from
-overrange (two rows), and the bandwidth at the slow, hot, low-supply
-crossing. The stability of the core's two loops and OUT's settling after
-power-up are held by the specification's own rows. A start-up time of 0
-means that the bias current was within 5 % of its final value before the
-supply ramp ended.
+untrimmed division over mismatch reads 22.5 % worst (5 of 20 samples over
+10 %), and after the offset trim the same samples spread by 1.23 % at
+most. The keep-alive's spread (`keepalive_spread`) reads 17.6, 24.0 and
+12.6 % of the keep-alive at tt, ss_cold and ff_hot against 11 %. OUT's
+excursion at a code change (`code_step_excursion`) reads 6.8, 10.6 and
+10.1 mV at worst against 2.5 mV, on the large steps in the dark. The
+keep-alive filter added devices, so every mismatch draw after them
+changed, and the mismatch rows moved against the run on 3ccd5c8 (the
+untrimmed division from 21.7 %, the keep-alive's spread from 15.4, 20.4
+and 11.3 %). The last eleven rows are the project's own: the untrimmed
+and trimmed division over mismatch, the core's drain error, the spread of
+the drain-matching amplifier's output over mismatch, the spread of the
+error current against the keep-alive, design rule 3's saturation margin,
+the recovery from overrange (two rows), the bandwidth at the slow, hot,
+low-supply crossing, and the excursion at a code change. The stability
+of the core's two loops and OUT's settling after power-up are held by the
+specification's own rows. A start-up time of 0 means that the bias
+current was within 5 % of its final value before the supply ramp ended.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Extracted |
 |---|---|---|---|---|---|---|---|---|
-| transfer error from the best-fit line, IN swept 0 to ID, gain and offset free, before trim | at most 1.5 | 0.2363 | %FS | ss_cold code=63 | 0.15644 | 0.2363 | met | core, pairs, DAC |
-| transfer error as above, over the fixed-seed mismatch run | at most 1.5 | 0.99047 | %FS | ss_cold code=8 sample 9 | 0.022383 | 0.99047 | met | core, pairs, DAC |
-| untrimmed output offset at IN = 0, reported and not bound | no limit | 82.741 | mV | tt code=8 | 66.513 | 102.18 | measured (stretch) | core, pairs, DAC |
+| transfer error from the best-fit line, IN swept 0 to ID, gain and offset free, before trim | at most 1.5 | 0.23629 | %FS | ss_cold code=63 | 0.1564 | 0.23629 | met | core, pairs, DAC |
+| transfer error as above, over the fixed-seed mismatch run | at most 1.5 | 0.71442 | %FS | ss_cold code=8 sample 3 | 0.020569 | 0.71442 | met | core, pairs, DAC |
+| untrimmed output offset at IN = 0, reported and not bound | no limit | 82.736 | mV | tt code=8 | 66.479 | 102.18 | measured (stretch) | core, pairs, DAC |
 | DAC differential nonlinearity over the fixed-seed mismatch run | at most 0.5 | 0.31211 | LSB | ss_cold sample 30 | 0.042985 | 0.31211 | met | core, pairs, DAC |
 | DAC integral nonlinearity over the fixed-seed mismatch run | at most 1 | 0.17588 | LSB | ss_cold sample 26 | 0.035112 | 0.17588 | met | core, pairs, DAC |
-| input-referred current noise at 100 kHz, ID = 32 uA, IN = 10 uA, DAC included, by .noise | at most 10 | 9.1089 | pA/rtHz | ss_cold | 8.9879 | 9.1089 | met | core, pairs, DAC |
-| input-referred current noise at 100 kHz, stretch | at most 5 | 9.1089 | pA/rtHz | ss_cold | 8.9879 | 9.1089 | missed (stretch) | core, pairs, DAC |
-| -3 dB bandwidth from IN to OUT, ID = 32 uA, IN = 10 uA | at least 2 | 2.7803 | MHz | ff_hot | 2.7803 | 2.9337 | met | core, pairs, DAC |
-| supply ripple rejection from VDD to OUT at 100 kHz, ID = 32 uA, IN = 10 uA | at least 34 | 43.985 | dB | ss_cold | 43.985 | 49.212 | met | core, pairs, DAC |
-| power from VDD at code 63 and IN = 63 uA | at most 2.2 | 1.0897 | mW | tt | 1.0897 | 1.0897 | met | core, pairs, DAC |
-| THD at 100 kHz, 1 uA tone on 10 uA, ID = 32 uA, stretch | at most 0.25 | 0.045371 | % | tt | 0.045371 | 0.045371 | met (stretch) | core, pairs, DAC |
-| OUT at code 32 and IN = ID, whole channel from power-up | at least 0.225, at most 0.275 | 0.25269 | V | tt | 0.25269 | 0.25269 | met | core, pairs, DAC |
-| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, whole channel from power-up | at most 10 | 1.0837 | % | ff_hot | 0.2643 | 1.0837 | met | core, pairs, DAC |
-| phase margin of the regulator loop, light and heavy load | at least 45 | 72.448 | deg | ff_hot code=8 | 72.448 | 95.868 | met | core, pairs, DAC |
+| input-referred current noise at 100 kHz, ID = 32 uA, IN = 10 uA, DAC included, by .noise | at most 10 | 9.1078 | pA/rtHz | ss_cold | 8.9869 | 9.1078 | met | core, pairs, DAC |
+| input-referred current noise at 100 kHz, stretch | at most 5 | 9.1078 | pA/rtHz | ss_cold | 8.9869 | 9.1078 | missed (stretch) | core, pairs, DAC |
+| -3 dB bandwidth from IN to OUT, ID = 32 uA, IN = 10 uA | at least 2 | 2.7215 | MHz | ff_hot | 2.7215 | 2.9266 | met | core, pairs, DAC |
+| supply ripple rejection from VDD to OUT at 100 kHz, ID = 32 uA, IN = 10 uA | at least 34 | 44.014 | dB | ss_cold | 44.014 | 49.241 | met | core, pairs, DAC |
+| power from VDD at code 63 and IN = 63 uA | at most 2.2 | 1.0896 | mW | tt | 1.0896 | 1.0896 | met | core, pairs, DAC |
+| THD at 100 kHz, 1 uA tone on 10 uA, ID = 32 uA, stretch | at most 0.25 | 0.045099 | % | tt | 0.045099 | 0.045099 | met (stretch) | core, pairs, DAC |
+| OUT at code 32 and IN = ID, whole channel from power-up | at least 0.225, at most 0.275 | 0.25265 | V | tt | 0.25265 | 0.25265 | met | core, pairs, DAC |
+| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, whole channel from power-up | at most 10 | 1.0785 | % | ff_hot | 0.26154 | 1.0785 | met | core, pairs, DAC |
+| phase margin of the regulator loop, light and heavy load | at least 45 | 72.44 | deg | ff_hot code=8 | 72.44 | 95.862 | met | core, pairs, DAC |
 | time from the end of the supply ramp until the bias current is within 5% of its final value | at most 50 | 0 | us | tt | 0 | 0 | met | core, pairs, DAC |
-| time from the end of the supply ramp until OUT is within 1% of its final value | at most 50 | 4.6536 | us | ss_cold | 2.4071 | 4.6536 | met | core, pairs, DAC |
-| phase margin of the core's drain-matching loop, probe between HOLD and HOLDIN, IN = 0, ID/2 and ID | at least 60 | 80.875 | deg | ff_hot code=63 | 80.875 | 92.719 | met | core, pairs, DAC |
+| time from the end of the supply ramp until OUT is within 1% of its final value | at most 50 | 4.5735 | us | ss_cold | 2.3444 | 4.5735 | met | core, pairs, DAC |
+| phase margin of the core's drain-matching loop, probe between HOLD and HOLDIN, IN = 0, ID/2 and ID | at least 60 | 80.88 | deg | ff_hot code=63 | 80.88 | 92.762 | met | core, pairs, DAC |
 | peaking of the response from IN to OUT, the follower and mirror loop, IN = 0, ID/2 and ID | at most 1 | 0 | dB | tt code=8 | 0 | 0 | met | core, pairs, DAC |
-| Verilog-A model against the transistors on the transfer sweep, codes 8 and 63 | at most 2 | 0.70623 | %FS | ff_hot | 0.51731 | 0.70623 | met | core, pairs, DAC |
-| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, over the fixed-seed mismatch run | at most 10 | 21.73 | % | tt sample 9 | 0.24307 | 21.73 | missed | core, pairs, DAC |
-| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63 after the offset trim, over the fixed-seed mismatch run | at most 10 | 1.2112 | % | tt sample 18 | 0.26531 | 1.2112 | met | core, pairs, DAC |
-| core error current I6 - I5 + g1 (V(D1) - V(OUT)), largest over IN = 0 to ID at codes 8 and 63 | at most 50 | 12.099 | nA | ss_cold | 4.461 | 12.099 | met | core, pairs, DAC |
-| spread (one sigma) of HOLD - VBP at IN = 0 and code 8 over the fixed-seed mismatch run, at most a 4.5th of the drain-matching amplifier's output range about its nominal point | at most 12 | 4.986 | mV | ss_cold, sigma of 20 samples | 4.6875 | 4.986 | met | core, pairs, DAC |
-| spread (one sigma) of the core's error current I6 - I5 + g1 (V(D1) - V(OUT)) at IN = 0 and code 8, as a share of the keep-alive, over the fixed-seed mismatch run, at most a 4.5th of the half of the keep-alive that the error may take about its nominal point | at most 11 | 20.356 | % | ss_cold, sigma of 20 samples | 11.275 | 20.356 | missed | core, pairs, DAC |
-| least Vds - Vdsat over IN = 0 to ID at codes 8 and 63 of every core device that works in saturation and is not diode-connected | at least 50 | 52.079 | mV | ss_cold | 52.079 | 64.948 | met | core, pairs, DAC |
+| Verilog-A model against the transistors on the transfer sweep, codes 8 and 63 | at most 2 | 0.71106 | %FS | ff_hot | 0.52797 | 0.71106 | met | core, pairs, DAC |
+| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63, over the fixed-seed mismatch run | at most 10 | 22.479 | % | tt sample 18 | 1.2516 | 22.479 | missed | core, pairs, DAC |
+| spread of OUT at IN = ID/2 over codes 8, 16, 32 and 63 after the offset trim, over the fixed-seed mismatch run | at most 10 | 1.2326 | % | tt sample 20 | 0.21127 | 1.2326 | met | core, pairs, DAC |
+| core error current I6 - I5 + g1 (V(D1) - V(OUT)), largest over IN = 0 to ID at codes 8 and 63 | at most 50 | 12.098 | nA | ss_cold | 4.4612 | 12.098 | met | core, pairs, DAC |
+| spread (one sigma) of HOLD - VBP at IN = 0 and code 8 over the fixed-seed mismatch run, at most a 4.5th of the drain-matching amplifier's output range about its nominal point | at most 12 | 4.0162 | mV | ss_cold, sigma of 20 samples | 3.7238 | 4.0162 | met | core, pairs, DAC |
+| spread (one sigma) of the core's error current I6 - I5 + g1 (V(D1) - V(OUT)) at IN = 0 and code 8, as a share of the keep-alive, over the fixed-seed mismatch run, at most a 4.5th of the half of the keep-alive that the error may take about its nominal point | at most 11 | 24.021 | % | ss_cold, sigma of 20 samples | 12.557 | 24.021 | missed | core, pairs, DAC |
+| least Vds - Vdsat over IN = 0 to ID at codes 8 and 63 of every core device that works in saturation and is not diode-connected | at least 50 | 52.09 | mV | ss_cold | 52.09 | 64.948 | met | core, pairs, DAC |
 | time from IN falling from twice full scale to ID/2 at code 8 until every saturated core device is back in saturation | at most 0.2 | 0.102 | us | ss_cold | 0.042 | 0.102 | met | core, pairs, DAC |
-| time from the same fall until OUT is within 1 % of its final value, over 0.2 us plus 5.5 time constants of the code-8 pole | at most 1 | 0.71955 | x | ff_hot | 0.71384 | 0.71955 | met | core, pairs, DAC |
-| -3 dB bandwidth from IN to OUT, ID = 32 uA, IN = 10 uA, slow transistors at 1.7 V and 85 C | at least 2 | 2.423 | MHz | ss_cold temp=85 | 2.423 | 2.423 | met | core, pairs, DAC |
+| time from the same fall until OUT is within 1 % of its final value, over 0.2 us plus 5.5 time constants of the code-8 pole | at most 1 | 0.79112 | x | ff_hot | 0.72813 | 0.79112 | met | core, pairs, DAC |
+| -3 dB bandwidth from IN to OUT, ID = 32 uA, IN = 10 uA, slow transistors at 1.7 V and 85 C | at least 2 | 2.4022 | MHz | ss_cold temp=85 | 2.4022 | 2.4022 | met | core, pairs, DAC |
+| excursion of OUT beyond the band between its value before a code change and its final value, the channel running, eight code steps (8 to 63 and back at IN = 0 and 4 uA, 16 to 32 at IN = 0, 31 to 32 and back and 8 to 9 at IN = 4 uA) | at most 2.5 | 10.597 | mV | ss_cold step=2 | 0.0052678 | 10.597 | missed | core, pairs, DAC |
 
 The `hold_spread` row holds the drain-matching loop's range over mismatch.
 Its sigma is that of HOLD - VBP at IN = 0 and code 8, where HOLD spreads
@@ -174,8 +180,8 @@ gate-difference offset whatever the keep-alive's size
 (`doc/notes/core-keepalive-mismatch.md`). What the row guards against is
 the bow of the code-8 line in a sample whose followers are starved.
 `make tail` runs the transfer bench at code 8 over 300 samples
-(`doc/mismatch-tail.md`, made on 2a5238e, with the core and pairs as now
-and the DAC from its schematic): no sample is
+(`doc/mismatch-tail.md`, made on 2a5238e, with the core and pairs as now,
+the DAC from its schematic and no keep-alive filter): no sample is
 over 1.5 %FS at any corner, the worst being 0.94 %FS at tt, 1.28 %FS at
 ss_cold and 0.66 %FS at ff_hot. With the keep-alive at ID/4 (e2290e8) the
 same bench read 2.77 %FS at ss_cold, with 2 of 300 samples over.
@@ -183,7 +189,7 @@ same bench read 2.77 %FS at ss_cold, with 2 of 300 samples over.
 The crossings (slow and hot, fast and cold, fast and hot at 1.7 V, and the
 three CI corners with res and cap swapped) are recorded in
 `doc/crossings.md`, made by `make crossings` on 8f48a82 (the core and
-pairs as now, the DAC from its schematic).
+pairs as now, the DAC from its schematic, before the keep-alive filter).
 Every row that binds at every corner holds at every crossing, the core's
 drain error (10.5 nA at most) and rule 3's margin (58.0 mV at least)
 included, and only `fullscale`, a typical-corner row, misses there.
@@ -290,7 +296,7 @@ configuration must refuse it. The planted fault
 `tests/faults/bit5_unit_on_copy.patch` joins one bit-5 X unit's output to
 the bit-5 copy line, and LVS in the DAC's own configuration must refuse
 it. The figures in the table come from `signoff
-run` of each block's own configuration in the `.ci/run` on 3ccd5c8.
+run` of each block's own configuration in the `.ci/run` on 46922dd.
 
 With the DAC extracted, the channel's DNL and INL over the 30 samples read
 0.312 and 0.176 LSB, against 0.302 and 0.187 LSB with its schematic
@@ -337,7 +343,7 @@ the supply current (`vreg_v`, `idd_ua`), so a bias stuck at zero shows.
 | core | the core alone on VREG = 1.5 V and MID = 0.75 V, XP and XN held at the channel's code-8 values at tt (0.7762 and 0.7253 V), 4 uA of keep-alive, IN stepped 0 to 8 uA on the transfer bench's staircase (core configuration) | `error_pct`, `offset_mv`, `ivreg_ua` |
 | ivpair | one square-law pair on VREG = 1.5 V, ID swept 0 to 63 uA into X (pair configuration) | `error_pct` |
 | dac_block | the DAC alone with XP, XN and IKA held at 0.85, 0.65 and 0.10 V and IREF sinking 8 uA, the code stepped as in the dac bench (DAC configuration) | as the dac bench |
-| codestep | the channel from its operating point, then at 2 us the code pins change together (1 ns edges through 1 kohm) and OUT is recorded to 10 us with a 5 ns step; eight cases by `step`: 8 to 63 and 63 to 8 at IN = 0 and 4 uA, 16 to 32 at IN = 0, 31 to 32, 32 to 31 and 8 to 9 at IN = 4 uA | `excursion_mv` (how far OUT leaves the band between its value before the change and its final value, the mean of the last 0.8 us), `excursion_at_us`, `out_before_v`, `out_final_v`, `settle_us` (OUT within 1 % of its final value; the post fails if it never is) |
+| codestep | the channel from its operating point, then at 2 us the code pins change together (1 ns edges through 1 kohm) and OUT is recorded to 6 us with a 5 ns step; eight cases by `step`: 8 to 63 and 63 to 8 at IN = 0 and 4 uA, 16 to 32 at IN = 0, 31 to 32, 32 to 31 and 8 to 9 at IN = 4 uA | `excursion_mv` (how far OUT leaves the band between its value before the change and its final value, the mean of the last 0.4 us), `excursion_at_us`, `out_before_v`, `out_final_v`, `settle_us` (OUT within 1 % of its final value; the post fails if it never is) |
 | model | command bench (`tcl/model.tcl`, decks in `benches/model/`): the channel at codes 8, 32 and 63 gives the LSB, copy and keep-alive ratios and the regulator's gain, one square-law pair gives K7 and VT7, the core with its follower gate held at VSS gives Kn of the triode pair, and the core alone gives the pole. The transistors (on the transfer bench's staircase) and the model card (by .dc) then step IN in 64 steps at codes 8 and 63 | `error_pct` (largest gap in % of the transistors' OUT at IN = ID), `error_8_pct`, `error_63_pct`, the card's values |
 
 The trim pins sit at code 0 in every bench but trim, because the
@@ -347,7 +353,7 @@ brought out, so they follow the top level.
 
 The planted fault `tests/faults/unequal_core_mirror.patch` gives the
 mirror's M6 a 6 um finger more than M5, drawn and netlisted alike, and the
-model row must then fail. In the `.ci/run` on 3ccd5c8 it read 29.6 to
+model row must then fail. In the `.ci/run` on 46922dd it read 29.6 to
 35.2 %FS over the three corners, against 0.71 %FS at most without it. The
 drain-matching amplifier holds M6's drain voltage, not its width, so it
 leaves this error in place.
@@ -361,7 +367,7 @@ corner (it reports the whole window after the ramp).
 Two commands do everything on a fresh machine:
 
     make        # runs every bench at the typical corner and prints every figure
-    make test   # what CI runs (1,033 s on 8 cores in the .ci/run on 3ccd5c8)
+    make test   # what CI runs (1,671 s on 8 cores in the .ci/run on 46922dd)
 
 `make` first draws the layouts and compiles the model that
 `signoff/rudiv.toml` names, then runs `signoff sim` on every bench at tt,

@@ -49,36 +49,36 @@ Two square-law NMOS pairs turn ID into the gate difference 2v of the triode pair
 
 ## Electrical characteristics
 
-The figures come from one run, `.ci/run` on a clean clone of commit 3ccd5c8, whose `signoff run signoff/rudiv.toml` held the channel at tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, res and cap high) and ff_hot (1.9 V, 85 C, res and cap low). In that run the core, the square-law pairs and the DAC were extracted (Magic, C only), and the bias and the regulator were simulated from their schematics. The From column says which netlist each figure rests on. The model row compares the Verilog-A model, with its card from block runs at the same corner, against the same netlists. The photodiode is the kit's pd2nw junction (2 pF at 1.2 V reverse) with 1 pF on OUT.
+The figures come from one run, `.ci/run` on a clean clone of commit 46922dd, whose `signoff run signoff/rudiv.toml` held the channel at tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, res and cap high) and ff_hot (1.9 V, 85 C, res and cap low). In that run the core, the square-law pairs and the DAC were extracted (Magic, C only), and the bias, the regulator and the keep-alive filter were simulated from their schematics. The From column says which netlist each figure rests on. The model row compares the Verilog-A model, with its card from block runs at the same corner, against the same netlists. The photodiode is the kit's pd2nw junction (2 pF at 1.2 V reverse) with 1 pF on OUT.
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | From |
 |---|---|---|---|---|---|---|
 | Full scale, OUT at IN = ID | code 32, tt | 0.225 | 0.253 | 0.275 | V | core, pairs and DAC extracted |
 | Transfer error from the best-fit line | codes 8 and 63, every corner | | 0.21 | 0.24 (limit 1.5) | %FS | core, pairs and DAC extracted |
-| Transfer error over mismatch | 20 samples | | | 0.99 (limit 1.5) | %FS | core, pairs and DAC extracted |
-| Untrimmed offset at IN = 0 | codes 8 and 63 | 67 | 83 | 102 | mV | core, pairs and DAC extracted |
+| Transfer error over mismatch | 20 samples | | | 0.71 (limit 1.5) | %FS | core, pairs and DAC extracted |
+| Untrimmed offset at IN = 0 | codes 8 and 63 | 66 | 83 | 102 | mV | core, pairs and DAC extracted |
 | Spread of OUT at IN = ID/2, codes 8 to 63 | every corner | | 0.50 | 1.08 (limit 10) | % | core, pairs and DAC extracted |
-| Same after trim | 20 samples, tt | | | 1.21 (limit 10) | % | core, pairs and DAC extracted |
-| Same before trim | 20 samples, tt | | | 21.7 (limit 10, not met) | % | core, pairs and DAC extracted |
+| Same after trim | 20 samples, tt | | | 1.23 (limit 10) | % | core, pairs and DAC extracted |
+| Same before trim | 20 samples, tt | | | 22.5 (limit 10, not met) | % | core, pairs and DAC extracted |
 | DAC DNL / INL | 30 samples | | | 0.31 / 0.18 | LSB | DAC extracted |
 | Input-referred noise at 100 kHz | code 32, IN = 10 uA | | 8.99 | 9.11 (limit 10) | pA/rtHz | core, pairs and DAC extracted |
-| Bandwidth, IN to OUT | code 32, IN = 10 uA | 2.78 (limit 2) | 2.80 | | MHz | core, pairs and DAC extracted |
-| Same, ss at 1.7 V and 85 C | | 2.42 (limit 2) | | | MHz | core, pairs and DAC extracted |
+| Bandwidth, IN to OUT | code 32, IN = 10 uA | 2.72 (limit 2) | 2.78 | | MHz | core, pairs and DAC extracted |
+| Same, ss at 1.7 V and 85 C | | 2.40 (limit 2) | | | MHz | core, pairs and DAC extracted |
 | Supply rejection at 100 kHz | code 32, IN = 10 uA | 44.0 (limit 34) | 46.5 | | dB | core, pairs and DAC extracted |
 | Power | code 63, IN = 63 uA, tt | | 1.09 | 2.2 | mW | core, pairs and DAC extracted |
 | THD at 100 kHz | 1 uA on 10 uA, code 32, tt | | 0.045 | 0.25 (stretch) | % | core, pairs and DAC extracted |
 | OUT excursion beyond its old and new values at a code change | eight steps, IN = 0 and 4 uA | | 6.8 | 10.6 (limit 2.5, not met) | mV | core, pairs and DAC extracted |
-| OUT settling after power-up | to 1 % | | 2.4 | 4.7 (limit 50) | us | core, pairs and DAC extracted |
-| Regulator phase margin | light and heavy load | 72.4 (limit 45) | 80.2 | | deg | regulator schematic |
+| OUT settling after power-up | to 1 % | | 2.4 | 4.6 (limit 50) | us | core, pairs and DAC extracted |
+| Regulator phase margin | light and heavy load | 72.4 (limit 45) | 80.3 | | deg | regulator schematic |
 | Drain-matching loop phase margin | codes 8 and 63, IN = 0 to ID | 80.9 (limit 60) | 81.0 | | deg | core extracted |
 | Peaking from IN to OUT | codes 8 and 63, IN = 0 to ID | | 0 | 0 (limit 1) | dB | core extracted |
 | Core drain error | codes 8 and 63, IN = 0 to ID | | 4.5 | 12.1 (limit 50) | nA | core extracted |
-| Spread of the drain-matching amplifier's output, HOLD - VBP | IN = 0, code 8, one sigma over 20 samples | | 4.7 | 5.0 (limit 12) | mV | core extracted |
-| Spread of the error current's share of the keep-alive | IN = 0, code 8, one sigma over 20 samples | | 15.4 | 20.4 (limit 11, not met) | % | core extracted |
+| Spread of the drain-matching amplifier's output, HOLD - VBP | IN = 0, code 8, one sigma over 20 samples | | 3.8 | 4.0 (limit 12) | mV | core extracted |
+| Spread of the error current's share of the keep-alive | IN = 0, code 8, one sigma over 20 samples | | 17.6 | 24.0 (limit 11, not met) | % | core extracted |
 | Least saturation margin of the core's devices | codes 8 and 63, IN = 0 to ID | 52.1 (limit 50) | 64.9 | | mV | core extracted |
 | Overrange recovery, back in saturation | code 8, 2 x full scale to ID/2 | | 0.042 | 0.102 (limit 0.2) | us | core extracted |
-| Same, OUT within 1 % | against 0.2 us + 5.5 tau | | 0.71 | 0.72 (limit 1) | x | core extracted |
-| Model against transistors | codes 8 and 63 | | 0.70 | 0.71 at ff_hot (limit 2) | %FS | model against core, pairs and DAC extracted |
+| Same, OUT within 1 % | against 0.2 us + 5.5 tau | | 0.74 | 0.79 (limit 1) | x | core extracted |
+| Model against transistors | codes 8 and 63 | | 0.71 | 0.71 at ff_hot (limit 2) | %FS | model against core, pairs and DAC extracted |
 
 ## Typical curves
 
@@ -118,9 +118,9 @@ The bias, the regulator and the keep-alive filter are not drawn yet.
 
 **Setting the code.** The code on D0..D5 sets ID = code x 1 uA and the transresistance k / ID, about 167 kohm uA divided by the code. Pick the lowest code whose full scale (IN = ID) covers the largest photocurrent expected. Codes below 8 are not guaranteed.
 
-**Changing range.** The code may change while the channel runs, and nothing switches in the signal path. The keep-alive follows the gate difference through its filter, and OUT is within 1 % of its new value about 0.4 us after a step up and 1.5 us after a step down. On the way OUT can leave the band between its old and its new value. Over the eight steps of the codestep bench (8 to 63 and back at IN = 0 and 4 uA, 16 to 32 in the dark, 31 to 32 and back and 8 to 9 at 4 uA) it runs the wrong way by up to 6.8 mV at tt, 10.6 mV at ss_cold and 10.1 mV at ff_hot, all on the large steps in the dark, where OUT should not move at all (63 to 8 at ss_cold takes OUT from 67 mV up to 78 mV after 0.3 us and back within 1.5 us). This misses the 2.5 mV (1 % of full scale) of the project's own row `code_step_excursion`. Steps of one code stay within 1.9 mV. A system that must not see the excursion can ignore OUT for 2 us after a large range change. The DAC's gate line is filtered near 23 kHz, but only ID's steering moves at a code change. These figures come from the signoff run on 4d303bd.
+**Changing range.** The code may change while the channel runs, and nothing switches in the signal path. The keep-alive follows the gate difference through its filter, and OUT is within 1 % of its new value about 0.4 us after a step up and 1.5 us after a step down. On the way OUT can leave the band between its old and its new value. Over the eight steps of the codestep bench (8 to 63 and back at IN = 0 and 4 uA, 16 to 32 in the dark, 31 to 32 and back and 8 to 9 at 4 uA) it runs the wrong way by up to 6.8 mV at tt, 10.6 mV at ss_cold and 10.1 mV at ff_hot, all on the large steps in the dark, where OUT should not move at all (63 to 8 at ss_cold takes OUT from 67 mV up to 78 mV after 0.3 us and back within 1.5 us). This misses the 2.5 mV (1 % of full scale) of the project's own row `code_step_excursion`. Steps of one code stay within 1.9 mV. A system that must not see the excursion can ignore OUT for 2 us after a large range change. The DAC's gate line is filtered near 23 kHz, but only ID's steering moves at a code change. These figures come from the `.ci/run` on 46922dd.
 
-**Trimming.** The untrimmed spread of OUT between codes over mismatch reaches 23 %, and it is one offset on the gate difference. At test, at the typical corner, set IN = ID/2 and search T5..T0 for the trim that makes OUT equal at codes 8 and 63 (a successive-approximation search of six steps does it), then store the trim code. One step moves the gate difference by about 0.8 mV and the range is about +-25 mV. After trim the spread is 1.18 % worst over the 20 samples.
+**Trimming.** The untrimmed spread of OUT between codes over mismatch reaches 22.5 %, and it is one offset on the gate difference. At test, at the typical corner, set IN = ID/2 and search T5..T0 for the trim that makes OUT equal at codes 8 and 63 (a successive-approximation search of six steps does it), then store the trim code. One step moves the gate difference by about 0.8 mV and the range is about +-25 mV. After trim the spread is 1.23 % worst over the 20 samples (both from the table's run).
 
 **Power-up.** Apply VDD and VREF together. The bias starts by itself and VREG settles within 2 us of the end of a 10 us ramp. OUT is within 1 % of its final value within 5 us, and the DAC's gate line and MID keep drifting slowly for tens of microseconds, so read precision figures after about 150 us.
 
