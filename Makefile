@@ -60,7 +60,7 @@ crossings: layout extracted model
 	crossing tt_rc_low $(BLOCK_BENCHES) --corner tt_rc_low; \
 	crossing ss_cold_rc_low $(BLOCK_BENCHES) --corner ss_cold_rc_low; \
 	crossing ff_hot_rc_high $(BLOCK_BENCHES) --corner ff_hot_rc_high; \
-	crossing ss_cold_rc_low_trim dac transfer --corner ss_cold_rc_low --at code=63 --at trim=31; \
+	crossing ss_cold_rc_low_trim dac transfer --corner ss_cold_rc_low --at trim=31; \
 	tclsh tcl/record.tcl build/crossings $(CROSSING_RUNS) > build/crossings/record.md; \
 	status=$$?; \
 	echo "make crossings: record in build/crossings/record.md"; \

@@ -528,7 +528,7 @@ later.
      - moderate
      - One budget of 250 fF on OUT beyond the extracted core, for both IKA
        paths and the top level together. The drawn DAC puts 37.5 fF of
-       wiring on IKA, and bandwidth_slow_hot reads 2.42 MHz with it
-       extracted (``.ci/run`` on 3ccd5c8).
+       wiring on IKA, which the keep-alive filter now holds off OUT, and
+       bandwidth_slow_hot reads 2.40 MHz (``.ci/run`` on 46922dd).
      - ``bandwidth_slow_hot`` with the DAC extracted; on the whole top cell
        not built yet

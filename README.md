@@ -188,11 +188,13 @@ same bench read 2.77 %FS at ss_cold, with 2 of 300 samples over.
 
 The crossings (slow and hot, fast and cold, fast and hot at 1.7 V, and the
 three CI corners with res and cap swapped) are recorded in
-`doc/crossings.md`, made by `make crossings` on 8f48a82 (the core and
-pairs as now, the DAC from its schematic, before the keep-alive filter).
-Every row that binds at every corner holds at every crossing, the core's
-drain error (10.5 nA at most) and rule 3's margin (58.0 mV at least)
-included, and only `fullscale`, a typical-corner row, misses there.
+`doc/crossings.md`, made by `make crossings` on 51a0e09 (the core, the
+pairs and the DAC extracted). Every row that binds at every corner and is
+met at the CI corners holds at every crossing, the core's drain error
+(10.5 nA at most) and rule 3's margin (58.0 mV at least) included.
+`fullscale`, a typical-corner row, misses there, and
+`code_step_excursion`, out of reach at the CI corners, reads 5.6 to
+16.6 mV.
 
 ## Layout
 
@@ -304,7 +306,7 @@ With the DAC extracted, the channel's DNL and INL over the 30 samples read
 DAC's own rows, with XP, XN and IKA held, read 0.312 and 0.173 LSB. The
 drawn DAC puts 50 fF of wiring on XP, 70 fF on XN (against 300 fF each),
 181 fF on GATE to nets other than VDD (against 200 fF) and 38 fF on IKA,
-which counts against the 250 fF that OUT may carry beyond the core. Its
+which now loads the keep-alive filter's capacitor and not OUT. Its
 area is 34,315 um2 against the 0.030 mm2 that the plan budgets for it.
 
 ## Benches

@@ -126,4 +126,4 @@ The bias, the regulator and the keep-alive filter are not drawn yet.
 
 ## Model
 
-`model/rudiv.va` is compiled by `make model` with OpenVAF into `build/model/rudiv.osdi`. It reads the pins with a smooth threshold at VDD/2 and writes the equations above with the square-law pairs' law, one output capacitance that sets the pole, and the trim as a current into XP or XN. The model bench writes a card for each corner into its run folder (`model_card.spice`), and `make records` uses these cards for the transfer at every code and THD over amplitude, recorded in `doc/records.md`. The model follows the transistors within 0.70 %FS at tt, 0.52 %FS at ss_cold and 0.71 %FS at ff_hot over codes 8 and 63 (`make records` on 8f48a82, core and pairs extracted), against the 2 %FS of the model row.
+`model/rudiv.va` is compiled by `make model` with OpenVAF into `build/model/rudiv.osdi`. It reads the pins with a smooth threshold at VDD/2 and writes the equations above with the square-law pairs' law, one output capacitance that sets the pole, and the trim as a current into XP or XN. It sets the keep-alive and the gate difference from the code at once, so it does not show OUT's excursion at a code change. The model bench writes a card for each corner into its run folder (`model_card.spice`), and `make records` uses these cards for the transfer at every code and THD over amplitude, recorded in `doc/records.md`. The model follows the transistors within 0.70 %FS at tt, 0.52 %FS at ss_cold and 0.71 %FS at ff_hot over codes 8 and 63 (`make records` on 8f48a82, core and pairs extracted), against the 2 %FS of the model row.
