@@ -21,7 +21,7 @@ M1's on XN, so the gate difference is 2v and M1's overdrive falls as the
 code rises, which keeps the current that the core carries per unit of
 signal low. The keep-alive current ID/2 keeps the followers conducting at
 IN = 0, and because it scales with ID its offset is the same at every code.
-OUT at IN = ID is 0.25 V at every code. The keep-alive is half of ID, not a
+At tt OUT at IN = ID is 0.25 V at every code. The keep-alive is half of ID, not a
 quarter, because at IN = 0 the mirror's ratio error and the followers'
 offset take a share of it that varies from sample to sample, and with a
 quarter the core was left in deep weak inversion in about one sample in a
@@ -338,7 +338,7 @@ the supply current (`vreg_v`, `idd_ua`), so a bias stuck at zero shows.
 | channel | power-up, then codes 8, 16, 32 and 63 at IN = ID/2 and code 32 at IN = ID | `fullscale_v`, `division_pct` |
 | trim | command bench (`tcl/trim.tcl`): for each mismatch sample, a successive-approximation search of T5..T0 by operating points at codes 8 and 63 (IN = ID/2), then the spread over codes 8, 16, 32 and 63 with the code found | `trim_code`, `division_pct`, `residual_mv` |
 | loop | regulator loop gain by double injection between FB and FBIN, codes 8 and 63 | `phase_margin_deg` |
-| startup | VDD and VREF ramped from 0 in 10 us, ammeter on the bias current, OUT recorded to 200 us | `settle_us` (bias within 5 %), `out_settle_us` (OUT within 1 %), both from the end of the ramp |
+| startup | VDD and VREF ramped from 0 in 10 us at code 32, IN rising to 16 uA (ID/2) over the 1 us after the ramp, ammeter on the bias current, OUT recorded to 200 us | `settle_us` (bias within 5 %), `out_settle_us` (OUT within 1 %), both from the end of the ramp |
 | coreloop | at codes 8 and 63 and IN = 0, ID/2 and ID: the drain-matching loop gain by double injection between HOLD and HOLDIN, and the response from IN to OUT | `hold_margin_deg` (least of the three), `peaking_db` (largest), and at each point `hold_margin_*_deg`, `hold_unity_*_mhz`, `peaking_*_db` and `bw_*_mhz` (the -3 dB frequency from IN to OUT, since the follower and mirror loop has no break point) |
 | drain | command bench (`tcl/drain.tcl`): IN on the transfer staircase at codes 8 and 63, with the currents of M1, M2, M4, M5 and M6 and the output conductances of M1 (g1) and M6 read from their fingers, which `tcl/devices.tcl` finds by their nets in the simulated netlist | `error_na` (largest of I6 - I5 + g1 (V(D1) - V(OUT)) over the sweep and both codes), and for each code `error_*_na`, `mirror_*_na` (I6 - I5), `follower_path_*_na` (the same sum with I4 - I1), the range of HOLD - VBP (`hold_vbp_low_*_mv`, `hold_vbp_high_*_mv`) and its values at IN = 0 and ID (`hold_vbp_zero_*_mv`, `hold_vbp_full_*_mv`); `hold_vbp_mv`, HOLD - VBP at IN = 0 and code 8, whose spread over the mismatch run the `hold_spread` row holds; `margin_mv` (and `margin_*_mv` for each code), the least Vds - Vdsat over the sweep of every finger of the core's saturated devices but M1, M2, M14, the start-up devices and the diode-connected ones, with the finger that sets it on stderr; at IN = 0 and code 8, the keep-alive that arrives (`keepalive_ua`, I2 - I4), the error's terms (`zero_mirror_na`, `zero_follower_na` and their sum `zero_error_na`, with `zero_follower_mv`, P6 - P5 in `zero_drains_mv` and its current through M6 in `zero_drains_na`) and `keepalive_error_pct`, the error as a share of the keep-alive, whose spread over the mismatch run the `keepalive_spread` row holds |
 | overrange | command bench (`tcl/overrange.tcl`): code 8, IN at twice full scale, then falling to ID/2 in 10 ns, with Vds and Vdsat of every finger of the core's saturated devices (all but M1, M2, M14 and the start-up devices XMSR and XMSU); an ac run at the end point gives the code-8 pole | `saturation_us` (every finger back in saturation), `settle_us` (OUT within 1 %), `settle_limit_us` (0.2 us plus 5.5 time constants of the pole), `settle_ratio`, `hold_settle_us` (HOLD within 2 mV), `pole_mhz` |

@@ -4,12 +4,12 @@ rudiv is the photocurrent-to-voltage channel of an ambient-light and proximity s
 
     OUT = k (IN + ID/2) / ID,    k = K7 (V - VT7) / Kn = 0.167 V at tt
 
-The code therefore sets the transresistance, from 21 kohm at code 8 to 2.6 kohm at code 63, and the range moves smoothly with the code because no resistor is switched in the signal path. OUT at IN = ID is 0.25 V at every code. The divider is the triode-pair voltage-controlled resistor of the CMOS current-mode divider (W. Liu, S.-I. Liu and S.-K. Wei, "CMOS Current-Mode Divider and Its Applications", IEEE Transactions on Circuits and Systems II, section II).
+The code therefore sets the transresistance, from 21 kohm at code 8 to 2.6 kohm at code 63, and the range moves smoothly with the code because no resistor is switched in the signal path. At tt OUT at IN = ID is 0.25 V at every code. The divider is the triode-pair voltage-controlled resistor of the CMOS current-mode divider (W. Liu, S.-I. Liu and S.-K. Wei, "CMOS Current-Mode Divider and Its Applications", IEEE Transactions on Circuits and Systems II, section II).
 
 ## Features
 
 - Transresistance set by a 6-bit code, guaranteed from code 8 to code 63 (18 dB)
-- Full scale 0.25 V at IN = ID at every code
+- Full scale 0.25 V at IN = ID at every code, at tt
 - 1.5 V internal rail from a 1.2 V reference, supply 1.7 to 1.9 V, -20 to 85 C
 - 6-bit offset trim of the divider's gate difference, set once at test
 - Input-referred noise 9 pA/rtHz at 100 kHz, bandwidth 2.8 MHz at code 32
@@ -54,6 +54,7 @@ The figures come from one run, `.ci/run` on a clean clone of commit 46922dd, who
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | From |
 |---|---|---|---|---|---|---|
 | Full scale, OUT at IN = ID | code 32, tt | 0.225 | 0.253 | 0.275 | V | core, pairs and DAC extracted |
+| Full scale over process, supply and temperature | code 32; ss, tt and ff with res and cap high or low, 1.7 to 1.9 V, -20 to 85 C | 0.185 | | 0.334 | V | `make crossings` on 51a0e09, core, pairs and DAC extracted |
 | Transfer error from the best-fit line | codes 8 and 63, every corner | | 0.21 | 0.24 (limit 1.5) | %FS | core, pairs and DAC extracted |
 | Transfer error over mismatch | 20 samples | | | 0.71 (limit 1.5) | %FS | core, pairs and DAC extracted |
 | Untrimmed offset at IN = 0 | codes 8 and 63 | 66 | 83 | 102 | mV | core, pairs and DAC extracted |
@@ -68,7 +69,7 @@ The figures come from one run, `.ci/run` on a clean clone of commit 46922dd, who
 | Power | code 63, IN = 63 uA, tt | | 1.09 | 2.2 | mW | core, pairs and DAC extracted |
 | THD at 100 kHz | 1 uA on 10 uA, code 32, tt | | 0.045 | 0.25 (stretch) | % | core, pairs and DAC extracted |
 | OUT excursion beyond its old and new values at a code change | eight steps, IN = 0 and 4 uA | | 6.8 | 10.6 (limit 2.5, not met) | mV | core, pairs and DAC extracted |
-| OUT settling after power-up | to 1 % | | 2.4 | 4.6 (limit 50) | us | core, pairs and DAC extracted |
+| OUT settling after power-up | code 32, IN = ID/2, to 1 % | | 2.4 | 4.6 (limit 50) | us | core, pairs and DAC extracted |
 | Regulator phase margin | light and heavy load | 72.4 (limit 45) | 80.3 | | deg | regulator schematic |
 | Drain-matching loop phase margin | codes 8 and 63, IN = 0 to ID | 80.9 (limit 60) | 81.0 | | deg | core extracted |
 | Peaking from IN to OUT | codes 8 and 63, IN = 0 to ID | | 0 | 0 (limit 1) | dB | core extracted |
@@ -96,7 +97,7 @@ Drawn by `make datasheet` at tt, 1.8 V and 27 C with the core and pairs extracte
 
 ![Power-up](datasheet/powerup.png)
 
-At tt the -3 dB bandwidth is 0.74 MHz at code 8 and 6.3 MHz at code 63 (IN = ID/2), because the core's pole scales with the gate difference. Noise is 9.0 pA/rtHz at 100 kHz and rises to 28 pA/rtHz at 1 kHz. Supply rejection is 62 dB at 100 Hz, 46 dB at 100 kHz and 27 dB at 1 MHz. OUT settles within 1 % 2.9 us after the supply ramp ends. These figures are read off the curves by `make datasheet` on c1fee97.
+At tt the -3 dB bandwidth is 0.74 MHz at code 8 and 6.3 MHz at code 63 (IN = ID/2), because the core's pole scales with the gate difference. Noise is 9.0 pA/rtHz at 100 kHz and rises to 28 pA/rtHz at 1 kHz. Supply rejection is 62 dB at 100 Hz, 46 dB at 100 kHz and 27 dB at 1 MHz. OUT settles within 1 % 2.9 us after the supply ramp ends (code 32, IN = ID/2). These figures are read off the curves by `make datasheet` on c1fee97.
 
 ## Layout
 
@@ -116,13 +117,13 @@ The bias, the regulator and the keep-alive filter are not drawn yet.
 
 ## Use
 
-**Setting the code.** The code on D0..D5 sets ID = code x 1 uA and the transresistance k / ID, about 167 kohm uA divided by the code. Pick the lowest code whose full scale (IN = ID) covers the largest photocurrent expected. Codes below 8 are not guaranteed.
+**Setting the code.** The code on D0..D5 sets ID = code x 1 uA and the transresistance k / ID, about 167 kohm uA divided by the code. Pick the lowest code whose full scale (IN = ID) covers the largest photocurrent expected. Full scale follows k and the DAC's LSB, which move with the threshold voltages, so it is 0.25 V only at tt. The resistor corner moves it too, because the LSB comes from VREG across res_high_po. Size the next stage's input range for the largest full scale in the table. Codes below 8 are not guaranteed.
 
 **Changing range.** The code may change while the channel runs, and nothing switches in the signal path. The keep-alive follows the gate difference through its filter, and OUT is within 1 % of its new value about 0.4 us after a step up and 1.5 us after a step down. On the way OUT can leave the band between its old and its new value. Over the eight steps of the codestep bench (8 to 63 and back at IN = 0 and 4 uA, 16 to 32 in the dark, 31 to 32 and back and 8 to 9 at 4 uA) it runs the wrong way by up to 6.8 mV at tt, 10.6 mV at ss_cold and 10.1 mV at ff_hot, all on the large steps in the dark, where OUT should not move at all (63 to 8 at ss_cold takes OUT from 67 mV up to 78 mV after 0.3 us and back within 1.5 us). This misses the 2.5 mV (1 % of full scale) of the project's own row `code_step_excursion`. Steps of one code stay within 1.9 mV. A system that must not see the excursion can ignore OUT for 2 us after a large range change. The DAC's gate line is filtered near 23 kHz, but only ID's steering moves at a code change. These figures come from the `.ci/run` on 46922dd.
 
 **Trimming.** The untrimmed spread of OUT between codes over mismatch reaches 22.5 %, and it is one offset on the gate difference. At test, at the typical corner, set IN = ID/2 and search T5..T0 for the trim that makes OUT equal at codes 8 and 63 (a successive-approximation search of six steps does it), then store the trim code. One step moves the gate difference by about 0.8 mV and the range is about +-25 mV. After trim the spread is 1.23 % worst over the 20 samples (both from the table's run).
 
-**Power-up.** Apply VDD and VREF together. The bias starts by itself and VREG settles within 2 us of the end of a 10 us ramp. OUT is within 1 % of its final value within 5 us, and the DAC's gate line and MID keep drifting slowly for tens of microseconds, so read precision figures after about 150 us.
+**Power-up.** Apply VDD and VREF together. The bias starts by itself and VREG settles within 2 us of the end of a 10 us ramp. At code 32 with IN = ID/2, OUT is within 1 % of its final value within 5 us. At code 8 in the dark it takes longer than 5 us, about 5.4 us at tt and 8.5 us at the slow, cold corner (the startup bench at code 8 with IN = 0, `signoff sim` on e5f63cd), because XP and XN wait for the DAC's gate line to start and OUT then waits for the keep-alive through its filter. The DAC's gate line and MID keep drifting slowly for tens of microseconds, so read precision figures after about 150 us.
 
 ## Model
 
