@@ -430,8 +430,8 @@ directly.
        200/1 um and their cascodes 150/1.5 um. The core runs at twice the
        current at IN = 0 and leaves deep weak inversion. No sample of 300
        is over 1.5 %FS at any corner. The plan's line (a sigma of 11 % of
-       the keep-alive) is missed at 11.3 to 20.4 % in the ``.ci/run`` on
-       3ccd5c8 (12.8 to 24.0 % on dadcf36, before the DAC was extracted and
+       the keep-alive) is missed at 12.6 to 24.0 % in the ``.ci/run`` on
+       46922dd (12.8 to 24.0 % on dadcf36, before the DAC was extracted and
        its devices changed the draw) and recorded as out of reach
        (``doc/notes/core-keepalive-mismatch.md``).
      - ``keepalive_spread`` (one sigma over the 20 samples, unmet);
@@ -444,7 +444,7 @@ directly.
      - serious
      - Keep-alive through a gm-C filter (``rudiv_keepalive``); the core's
        own transient remains, out of reach
-       (``doc/notes/codestep-keepalive-lead.md``).
+       (``doc/notes/codestep-keepalive-early.md``).
      - ``code_step_excursion`` (unmet)
 
 Beyond the specification

@@ -32,11 +32,12 @@ The keep-alive reaches OUT through `rudiv_keepalive`, a common-gate PMOS
 with 5 pF on its source. A code change steers ID/2 to its new value within
 a few ns, while the gate difference waits for the copy mirror's gate node,
 which carries about 20 pF, and takes about 0.2 us. A keep-alive that
-arrived first would push OUT the wrong way, by up to 76 mV in the dark (the codestep bench
-on 0f55ec8, `doc/notes/codestep-keepalive-lead.md`). The filter's pole, gm/C, falls
-with the square root of the keep-alive as the copy mirror's does, so the
-keep-alive now follows the gate difference. What is left is mostly the
-core's own response to M1's gate moving with XN.
+arrived first would push OUT the wrong way
+(`doc/notes/codestep-keepalive-early.md`).
+The filter's pole, gm/C, falls with the square root of the keep-alive as
+the copy mirror's does, so the keep-alive now follows the gate difference.
+What is left comes from the core itself, which moves OUT while XN moves
+even when the keep-alive follows the gate difference exactly.
 
 The mirror's cascodes end on different nodes (M5C on PG, M6C on G), so
 M6's drain would sit a few mV below M5's and the core would add an error
@@ -119,19 +120,16 @@ untrimmed division over mismatch reads 22.5 % worst (5 of 20 samples over
 most. The keep-alive's spread (`keepalive_spread`) reads 17.6, 24.0 and
 12.6 % of the keep-alive at tt, ss_cold and ff_hot against 11 %. OUT's
 excursion at a code change (`code_step_excursion`) reads 6.8, 10.6 and
-10.1 mV at worst against 2.5 mV, on the large steps in the dark. The
-keep-alive filter added devices, so every mismatch draw after them
-changed, and the mismatch rows moved against the run on 3ccd5c8 (the
-untrimmed division from 21.7 %, the keep-alive's spread from 15.4, 20.4
-and 11.3 %). The last eleven rows are the project's own: the untrimmed
-and trimmed division over mismatch, the core's drain error, the spread of
-the drain-matching amplifier's output over mismatch, the spread of the
-error current against the keep-alive, design rule 3's saturation margin,
-the recovery from overrange (two rows), the bandwidth at the slow, hot,
-low-supply crossing, and the excursion at a code change. The stability
-of the core's two loops and OUT's settling after power-up are held by the
-specification's own rows. A start-up time of 0 means that the bias
-current was within 5 % of its final value before the supply ramp ended.
+10.1 mV at worst against 2.5 mV, on the large steps in the dark. The last
+eleven rows are the project's own: the untrimmed and trimmed division over
+mismatch, the core's drain error, the spread of the drain-matching
+amplifier's output over mismatch, the spread of the error current against
+the keep-alive, design rule 3's saturation margin, the recovery from
+overrange (two rows), the bandwidth at the slow, hot, low-supply crossing,
+and the excursion at a code change. The stability of the core's two loops
+and OUT's settling after power-up are held by the specification's own
+rows. A start-up time of 0 means that the bias current was within 5 % of
+its final value before the supply ramp ended.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Extracted |
 |---|---|---|---|---|---|---|---|---|

@@ -1,10 +1,10 @@
-# Keep-alive leading the gate difference at a code change
+# Keep-alive ahead of the gate difference at a code change
 
 ## Cause
 
 The codestep bench changes the code on the running channel (core, pairs and DAC extracted). On 0f55ec8 OUT ran the wrong way by up to 57.7, 44.6 and 75.7 mV at tt, ss_cold and ff_hot, and 18 of its 24 cases were over the 2.5 mV of `code_step_excursion`. In the dark OUT should not move at all, since it is k/2 at every code. At tt, from code 8 to 63, it rose from 83.1 to 140.7 mV 64 ns after the change and fell back to 82.5 mV.
 
-The DAC steered the keep-alive straight into OUT, so IKA reached its new value within 5 ns. The gate difference is slower. XP follows ID with the square-law pair's pole (about 20 ns at tt), but XN waits for the copy mirror, whose gate node carries about 20 pF of XMNB1 and XMNB2. XN starts to move only about 40 ns after the change and is within a few mV after about 200 ns. Until then OUT = (IN + IKA) / (Kn 2v) runs ahead of the new gate difference.
+The DAC steered the keep-alive straight into OUT, so IKA reached its new value within 5 ns. The gate difference is slower. XP follows ID with the square-law pair's pole (about 20 ns at tt), but XN waits for the copy mirror, whose gate node carries the gates of XMNB1 and XMNB2, about 20 pF by their area (3,584 um2). XN starts to move only about 40 ns after the change and is within a few mV after about 200 ns. Until then OUT = (IN + IKA) / (Kn 2v) runs ahead of the new gate difference.
 
 A diagnostic run showed how much of the excursion is the keep-alive's. The DAC's keep-alive was dumped into a source, and OUT was fed instead by an ideal current of 77.7 uS times XP - XN, which is ID/2 at every code but follows the gate difference exactly (for diagnosis only, never in the design). The runs were made on 0f55ec8 at tt and on 4d303bd at ss_cold and ff_hot, where the keep-alive filter below then feeds the dump. The excursion reads:
 
