@@ -201,8 +201,6 @@ proc ::measure::settleTime {times values start tolerance floor} {
     return $result
 }
 
-# Phase margin of a loop gain given as real and imaginary parts over a
-# rising frequency list. The loop gain must be positive at low frequency.
 # Excursion of a step response beyond the band between its value before the
 # step and its final value (the mean of the record's last tenth). The value
 # before is the last sample at or before the step. The record must have
@@ -254,6 +252,8 @@ proc ::measure::excursion {times values step tolerance} {
         at [expr {$worstTime - $step}] settle [dict get $settling settle]]
 }
 
+# Phase margin of a loop gain given as real and imaginary parts over a
+# rising frequency list. The loop gain must be positive at low frequency.
 proc ::measure::phaseMargin {freqs reals imags} {
     set count [llength $freqs]
     if {$count != [llength $reals] || $count != [llength $imags]} {
