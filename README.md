@@ -374,7 +374,7 @@ Two commands do everything on a fresh machine:
 and its exit status is signoff's: it fails when a simulation fails or a
 row at tt misses. It fails now, because `code_step_excursion` misses at
 tt (6.8 mV, listed in `signoff/pending`; `make` on a fresh clone of
-5d98f80 took 196 s). `make crossings` (not run by CI) runs each block's
+fe1b907 took 196 s). `make crossings` (not run by CI) runs each block's
 shortest bench at the crossings and quotes signoff's table of each run in
 its record, `doc/crossings.md`. `make tail` (not run by CI, about 23
 minutes with `JOBS=8`) runs the transfer bench at code 8 over 300 mismatch
