@@ -123,7 +123,7 @@ The bias, the regulator and the keep-alive filter are not drawn yet.
 
 **Trimming.** The untrimmed spread of OUT between codes over mismatch reaches 22.5 %, and it is one offset on the gate difference. At test, at the typical corner, set IN = ID/2 and search T5..T0 for the trim that makes OUT equal at codes 8 and 63 (a successive-approximation search of six steps does it), then store the trim code. One step moves the gate difference by about 0.8 mV and the range is about +-25 mV. After trim the spread is 1.23 % worst over the 20 samples (both from the table's run).
 
-**Power-up.** Apply VDD and VREF together. The bias starts by itself and VREG settles within 2 us of the end of a 10 us ramp. At code 32 with IN = ID/2, OUT is within 1 % of its final value within 5 us. At code 8 in the dark it takes longer than 5 us, about 5.4 us at tt and 8.5 us at the slow, cold corner (the startup bench at code 8 with IN = 0, `signoff sim` on e5f63cd), because XP and XN wait for the DAC's gate line to start and OUT then waits for the keep-alive through its filter. The DAC's gate line and MID keep drifting slowly for tens of microseconds, so read precision figures after about 150 us.
+**Power-up.** Apply VDD and VREF together. The bias starts by itself and VREG settles within 2 us of the end of a 10 us ramp. At code 32 with IN = ID/2, OUT is within 1 % of its final value within 5 us. At code 8 in the dark it takes longer than 5 us, about 5.4 us at tt and 8.5 us at the slow, cold corner (the startup bench at code 8 with IN = 0, `signoff sim` on e5f63cd, core, pairs and DAC extracted), because XP and XN wait for the DAC's gate line to start and OUT then waits for the keep-alive through its filter. The DAC's gate line and MID keep drifting slowly for tens of microseconds, so read precision figures after about 150 us.
 
 ## Model
 
